@@ -1,0 +1,13 @@
+* Dewal macro: core, off-core coils and pads
+.subckt dewal RFIN RFOUT VDD VSS VSS_RF LOWG
+Xcore VDD VSS RFIN lg_in g1 s1 ld RFOUT LOWG dewal_core
+
+* OFF-CORE COILS
+XLg lg_in g1 ind_q10 l=2.45n                     ; tunes C_in and Cgs to the band centre
+XLs s1 VSS_RF ind_q10 l=0.4n                     ; omega_T*Ls sets the real part of the match
+XLload ld VDD ind_q10 l=4.4n                     ; peaks the d2 node near 5 GHz against its 0.45 pF
+
+* PADS
+XCpad_in RFIN VSS cparasitic c=150f
+XCpad_out RFOUT VSS cparasitic c=150f
+.ends dewal

@@ -1,0 +1,37 @@
+* Source-follower output buffer, AC-coupled at the gate and the output
+.subckt dewal_buffer d2 rfout vsf vbn vdd vss
+
+* GATE COUPLING AND BIAS
+XCbg g3 d2 cap_cmim w=44.7u l=44.7u       ; 3.0 pF, 0.7 dB divider with the gate at 5 GHz
+XCbgp g3 vss cparasitic c=60f             ; bottom plate on the gate side, a 2% divider instead of 60 fF more at d2
+XRbg vsf g3 vss rppd w=1u l=30.8u         ; 8 kohm, 26 ns with C_bg so the gate settles in 0.25 us
+
+* FOLLOWER
+* The capacitive load at s3 gives the gate a negative real part in the band
+* (-6 ohm at d2 near 4.5 GHz once the model's gate resistance is taken out). The
+* stopper keeps Re(Zin) positive without relying on that resistance.
+XRst g3 g3s vss rsil w=4u l=10.2u         ; 20 ohm gate stopper, costs 0.25 dB at 5 GHz
+* M3 is three cells of ten fingers. Every rfmode instance carries its own 40 ohm
+* of gate resistance, and a smaller M3 keeps its Cgd off d2, where each 100 fF
+* costs about 1 dB at 5 GHz.
+XM3_0 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1   ; 150 um at 60 uA/um, gm/ID near 7 (build/gmid/nmos_l0.13.csv)
+XM3_1 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
+XM3_2 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
+
+* SINK
+XM4 s3 vbn vss vss sg13_lv_nmos w=300u l=0.26u ng=60   ; 60 fingers of the vbn unit, 9 mA, Vdsat 0.22 V at 30 uA/um (build/gmid/nmos_l0.26.csv)
+
+* The output swing reaches vbn through Cgd of M4 and modulates the sink, which
+* cost 0.7 dB of gain. Decouple vbn here to hold it still at RF.
+XCbn vbn vss cap_cmim w=36.5u l=36.5u     ; 2.0 pF against 124 fF of Cgd
+
+* OUTPUT COUPLING
+* C_bo also sets |S22| at 0.1 GHz, which bounds the amplifier's Mu there. With
+* 5 pF Mu fell to 1.01, so C_bo is larger than the band alone needs.
+XCbo rfout s3 cap_cmim w=72.9u l=72.9u    ; 8.0 pF, 6 ohm at 3.1 GHz
+XCbop s3 vss cparasitic c=160f            ; bottom plate on the follower source
+
+* ESTIMATED WIRE LOADS
+XCw_g3 g3s vss cparasitic c=10f           ; gate bus across the three M3 cells
+XCw_s3 s3 vss cparasitic c=30f            ; wide source strap to M4 and C_bo
+.ends dewal_buffer

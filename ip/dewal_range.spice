@@ -1,0 +1,28 @@
+* Gain-range switch: Rf_lo feedback and R_sh shunt brought in by LOWG
+.subckt dewal_range d2 g1 lowg vdd vss
+
+* LOWG BUFFER
+XMin_p lowg_b lowg vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMin_n lowg_b lowg vss vss sg13_lv_nmos w=1u l=0.13u
+XMdrv_p on lowg_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; drives 220 um of switch gate in a few ns
+XMdrv_n on lowg_b vss vss sg13_lv_nmos w=4u l=0.13u
+
+* LOW-RANGE FEEDBACK
+XCs1 d2 fa cap_cmim w=26u l=26u                                 ; 1 pF, 40 ohm at 4 GHz beside Rf_lo
+XCs1p fa vss cparasitic c=20f
+XRflo fa fb vss rppd w=1u l=3.3u                                ; 920 ohm with contacts
+XMsw1 fb on fc vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1     ; 45 ohm at ss_hot, 6% of Rf_lo
+XCs2 g1 fc cap_cmim w=26u l=26u                                 ; 1 pF, bottom plate on the switch side
+XCs2p fc vss cparasitic c=20f
+
+* LOAD SHUNT
+XCs3 d2 fd cap_cmim w=41u l=41u                                 ; 2.5 pF, 16 ohm at 4 GHz in series with R_sh
+XCs3p fd vss cparasitic c=50f
+XRsh fd fe vss rppd w=20u l=4.4u                                ; 61 ohm, rppd like R_L so the step tracks
+XMsw2 fe on vss vss sg13_lv_nmos w=48u l=0.13u ng=12 rfmode=1   ; 19 ohm at ss_hot, kept small because its off capacitance loads d2
+
+* SWITCH TERMINAL BIAS
+XRsw1 fb vss vss rppd w=0.5u l=38.6u                            ; 20 kohm, holds the switch terminals at VSS
+XRsw2 fc vss vss rppd w=0.5u l=38.6u
+XRsw3 fe vss vss rppd w=0.5u l=38.6u
+.ends dewal_range

@@ -1,0 +1,90 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# TOOLS
+@pytest.fixture
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH")
+    return path
+
+
+@pytest.fixture
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    if not (Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice").is_dir():
+        pytest.fail(f"PDK_ROOT={root} holds no ihp-sg13g2 ngspice models")
+    return Path(root)
+
+
+@pytest.fixture
+def run_deck(ngspice, tmp_path):
+    """Run a deck from tests/cases in tmp_path and return the folder, failing on any missing output."""
+
+    def run(deck, outputs, osdi=()):
+        init = ["set num_threads=1"] + [f"osdi {path}" for path in osdi]
+        (tmp_path / ".spiceinit").write_text("\n".join(init) + "\n")
+        result = subprocess.run(
+            [ngspice, "-b", str(CASES / deck)],
+            cwd=tmp_path, capture_output=True, text=True, timeout=120)
+        log = result.stdout[-3000:] + result.stderr[-3000:]
+        assert result.returncode == 0, f"ngspice exited with {result.returncode} on {deck}\n{log}"
+        for name in outputs:
+            assert (tmp_path / name).is_file(), f"{deck} did not write {name}\n{log}"
+        return tmp_path
+
+    return run
+
+
+# FIGURE SCRIPTS
+def run_script(module, folder=None, argument=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    command = [sys.executable, "-m", module] + ([str(argument)] if argument is not None else [])
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"line '{line}' is not 'name = number'"
+        figures[name] = float(value)
+    return figures
+
+
+# GENERATED INPUTS
+def write_touchstone(path, frequency, s):
+    """Write S-parameters as ngspice's wrs2p does, with more digits."""
+    lines = ["!2-port S-parameter file", "# Hz S RI R 50"]
+    for point, matrix in zip(frequency, s):
+        values = [point]
+        for row, column in ((0, 0), (1, 0), (0, 1), (1, 1)):
+            values += [matrix[row, column].real, matrix[row, column].imag]
+        lines.append(" " + "  ".join(f"{value: .12e}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_noise(path, frequency, density):
+    """Write a spectrum as ngspice's 'wrdata FILE inoise_spectrum' does."""
+    lines = [f" {point:.10e}  {value:.10e} " for point, value in zip(frequency, density)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def grid(start_ghz, stop_ghz, step_ghz=0.05):
+    count = int(round((stop_ghz - start_ghz) / step_ghz)) + 1
+    return np.linspace(start_ghz, stop_ghz, count) * 1e9

@@ -1,0 +1,117 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import CASES, grid, parse_figures, run_script, write_touchstone
+
+NAMES = {
+    "s21_hi_min_db", "s11_hi_max_db", "s11_lo_max_db", "drop_4g_db", "mu_hi_min", "mu_lo_min",
+    "s21_lo_min_db", "s21_hi_max_db", "s22_hi_max_db", "mup_hi_min", "mup_lo_min",
+}
+
+
+def unilateral(frequency, s21_db, s11_db, s22_db):
+    """S12 = 0, so Mu = 1/|S22| and Mu' = 1/|S11| exactly."""
+    ghz = frequency / 1e9
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (s21_db(ghz) / 20) * np.exp(-2j * np.pi * frequency * 50e-12)
+    s[:, 0, 0] = -(10 ** (s11_db(ghz) / 20))
+    s[:, 1, 1] = 10 ** (s22_db(ghz) / 20) * np.exp(-1j * np.pi / 4)
+    return s
+
+
+def write_pair(folder, swapped=False, step_ghz=0.05, stop_ghz=20.0):
+    # Points fall on 3.1, 4 and 5 GHz, so every worst case sits on a point. Outside the band,
+    # S21 peaks at 12 GHz above its in-band highest and falls below its in-band lowest.
+    frequency = grid(0.1, stop_ghz, step_ghz)
+    high = unilateral(frequency, lambda f: 14 - 0.3 * (f - 4) ** 2 + 20 * np.exp(-((f - 12) ** 2)),
+                      lambda f: -15 - 2 * (f - 4),
+                      lambda f: -11 + 0.25 * (f - 4))
+    low = unilateral(frequency, lambda f: 4 - 0.1 * (f - 4) ** 2 + 8 * np.exp(-((f - 12) ** 2)),
+                     lambda f: -10 - (f - 4),
+                     lambda f: -9 + 0.1 * (f - 4))
+    if swapped:
+        high, low = low, high
+    write_touchstone(folder / "sp_hi.s2p", frequency, high)
+    write_touchstone(folder / "sp_lo.s2p", frequency, low)
+
+
+HIGH = {"s21_min": 13.7, "s21_max": 14.0, "s11_max": -13.2, "s22_max": -10.75,
+        "mu_min": 10 ** (7 / 20), "mup_min": 10 ** (7.2 / 20)}
+LOW = {"s21_min": 3.9, "s21_max": 4.0, "s11_max": -9.1, "s22_max": -8.9,
+       "mu_min": 10 ** (7.4 / 20), "mup_min": 10 ** (6.1 / 20)}
+
+
+def expected(high, low):
+    return {
+        "s21_hi_min_db": high["s21_min"], "s11_hi_max_db": high["s11_max"],
+        "s11_lo_max_db": low["s11_max"], "drop_4g_db": high["s21_max"] - low["s21_max"],
+        "mu_hi_min": high["mu_min"], "mu_lo_min": low["mu_min"],
+        "s21_lo_min_db": low["s21_min"], "s21_hi_max_db": high["s21_max"],
+        "s22_hi_max_db": high["s22_max"], "mup_hi_min": high["mup_min"], "mup_lo_min": low["mup_min"],
+    }
+
+
+# KNOWN ANSWERS IN BOTH ORDERS
+@pytest.mark.parametrize("swapped", [False, True])
+def test_figures_follow_their_ranges(tmp_path, swapped):
+    write_pair(tmp_path, swapped)
+    result = run_script("dewal.sp_figures", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert set(figures) == NAMES
+    answers = expected(LOW, HIGH) if swapped else expected(HIGH, LOW)
+    for name, value in answers.items():
+        assert figures[name] == pytest.approx(value, rel=2e-5, abs=2e-5), name
+
+
+def test_figures_print_six_digits(tmp_path):
+    write_pair(tmp_path)
+    result = run_script("dewal.sp_figures", folder=tmp_path)
+    assert "mu_hi_min = 2.23872\n" in result.stdout
+
+
+def test_folder_argument_without_signoff_dir(tmp_path):
+    write_pair(tmp_path)
+    result = run_script("dewal.sp_figures", argument=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["drop_4g_db"] == pytest.approx(10.0, abs=2e-5)
+
+
+# BAD INPUT
+def test_no_folder_fails():
+    result = run_script("dewal.sp_figures")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    write_pair(tmp_path)
+    (tmp_path / "sp_lo.s2p").unlink()
+    result = run_script("dewal.sp_figures", folder=tmp_path)
+    assert result.returncode != 0
+    assert "sp_lo.s2p: no such file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_garbled_file_fails(tmp_path):
+    write_pair(tmp_path)
+    shutil.copy(CASES / "garbled.s2p", tmp_path / "sp_hi.s2p")
+    result = run_script("dewal.sp_figures", folder=tmp_path)
+    assert result.returncode != 0
+    assert "sp_hi.s2p: line 6" in result.stderr
+
+
+def test_short_sweep_fails(tmp_path):
+    write_pair(tmp_path, stop_ghz=10.0)
+    result = run_script("dewal.sp_figures", folder=tmp_path)
+    assert result.returncode != 0
+    assert "does not span the band 0.1 to 20 GHz" in result.stderr
+
+
+def test_coarse_sweep_fails(tmp_path):
+    write_pair(tmp_path, step_ghz=0.5)
+    result = run_script("dewal.sp_figures", folder=tmp_path)
+    assert result.returncode != 0
+    assert "GHz apart, more than the 0.25 GHz allowed" in result.stderr
