@@ -3,9 +3,9 @@
 Xcore VDD VSS RFIN lg_in g1 s1 ld RFOUT LOWG dewal_core
 
 * OFF-CORE COILS
-XLg lg_in g1 ind_q10 l=2.45n                     ; tunes C_in and Cgs to the band centre
-XLs s1 VSS_RF ind_q10 l=0.4n                     ; omega_T*Ls sets the real part of the match
-XLload ld VDD ind_q10 l=4.4n                     ; peaks the d2 node near 5 GHz against its 0.45 pF
+XLg lg_in g1 ind_q10 l=2.46n                     ; tunes C_in and Cgs to the band centre
+XLs s1 VSS_RF ind_q10 l=0.33n                    ; omega_T*Ls sets the real part of the match
+XLload ld VDD ind_q10 l=5n                       ; resonates with the 0.35 pF at d2 inside the band
 
 * PADS
 XCpad_in RFIN VSS cparasitic c=150f

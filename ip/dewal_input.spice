@@ -3,13 +3,13 @@
 
 * INPUT COUPLING AND GATE BIAS
 XCin rfin lg_in cap_cmim w=36u l=36u            ; 1.94 pF, 20 ohm at 4 GHz beside the 50 ohm source
-XCinp lg_in vss cparasitic c=39f
+XCinp lg_in vss cparasitic c=19f              ; bottom plate, 1% of C_in
 XRg vb1 g1 vss rppd w=0.5u l=9.5u               ; 5 kohm, keeps the gate time constant near 65 ns with Cf's Miller term
 
 * M1
 * The RF model puts about 40 ohm of gate resistance in every instance whatever its
-* finger count, so M1 is twelve cells of ten fingers rather than one device.
-XM1_0 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1   ; 120 fingers at the 50 uA replica, 12.5 uA/um
+* finger count, so M1 is ten cells of ten fingers rather than one device.
+XM1_0 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1   ; 100 fingers at the 50 uA replica, 5 mA at 12.5 uA/um
 XM1_1 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_2 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_3 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
@@ -19,16 +19,15 @@ XM1_6 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_7 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_8 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_9 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
-XM1_10 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
-XM1_11 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 
 * M2
-XM2_0 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1  ; 30 fingers, a quarter of M1's drain capacitance at d2
+XM2_0 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1  ; 40 fingers, enough gm to hold its noise down against the d1 capacitance
 XM2_1 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM2_2 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
+XM2_3 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 
 * SHUNT FEEDBACK
-XCf d2 fb cap_cmim w=35u l=35u                  ; 1.84 pF, blocks the d2 level from the gate
-XCfp fb vss cparasitic c=37f
+XCf d2 fb cap_cmim w=34.5u l=34.5u              ; 1.79 pF, blocks the d2 level from the gate
+XCfp fb vss cparasitic c=18f
 XRf fb g1 vss rppd w=1u l=3.7u                  ; 1.03 kohm, Miller resistance flattens the input Q across the band
 .ends dewal_input

@@ -8,18 +8,18 @@ XMdrv_p on lowg_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; drives 220 um o
 XMdrv_n on lowg_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * LOW-RANGE FEEDBACK
-XCs1 d2 fa cap_cmim w=26u l=26u                                 ; 1 pF, 40 ohm at 4 GHz beside Rf_lo
-XCs1p fa vss cparasitic c=20f
-XRflo fa fb vss rppd w=1u l=3.3u                                ; 920 ohm with contacts
-XMsw1 fb on fc vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1     ; 45 ohm at ss_hot, 6% of Rf_lo
+XCs1 d2 fa cap_cmim w=19.3u l=19.3u                             ; 0.56 pF, 70 ohm at 4 GHz beside Rf_lo
+XCs1p fa vss cparasitic c=6f
+XRflo fa fb vss rppd w=1u l=2u                                  ; 590 ohm with contacts
+XMsw1 fb on fc vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1     ; 45 ohm at ss_hot, 8% of Rf_lo
 XCs2 g1 fc cap_cmim w=26u l=26u                                 ; 1 pF, bottom plate on the switch side
-XCs2p fc vss cparasitic c=20f
+XCs2p fc vss cparasitic c=10f
 
 * LOAD SHUNT
-XCs3 d2 fd cap_cmim w=41u l=41u                                 ; 2.5 pF, 16 ohm at 4 GHz in series with R_sh
-XCs3p fd vss cparasitic c=50f
-XRsh fd fe vss rppd w=20u l=4.4u                                ; 61 ohm, rppd like R_L so the step tracks
-XMsw2 fe on vss vss sg13_lv_nmos w=48u l=0.13u ng=12 rfmode=1   ; 19 ohm at ss_hot, kept small because its off capacitance loads d2
+XCs3 d2 fd cap_cmim w=43u l=43u                                 ; 2.8 pF, 14 ohm at 4 GHz in series with R_sh
+XCs3p fd vss cparasitic c=28f
+XRsh fd fe vss rppd w=20u l=5.46u                               ; 74 ohm, rppd like R_L so the step tracks
+XMsw2 fe on vss vss sg13_lv_nmos w=32u l=0.13u ng=8 rfmode=1    ; 28 ohm at ss_hot, kept small because its off capacitance loads d2
 
 * SWITCH TERMINAL BIAS
 XRsw1 fb vss vss rppd w=0.5u l=38.6u                            ; 20 kohm, holds the switch terminals at VSS

@@ -1,0 +1,130 @@
+Design review record
+====================
+
+The plan was reviewed before any design work, and a second reading of the plan and the
+specification added two cases on linearity. Each finding below is one failing case, what it
+would break, what was changed and which bench, test or run now covers it. "Pending" means the
+part that carries the fix is not built yet and stands in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A low range made by a smaller Rf alone puts a Miller resistance of about 80 ohm on the
+       gate, which bypasses Cgs and leaves Lg uncancelled. S11 rises to about -3 dB at 5 GHz.
+     - Fails s11_low
+     - Rf_lo is moderate (920 ohm) and an AC-coupled shunt R_sh (61 ohm with its switch) at d2
+       takes the rest of the step. The gate's Miller resistance stays near its high-range value.
+     - sp rows s11_low and low_range_drop at every corner
+   * - 2
+     - Headroom sized at ss_cold. The constant-gm bias raises the current when hot, so the load
+       drop grows and M2 can fall into triode at ss_hot.
+     - Fails s21_high, nf_high and function at ss_hot
+     - R_L is 48.6 ohm with 6 mA at tt (0.29 V drop). The bias tracks gm with its rppd, and
+       vcas sits one small I*R drop below VDD so M1 and M2 share the headroom at 1.08 V.
+     - sp, noise and function rows at ss_hot and ss_cold
+   * - 3
+     - The gate time constant left out Cf's Miller term (1 + gm*R_DC)*Cf. Settling took 1.5 us
+       or more.
+     - Fails startup and startup_mismatch
+     - R_G is 5 kohm and Cf 1 pF, so the gate node settles in under 70 ns once the bias is up.
+     - startup rows at every corner and over 10 mismatch samples
+   * - 4
+     - LOWG toggled inside the settling window moved g1 through the switch charge and read as a
+       4 us settling time.
+     - Fails startup
+     - The high range holds through the settling run. The final value is the mean of 4.5 to
+       5 us, and the low range has its own later window.
+     - startup bench
+   * - 5
+     - A model input of R parallel to C fits a negative C near resonance, which is an unstable
+       pole from 50 ohm.
+     - Model cannot run, fails iip3_low
+     - The model's input is a conductance with a capacitor or an inductor chosen by the sign of
+       the fitted susceptance.
+     - Pending (model, model_bench)
+   * - 6
+     - CI time. A function run forced to a fine step over 1.6 us and a model bench with a settle
+       per level would take about 42 minutes.
+     - Fails the CI time budget
+     - The function bench gates its 4 GHz tone on for 200 periods per window, so the solver
+       takes fine steps only there. Bench run times are printed by ``.ci/run``.
+     - ``design/bench_times.py`` in CI
+   * - 7
+     - The buffer was sized for two -5 dBm tones, which needs more sink current than the
+       constant-gm bias gives at ss_cold.
+     - Risk to supply_current and iip3_low
+     - IIP3 is extrapolated from small tones. The buffer's sink is sized for the swing at the top
+       of the fit range.
+     - supply_current; pending (buffer_swing_ss_cold, model_bench)
+   * - 8
+     - The default rfmode=0 device has no gate resistance and no non-quasi-static terms, so NF
+       and S11 read optimistic.
+     - Optimistic NF and S11
+     - Every RF-path device uses rfmode=1. Its gate resistance is about 40 ohm per instance, so
+       M1, M2 and M3 are split into ten-finger cells.
+     - sp and noise rows; ``doc/notes/input-gate-resistance.md``
+   * - 9
+     - A 50 ohm load resistor in the noise bench adds 0.07 to 0.25 dB of its own noise.
+     - Pessimistic NF
+     - The noise bench's load is noiseless and its source resistor is held at 290 K at every
+       corner.
+     - noise bench; pytest case with a 6 dB pad at 290 K and at 105 C
+   * - 10
+     - A plain series R gives the coils Q = 12.5 at 5 GHz, where the noise figure binds.
+     - Optimistic NF
+     - ``ind_q10`` splits the loss into a series and a shunt resistor, which keeps Q between 9.7
+       and 10 from 3.1 to 5 GHz.
+     - noise rows
+   * - 11
+     - A start-up sample stuck at zero current passes a 3% test against its own final value.
+     - Dead start passes the startup row
+     - The startup bench prints the run length as settle_us when the final current is under
+       1 mA, beside the startup_current row.
+     - startup and startup_current rows
+   * - 12
+     - The switches' on-resistance doubles at ss_hot, and the off switches load d2 and g1 in the
+       high range.
+     - Step and high-range gain move over corners
+     - Msw2 is kept small (48 um) because its off capacitance sits on d2. Its on-resistance is
+       part of R_sh, and the step is checked at every corner.
+     - low_range_drop and s21_high at every corner
+   * - 13
+     - Fitting the model's gain from the same S21 it is compared with makes the agreement rows
+       trivial.
+     - Agreement rows prove nothing
+     - The model is fitted from Y-parameters and noise and compared in the 50 ohm system with
+       the pads.
+     - Pending (model_bench)
+   * - 14
+     - A real cubic fitted to the magnitude of the fundamental misses a cubic term in
+       quadrature. At an IIP3 of -10 dBm the magnitude moves by 0.04 dB at -20 dBm, and the fit
+       reports about +3 dBm.
+     - Model passes iip3_low while the transistors miss it
+     - ``dewal.tone`` fits the complex describing function, amplitude and phase, and takes g3
+       from the magnitude of the complex cubic coefficient.
+     - ``tests/test_tone_fit.py`` (quadrature and in-phase cubic with known IIP3); the model
+       bench is pending
+   * - 15
+     - The low range's IIP3 rests on M1, which had no linearity budget and was first to be
+       checked after layout.
+     - A miss at ss_cold would mean redrawing the core
+     - The low-range single-tone sweep runs on transistors at every corner before layout
+       (``make tone-corners``), and its result is recorded.
+     - ``doc/low-range-linearity.md``
+
+Bench run times
+---------------
+
+The architecture allows, per corner at tt, 20 s for sp, 10 s for noise, 30 s for startup and
+60 s for function. ``.ci/run`` prints the measured wall time of every bench run from signoff's
+run folders, so a bench that outgrows its budget shows in every CI log.

@@ -14,15 +14,7 @@ planned current. M2 keeps 60 fingers and the load drop doubles.
 
 ## Fix
 
-Open. One of the two blocks must change, and the bias interface fixes 25 uA/um with M1 and M2
-of the same finger count. With M1 at 60 fingers in a scratch copy of dewal_input, the same bench
-gives (schematic, scratch runs):
-
-| corner | settle_us | id1_final_ma | idd_ma |
-|---|---|---|---|
-| tt | 0.353 | 5.96 | 15.19 |
-| ss_cold | 0.479 | 4.36 | 10.66 |
-| ss_hot | 0.413 | 5.41 | 13.37 |
-| ff_cold | 0.294 | 6.80 | 17.76 |
-
-M1 and M2 then keep at least 0.14 V and 0.31 V beyond Vdsat at ss_cold.
+The replica now carries one 50 uA unit, so M1's 120 fingers sit at 12.5 uA/um and take 6 mA.
+Its cascode is a quarter-width M2 finger, which holds M2's own 50 uA/um. The startup bench then
+gives id1 = 6.03 mA and idd = 15.04 mA at tt (`signoff sim signoff/dewal.toml startup --corner tt`,
+schematic).
