@@ -14,7 +14,7 @@ XRst g3 g3s vss rsil w=4u l=10.2u         ; 20 ohm gate stopper, costs 0.25 dB a
 * M3 is three cells of ten fingers. Every rfmode instance carries its own 40 ohm
 * of gate resistance, and a smaller M3 keeps its Cgd off d2, where each 100 fF
 * costs about 1 dB at 5 GHz.
-XM3_0 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1   ; 150 um at 60 uA/um, gm/ID near 7 (build/gmid/nmos_l0.13.csv)
+XM3_0 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1   ; 150 um at 70 uA/um, gm/ID 6.5 (build/gmid/nmos_l0.13.csv)
 XM3_1 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 XM3_2 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 
@@ -23,7 +23,7 @@ XM4 s3 vbn vss vss sg13_lv_nmos w=350u l=0.26u ng=70   ; 70 fingers of the vbn u
 
 * The output swing reaches vbn through Cgd of M4 and modulates the sink, which
 * cost 0.7 dB of gain. Decouple vbn here to hold it still at RF.
-XCbn vbn vss cap_cmim w=36.5u l=36.5u     ; 2.0 pF against 124 fF of Cgd
+XCbn vbn vss cap_cmim w=36.5u l=36.5u     ; 2.0 pF against about 150 fF of Cgd
 
 * OUTPUT COUPLING
 * C_bo also sets |S22| at 0.1 GHz, which bounds the amplifier's Mu there. With

@@ -4,12 +4,12 @@
 * INPUT COUPLING AND GATE BIAS
 XCin rfin lg_in cap_cmim w=36u l=36u            ; 1.94 pF, 20 ohm at 4 GHz beside the 50 ohm source
 XCinp lg_in vss cparasitic c=19f              ; bottom plate, 1% of C_in
-XRg vb1 g1 vss rppd w=0.5u l=9.5u               ; 5 kohm, keeps the gate time constant near 65 ns with Cf's Miller term
+XRg vb1 g1 vss rppd w=0.5u l=9.5u               ; 5 kohm, keeps the gate time constant near 50 ns with Cf's Miller term
 
 * M1
 * The RF model puts about 40 ohm of gate resistance in every instance whatever its
 * finger count, so M1 is ten cells of ten fingers rather than one device.
-XM1_0 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1   ; 100 fingers at the 50 uA replica, 5 mA at 12.5 uA/um
+XM1_0 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1   ; 100 fingers at the 50 uA replica, 5 mA, gm/ID 12 at 12.5 uA/um (build/gmid/nmos_l0.13.csv)
 XM1_1 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_2 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_3 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
@@ -21,7 +21,7 @@ XM1_8 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_9 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 
 * M2
-XM2_0 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1  ; 40 fingers, enough gm to hold its noise down against the d1 capacitance
+XM2_0 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1  ; 40 fingers at 31 uA/um, gm/ID 9, enough gm to hold its noise down against the d1 capacitance
 XM2_1 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM2_2 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM2_3 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1

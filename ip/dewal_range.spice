@@ -4,7 +4,7 @@
 * LOWG BUFFER
 XMin_p lowg_b lowg vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMin_n lowg_b lowg vss vss sg13_lv_nmos w=1u l=0.13u
-XMdrv_p on lowg_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; drives 220 um of switch gate in a few ns
+XMdrv_p on lowg_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; drives 52 um of switch gate in under 1 ns
 XMdrv_n on lowg_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * LOW-RANGE FEEDBACK
