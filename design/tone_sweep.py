@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import hashlib
 import math
 import os
+import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -19,8 +22,8 @@ from dewal.tone import emf_amplitude, fit_single_tone, fundamental  # noqa: E402
 
 # SWEEP SETTINGS
 FREQUENCY = 4e9
-LEVELS_DBM = (-40, -34, -30, -26, -23, -20, -17, -14, -11, -8, -6, -4, -2, 0, 2, 4)
-FIT_BELOW_DBM = -20.0
+LEVELS_DBM = (-40, -32, -26, -22, -19, -16, -13, -10, -8, -6, -4, -2, 0, 3)
+FIT_BELOW_DBM = -19.0
 SETTLE_NS = 60.0
 WINDOW_PERIODS = 40  # 10 ns
 MAX_STEP_PS = 5.0
@@ -40,7 +43,7 @@ IP_FILES = (
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 SIGNALS = ("v(source)", "v(rfout)", "v(xdut.g1)", "v(xdut.s1)", "v(xdut.xcore.d2)", "i(vid1)")
 LOG_FAILURES = ("error", "failed", "transient op started", "timestep too small", "aborted")
-CSV_COLUMNS = ("power_dbm", "gain_db", "phase_deg", "drift_db", "id1_ma")
+CSV_COLUMNS = ("power_dbm", "gain_db", "phase_deg", "window_gain_db", "drift_db", "id1_ma")
 
 
 class ToneError(RuntimeError):
@@ -172,9 +175,18 @@ def read_record(path):
 
 
 # MEASUREMENT
+WINDOW_S = WINDOW_PERIODS / FREQUENCY
+SPACING_S = WINDOW_S
+EARLY_START_S = 5e-9
+KEYS = ("out", "vgs", "d2")
+
+
+def window_starts(stop_s):
+    # Three windows back to back at the end of the run, oldest first
+    return [stop_s - (3 - index) * WINDOW_S for index in range(3)]
+
+
 def measure_level(record, power_dbm, stop_s, folder):
-    period = 1.0 / FREQUENCY
-    window = WINDOW_PERIODS * period
     end = record["time"][-1]
     if end < stop_s * (1 - 1e-6):
         raise ToneError(f"run in {folder} stopped at {end * 1e9:.3f} ns of {stop_s * 1e9:.3f} ns")
@@ -185,37 +197,66 @@ def measure_level(record, power_dbm, stop_s, folder):
         except ValueError as error:
             raise ToneError(f"{folder}: {error}") from error
 
-    final, previous = stop_s - window, stop_s - 2 * window
     vgs = record["v(xdut.g1)"] - record["v(xdut.s1)"]
-    result = {}
-    for label, start in (("final", final), ("previous", previous)):
+    windows = []
+    for start in [EARLY_START_S] + window_starts(stop_s):
         source = tone(record["v(source)"], start)
-        if abs(source) == 0:
+        if not np.isfinite(source) or abs(source) == 0:
             raise ToneError(f"{folder}: no source tone in the window at {start * 1e9:.1f} ns")
-        result[label] = {
+        ratios = {
             "out": tone(record["v(rfout)"], start) / source,
             "vgs": tone(vgs, start) / source,
             "d2": tone(record["v(xdut.xcore.d2)"], start) / source,
         }
+        if not all(np.isfinite(value) and value != 0 for value in ratios.values()):
+            raise ToneError(f"{folder}: no tone at {power_dbm:+g} dBm in the window at {start * 1e9:.1f} ns")
+        windows.append(ratios)
 
-    inside = record["time"] >= final
-    id1 = float(np.mean(record["i(vid1)"][inside]))
+    # Nonuniform steps, so the mean is a time integral
+    time_s = record["time"]
+    inside = time_s >= window_starts(stop_s)[-1]
+    id1 = float(np.trapezoid(record["i(vid1)"][inside], time_s[inside]) / (time_s[inside][-1] - time_s[inside][0]))
     if id1 < 1e-3:
         raise ToneError(f"{folder}: input-stage current {id1 * 1e3:.3f} mA, the bias did not start")
-    ratios = [result[label]["out"] for label in ("final", "previous")]
-    if not all(np.isfinite(value) and value != 0 for value in ratios):
-        raise ToneError(f"{folder}: no output tone at {power_dbm:+g} dBm")
 
-    gain = 20 * math.log10(2 * abs(ratios[0]))
     return {
         "power_dbm": float(power_dbm),
-        "ratio": result["final"],
-        "previous": result["previous"],
-        "gain_db": gain,
-        "phase_deg": math.degrees(np.angle(ratios[0])),
-        "drift_db": gain - 20 * math.log10(2 * abs(ratios[1])),
+        "early": windows[0],
+        "windows": windows[1:],
+        "last": windows[-1],
+        "window_gain_db": 20 * math.log10(2 * abs(windows[-1]["out"])),
+        "drift_db": 20 * math.log10(abs(windows[-1]["out"] / windows[-2]["out"])),
         "id1_ma": id1 * 1e3,
     }
+
+
+# SETTLING EXTRAPOLATION
+# Under a tone the gate bias and the coupling capacitors move to a new mean with a
+# time constant near 70 ns, far too slow to wait out at 5 ps steps. The last three
+# windows are taken as a geometric decay toward the settled value, with one ratio per
+# signal fitted over the small levels, where the bias network is linear and every level
+# decays alike. The ratio is then applied to every level.
+def settle(levels, fit_below_dbm):
+    decay = {}
+    for key in KEYS:
+        small = [level for level in levels if level["power_dbm"] <= fit_below_dbm]
+        first = np.array([level["windows"][1][key] - level["windows"][0][key] for level in small])
+        second = np.array([level["windows"][2][key] - level["windows"][1][key] for level in small])
+        if not np.any(first):
+            raise ToneError(f"no settling seen in {key}, cannot estimate the decay")
+        ratio = complex(np.sum(np.conj(first) * second) / np.sum(np.abs(first) ** 2))
+        if not 0.05 < ratio.real < 0.95 or abs(ratio.imag) > 0.1 * ratio.real:
+            raise ToneError(f"settling of {key} is no single decay (ratio {ratio:.3f} per window), "
+                            "use a longer --settle")
+        decay[key] = ratio
+
+    for level in levels:
+        last, before = level["windows"][2], level["windows"][1]
+        level["ratio"] = {key: last[key] + (last[key] - before[key]) * decay[key] / (1 - decay[key])
+                          for key in KEYS}
+        level["gain_db"] = 20 * math.log10(2 * abs(level["ratio"]["out"]))
+        level["phase_deg"] = math.degrees(np.angle(level["ratio"]["out"]))
+    return decay
 
 
 def fit(levels, key, fit_below_dbm, which="ratio"):
@@ -251,26 +292,44 @@ def stage_split(levels, fit_below_dbm):
 
 
 # SWEEP
+def snapshot_ip(source, folder):
+    # Every level includes the same copy, so an edit under ip/ during a sweep
+    # cannot mix two circuits in one result.
+    folder.mkdir(parents=True, exist_ok=True)
+    digest = hashlib.sha256()
+    for file in IP_FILES:
+        shutil.copyfile(source / file, folder / file)
+        digest.update((folder / file).read_bytes())
+    return digest.hexdigest()[:12]
+
+
 def sweep_corner(name, corner, args, osdi, models):
     base = args.out / name
     base.mkdir(parents=True, exist_ok=True)
+    digest = snapshot_ip(args.ip, base / "ip")
     stop_s = run_length_ns(args.settle) * 1e-9
     folders = []
     for index, power in enumerate(args.levels):
         folder = base / f"level_{index:02d}"
         folder.mkdir(exist_ok=True)
         write_spiceinit(folder, osdi)
-        write_deck(folder, name, corner, power, models, args.ip, args.settle)
+        write_deck(folder, name, corner, power, models, base / "ip", args.settle)
         folders.append(folder)
 
     started = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         records = list(pool.map(run_level, folders))
-    elapsed = time.monotonic() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    timing = {
+        "wall_s": time.monotonic() - started,
+        "cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+        "digest": digest,
+    }
 
     levels = [measure_level(record, power, stop_s, folder)
               for record, power, folder in zip(records, args.levels, folders)]
-    return levels, elapsed
+    return levels, timing
 
 
 def write_csv(path, levels):
@@ -281,33 +340,52 @@ def write_csv(path, levels):
             writer.writerow([f"{level[column]:.6g}" for column in CSV_COLUMNS])
 
 
-def report(name, corner, levels, elapsed, args):
+def report(name, corner, levels, timing, decay, args):
     result = fit(levels, "out", args.fit_below)
-    earlier = fit(levels, "out", args.fit_below, which="previous")
+    early = fit(levels, "out", args.fit_below, which="early")
+    window = WINDOW_S * 1e9
     fitted = [level["power_dbm"] for level in levels if level["power_dbm"] <= args.fit_below]
     top = max(levels, key=lambda level: level["power_dbm"])
     worst = max(levels, key=lambda level: abs(level["drift_db"]))
     compression = "beyond the sweep" if result.compression_dbm is None else f"{result.compression_dbm:.2f} dBm"
     verdict = "reaches" if result.iip3_dbm >= -5.0 else "falls short of"
+    time_constant = -window / math.log(abs(decay["out"]))
 
+    # SETTINGS
     print(f"corner {name}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
           f"res_{corner['res']}, cap_{corner['cap']} (schematic, transistors)")
-    print(f"  settling {args.settle:g} ns, window {WINDOW_PERIODS} periods, max step {MAX_STEP_PS:g} ps, "
-          f"{len(levels)} levels, {elapsed:.0f} s of ngspice with {args.jobs} job(s)")
-    print(f"  {'dBm':>6} {'gain dB':>8} {'phase':>8} {'drift dB':>9} {'Id1 mA':>7}")
+    print(f"  settling {args.settle:g} ns, windows of {WINDOW_PERIODS} periods ending at "
+          f"{args.settle - window:g}, {args.settle:g} and {args.settle + window:g} ns, "
+          f"max step {MAX_STEP_PS:g} ps, {len(levels)} levels")
+    print(f"  ngspice {timing['cpu_s']:.0f} s of CPU, {timing['wall_s']:.0f} s wall with {args.jobs} job(s), "
+          f"macro files {timing['digest']} from {args.ip}")
+
+    # LEVELS
+    print(f"  {'dBm':>6} {'gain dB':>8} {'phase':>8} {'window dB':>9} {'drift dB':>9} {'Id1 mA':>7}")
     for level in levels:
-        mark = "*" if level["power_dbm"] <= args.fit_below else " "
+        mark = "fit" if level["power_dbm"] <= args.fit_below else ""
         print(f"  {level['power_dbm']:+6.1f} {level['gain_db']:8.3f} {level['phase_deg']:8.2f} "
-              f"{level['drift_db']:+9.4f} {level['id1_ma']:7.3f} {mark}")
+              f"{level['window_gain_db']:9.3f} {level['drift_db']:+9.4f} {level['id1_ma']:7.3f} {mark}")
+
+    # FIGURES
     print(f"  small-signal gain {20 * math.log10(2 * abs(result.linear)):.2f} dB at 4 GHz")
     print(f"  input P1dB {compression}")
     print(f"  extrapolated IIP3 {result.iip3_dbm:.2f} dBm, which {verdict} -5 dBm")
-    print(f"  fit residual {result.residual:.2e}, {result.points} levels at or below {args.fit_below:g} dBm "
-          f"(* above): {', '.join(f'{power:+g}' for power in fitted)}")
+    print(f"  fit residual {result.residual:.2e} over {result.points} levels at or below {args.fit_below:g} dBm: "
+          f"{', '.join(f'{power:+g}' for power in fitted)}")
+    if max(fitted) > result.iip3_dbm - 10:
+        print(f"  note: the fit reaches {max(fitted):+g} dBm, less than 10 dB below the IIP3")
     print(f"  cubic term at {math.degrees(np.angle(result.cubic / result.linear)):.1f} deg from the linear one")
-    print(f"  IIP3 from the window one period block earlier {earlier.iip3_dbm:.2f} dBm, "
-          f"top level drifts {top['drift_db']:+.4f} dB, largest drift {worst['drift_db']:+.4f} dB "
-          f"at {worst['power_dbm']:+g} dBm, per {WINDOW_PERIODS / FREQUENCY * 1e9:g} ns")
+
+    # SETTLING
+    print(f"  settling decay {abs(decay['out']):.3f} per window (time constant {time_constant:.0f} ns), "
+          f"last window {window:g} ns, top level drifts {top['drift_db']:+.4f} dB, largest drift "
+          f"{worst['drift_db']:+.4f} dB at {worst['power_dbm']:+g} dBm")
+    print(f"  IIP3 from the last window alone {fit(levels, 'out', args.fit_below, which='last').iip3_dbm:.2f} dBm, "
+          f"from the window at {EARLY_START_S * 1e9:g} to {EARLY_START_S * 1e9 + window:g} ns "
+          f"{early.iip3_dbm:.2f} dBm")
+
+    # STAGES
     for label, stage in stage_split(levels, args.fit_below).items():
         relative = stage.cubic / stage.linear
         print(f"  stage {label:24s} IIP3 alone {stage.iip3_dbm:7.2f} dBm, "
@@ -337,9 +415,10 @@ def plot(args):
             raise ToneError(f"empty sweep: {path}")
         axes.plot([row["power_dbm"] for row in rows], [row["gain_db"] for row in rows], marker="o",
                   markersize=3, linewidth=1.2, label=name)
+    axes.axvline(args.fit_below, color="grey", linestyle=":", linewidth=1.0, label="top of the IIP3 fit")
     axes.set_xlabel("available input power (dBm)")
     axes.set_ylabel("gain at 4 GHz (dB)")
-    axes.set_title("Dewal low range, single tone, schematic", fontsize=10)
+    axes.set_title("Dewal low range, 4 GHz single tone, schematic, settled", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -355,7 +434,7 @@ def main():
     parser.add_argument("--settle", type=float, default=SETTLE_NS, help="ns of tone before the final window")
     parser.add_argument("--fit-below", type=float, default=FIT_BELOW_DBM, help="top level of the fit, dBm")
     parser.add_argument("--levels", type=float, nargs="+", default=list(LEVELS_DBM), help="drive levels, dBm")
-    parser.add_argument("--jobs", type=int, default=1, help=f"ngspice runs at once, at most {MAX_JOBS}")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"ngspice runs at once, at most {MAX_JOBS}")
     parser.add_argument("--ip", type=Path, default=ROOT / "ip", help="folder with the macro's SPICE files")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "tone", help="folder for decks and results")
     parser.add_argument("--plot", type=Path, nargs="?", const=ROOT / "doc" / "low-range-compression.png",
@@ -367,8 +446,8 @@ def main():
             raise ToneError("give at least one --corner, or --plot")
         if not 1 <= args.jobs <= MAX_JOBS:
             raise ToneError(f"--jobs must lie between 1 and {MAX_JOBS}")
-        if args.settle < WINDOW_PERIODS / FREQUENCY * 1e9:
-            raise ToneError(f"--settle must be at least one window, {WINDOW_PERIODS / FREQUENCY * 1e9:g} ns")
+        if args.settle < EARLY_START_S * 1e9 + 2.5 * WINDOW_S * 1e9:
+            raise ToneError(f"--settle must be at least {EARLY_START_S * 1e9 + 2.5 * WINDOW_S * 1e9:g} ns")
         if len(set(args.levels)) != len(args.levels):
             raise ToneError("a drive level is repeated")
         args.ip = args.ip.resolve()
@@ -385,9 +464,10 @@ def main():
         args.out.mkdir(parents=True, exist_ok=True)
 
         for name in args.corner:
-            levels, elapsed = sweep_corner(name, corners[name], args, osdi, models)
+            levels, timing = sweep_corner(name, corners[name], args, osdi, models)
+            decay = settle(levels, args.fit_below)
             write_csv(args.out / f"{name}.csv", levels)
-            report(name, corners[name], levels, elapsed, args)
+            report(name, corners[name], levels, timing, decay, args)
 
         if args.plot is not None:
             plot(args)
