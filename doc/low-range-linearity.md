@@ -27,6 +27,6 @@ We note the following:
 - The cubic term sits about 160 degrees from the linear one, so it compresses the gain. A fit on
   magnitude alone would read about the same here, but the fit keeps the phase.
 - The AC-coupled gate bias (R_G of 5 kohm) drifts under a large tone. The CSV files carry the
-  drift between the last two windows of each level, which stays under 0.07 dB at tt.
+  drift between the last two windows of each level, which stays under 0.07 dB at tt and under 0.09 dB at every corner.
 - Runs with the R_sh branch or with Rf_lo removed were made in scratch copies at tt to split the
   budget between M1 and the range network. Their results are not recorded here.
