@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all gmid pytest signoff test tone clean
+.PHONY: all gmid pytest signoff test tone tone-corners clean
 
 all: gmid
 

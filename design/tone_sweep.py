@@ -176,7 +176,6 @@ def read_record(path):
 
 # MEASUREMENT
 WINDOW_S = WINDOW_PERIODS / FREQUENCY
-SPACING_S = WINDOW_S
 EARLY_START_S = 5e-9
 KEYS = ("out", "vgs", "d2")
 
@@ -215,7 +214,8 @@ def measure_level(record, power_dbm, stop_s, folder):
     # Nonuniform steps, so the mean is a time integral
     time_s = record["time"]
     inside = time_s >= window_starts(stop_s)[-1]
-    id1 = float(np.trapezoid(record["i(vid1)"][inside], time_s[inside]) / (time_s[inside][-1] - time_s[inside][0]))
+    span = time_s[inside][-1] - time_s[inside][0]
+    id1 = float(np.trapezoid(record["i(vid1)"][inside], time_s[inside]) / span)
     if id1 < 1e-3:
         raise ToneError(f"{folder}: input-stage current {id1 * 1e3:.3f} mA, the bias did not start")
 
@@ -232,7 +232,7 @@ def measure_level(record, power_dbm, stop_s, folder):
 
 # SETTLING EXTRAPOLATION
 # Under a tone the gate bias and the coupling capacitors move to a new mean with a
-# time constant near 70 ns, far too slow to wait out at 5 ps steps. The last three
+# time constant of 50 to 70 ns, too slow to wait out at 5 ps steps. The last three
 # windows are taken as a geometric decay toward the settled value, with one ratio per
 # signal fitted over the small levels, where the bias network is linear and every level
 # decays alike. The ratio is then applied to every level.

@@ -20,7 +20,7 @@ The cost rises steeply with drive. Over the first 4 ns at ss_cold we counted 1 4
 
 ## Fix
 
-- The sweep stops at +3 dBm, which is still 9 dB or more above every corner's P1dB, and keeps the
+- The sweep stops at +3 dBm, which is still 8 dB or more above every corner's P1dB, and keeps the
   same ngspice options as the other benches (`method=gear reltol=1e-4 chgtol=1e-16`).
 - Msw1 nearly turning off at the top of each cycle is a circuit effect as well as a solver one.
   Its share of the compression at ss_cold has not been measured separately.
