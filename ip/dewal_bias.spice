@@ -54,7 +54,7 @@ XMfs vsf vbn vss vss sg13_lv_nmos w=1u l=0.26u ng=1
 XRfs vdd vsf vss rppd w=1u l=4u                       ; 1.1 kohm, 30 mV at tt, keeps M3 high for M4 headroom
 
 * DECOUPLING
-* Every bottom plate (minus) is on vss, so its parasitic is shorted and not drawn.
+* Every bottom plate (minus) is on vss, which shorts its parasitic.
 XCb1 vb1 vss cap_cmim w=36u l=36u                      ; 1.9 pF, 2 ns with the replica
 XCcas vcas vss cap_cmim w=52u l=52u                    ; 4.1 pF, 10 ohm at 4 GHz against M2's Cgd
 XCbn vbn vss cap_cmim w=36u l=36u                      ; 1.9 pF

@@ -3,7 +3,6 @@
 
 * GATE COUPLING AND BIAS
 XCbg d2 g3 cap_cmim w=44.7u l=44.7u       ; 3.0 pF, 0.4 dB divider with the gate at 5 GHz
-XCbgp g3 vss cparasitic c=30f             ; bottom plate on the gate side
 XRbg vsf g3 vss rppd w=1u l=30.8u         ; 8 kohm, 26 ns with C_bg so the gate settles in 0.25 us
 
 * FOLLOWER
@@ -29,9 +28,4 @@ XCbn vbn vss cap_cmim w=36.5u l=36.5u     ; 2.0 pF against about 150 fF of Cgd
 * C_bo also sets |S22| at 0.1 GHz, which bounds the amplifier's Mu there. With
 * 5 pF Mu fell to 1.01, so C_bo is larger than the band alone needs.
 XCbo rfout s3 cap_cmim w=72.9u l=72.9u    ; 8.0 pF, 6 ohm at 3.1 GHz
-XCbop s3 vss cparasitic c=80f             ; bottom plate on the follower source
-
-* ESTIMATED WIRE LOADS
-XCw_g3 g3s vss cparasitic c=10f           ; gate bus across the three M3 cells
-XCw_s3 s3 vss cparasitic c=30f            ; wide source strap to M4 and C_bo
 .ends dewal_buffer

@@ -3,7 +3,6 @@
 
 * INPUT COUPLING AND GATE BIAS
 XCin rfin lg_in cap_cmim w=36u l=36u            ; 1.94 pF, 20 ohm at 4 GHz beside the 50 ohm source
-XCinp lg_in vss cparasitic c=19f              ; bottom plate, 1% of C_in
 XRg vb1 g1 vss rppd w=0.5u l=9.5u               ; 5 kohm, keeps the gate time constant near 50 ns with Cf's Miller term
 
 * M1
@@ -28,6 +27,5 @@ XM2_3 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 
 * SHUNT FEEDBACK
 XCf d2 fb cap_cmim w=34.5u l=34.5u              ; 1.79 pF, blocks the d2 level from the gate
-XCfp fb vss cparasitic c=18f
 XRf fb g1 vss rppd w=1u l=3.7u                  ; 1.03 kohm, Miller resistance flattens the input Q across the band
 .ends dewal_input

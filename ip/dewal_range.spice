@@ -9,15 +9,12 @@ XMdrv_n on lowg_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * LOW-RANGE FEEDBACK
 XCs1 d2 fa cap_cmim w=19.3u l=19.3u                             ; 0.56 pF, 70 ohm at 4 GHz beside Rf_lo
-XCs1p fa vss cparasitic c=6f
 XRflo fa fb vss rppd w=1u l=2u                                  ; 590 ohm with contacts
 XMsw1 fb on fc vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1     ; 45 ohm at ss_hot, 8% of Rf_lo
 XCs2 g1 fc cap_cmim w=26u l=26u                                 ; 1 pF, bottom plate on the switch side
-XCs2p fc vss cparasitic c=10f
 
 * LOAD SHUNT
 XCs3 d2 fd cap_cmim w=43u l=43u                                 ; 2.8 pF, 14 ohm at 4 GHz in series with R_sh
-XCs3p fd vss cparasitic c=28f
 XRsh fd fe vss rppd w=20u l=5.46u                               ; 74 ohm, rppd like R_L so the step tracks
 XMsw2 fe on vss vss sg13_lv_nmos w=32u l=0.13u ng=8 rfmode=1    ; 28 ohm at ss_hot, kept small because its off capacitance loads d2
 
