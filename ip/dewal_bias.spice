@@ -35,14 +35,14 @@ XMs3 vbp start vgn vss sg13_lv_nmos w=1u l=0.13u ng=1  ; strong enough to leave 
 * The M2 finger above holds the replica at M1's Vds. A plain diode sits up to 0.35 V higher,
 * and the short channel then leaves M1 10 to 20% below 60 replica currents.
 XP11 vb1 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-XM1r r1 vb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1   ; one M1 finger at 50 uA, 12.5 uA/um
+XM1r r1 vb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; three quarters of an M1 finger at 50 uA, so M1 runs at 67 uA a finger
 XM2r vb1 vcas r1 vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a quarter M2 finger, M2's 50 uA/um
 
 * VBN REPLICA
 XP41 vbn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 XP42 vbn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 XP43 vbn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-XM4r vbn vbn vss vss sg13_lv_nmos w=5u l=0.26u ng=1  ; one M4 finger at 150 uA, gm/ID 7.9 (build/gmid/nmos_l0.26.csv)
+XM4r vbn vbn vss vss sg13_lv_nmos w=10u l=0.26u ng=2  ; two M4 fingers at 75 uA each
 
 * VCAS AND VSF
 * Both sit one I*R drop below VDD, which shares the headroom at 1.08 V between M1 and M2.

@@ -8,7 +8,7 @@ XRg vb1 g1 vss rppd w=0.5u l=9.5u               ; 5 kohm, keeps the gate time co
 * M1
 * The RF model puts about 40 ohm of gate resistance in every instance whatever its
 * finger count, so M1 is ten cells of ten fingers rather than one device.
-XM1_0 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1   ; 100 fingers at the 50 uA replica, 5 mA, gm/ID 12 at 12.5 uA/um (build/gmid/nmos_l0.13.csv)
+XM1_0 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1   ; 100 fingers at 67 uA, 6.9 mA, gm/ID 11 at 17 uA/um (build/gmid/nmos_l0.13.csv)
 XM1_1 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_2 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_3 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
@@ -20,10 +20,9 @@ XM1_8 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM1_9 d1 g1 s1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 
 * M2
-XM2_0 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1  ; 40 fingers at 31 uA/um, gm/ID 9, enough gm to hold its noise down against the d1 capacitance
+XM2_0 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1  ; 30 fingers at 58 uA/um, gm/ID 7; each finger's drain loads d2, where 50 fF costs 1.5 dB at ss_hot
 XM2_1 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM2_2 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
-XM2_3 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 
 * SHUNT FEEDBACK
 XCf d2 fb cap_cmim w=34.5u l=34.5u              ; 1.79 pF, blocks the d2 level from the gate
