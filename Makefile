@@ -1,8 +1,8 @@
 PYTHON ?= python3
 
-.PHONY: all gmid pytest signoff test tone tone-corners clean
+.PHONY: all gmid pytest layout rules layout-plot signoff test tone tone-corners crossings clean
 
-all: gmid
+all: gmid layout
 
 gmid:
 	$(PYTHON) design/gmid.py
@@ -10,11 +10,25 @@ gmid:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/dewal.toml
+# The core's GDS is built here and never committed
+layout:
+	$(PYTHON) layout/dewal_core.py
 
-# CI entry: unit tests, then the whole sign-off
-test: gmid pytest signoff
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/dewal_core.gds dewal_core
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/dewal_core.gds doc/layout.png
+
+# Both configurations run whole, so one failure does not hide the other
+signoff: layout
+	status=0; \
+	signoff run signoff/dewal_core.toml || status=1; \
+	signoff run signoff/dewal.toml || status=1; \
+	exit $$status
+
+# CI entry: unit tests, the layout and its rule figures, then the whole sign-off
+test: gmid pytest rules signoff
 
 # Low-range single-tone sweep at 4 GHz on transistors, outside CI
 tone:
@@ -22,6 +36,10 @@ tone:
 
 tone-corners:
 	$(PYTHON) design/tone_sweep.py --corner tt --corner ss_cold --corner ss_hot --corner ff_cold
+
+# Short benches at the crossings of the specification's ranges, on the extracted core, outside CI
+crossings: layout
+	$(PYTHON) design/crossings.py
 
 clean:
 	rm -rf build
