@@ -22,21 +22,24 @@ Findings
      - A low range made by a smaller Rf alone puts a Miller resistance of about 80 ohm on the
        gate, which bypasses Cgs and leaves Lg uncancelled. S11 rises to about -3 dB at 5 GHz.
      - Fails s11_low
-     - Rf_lo is moderate (920 ohm) and an AC-coupled shunt R_sh (61 ohm with its switch) at d2
-       takes the rest of the step. The gate's Miller resistance stays near its high-range value.
+     - Rf_lo is moderate (590 ohm) and an AC-coupled shunt R_sh (74 ohm, with a switch of 28 ohm
+       at ss_hot) at d2 takes the rest of the step. The gate's Miller resistance stays near its
+       high-range value.
      - sp rows s11_low and low_range_drop at every corner
    * - 2
      - Headroom sized at ss_cold. The constant-gm bias raises the current when hot, so the load
        drop grows and M2 can fall into triode at ss_hot.
      - Fails s21_high, nf_high and function at ss_hot
-     - R_L is 48.6 ohm with 6 mA at tt (0.29 V drop). The bias tracks gm with its rppd, and
-       vcas sits one small I*R drop below VDD so M1 and M2 share the headroom at 1.08 V.
+     - R_L is 36.9 ohm with 6.9 mA at tt, a 0.30 V drop with Lload's own resistance. The bias
+       tracks gm with its rppd, and vcas sits one small I*R drop below VDD so M1 and M2 share the
+       headroom at 1.08 V.
      - sp, noise and function rows at ss_hot and ss_cold
    * - 3
      - The gate time constant left out Cf's Miller term (1 + gm*R_DC)*Cf. Settling took 1.5 us
        or more.
      - Fails startup and startup_mismatch
-     - R_G is 5 kohm and Cf 1 pF, so the gate node settles in under 70 ns once the bias is up.
+     - R_G is 5 kohm. With Cf at 1.79 pF and gm*R_DC near 3.3, the gate sees about 11 pF, so its
+       time constant is near 55 ns once the bias is up.
      - startup rows at every corner and over 10 mismatch samples
    * - 4
      - LOWG toggled inside the settling window moved g1 through the switch charge and read as a
@@ -95,8 +98,8 @@ Findings
      - The switches' on-resistance doubles at ss_hot, and the off switches load d2 and g1 in the
        high range.
      - Step and high-range gain move over corners
-     - Msw2 is kept small (48 um) because its off capacitance sits on d2. Its on-resistance is
-       part of R_sh, and the step is checked at every corner.
+     - Msw2 is kept small (32 um, eight fingers) because its off capacitance sits on d2. Its
+       on-resistance is part of R_sh, and the step is checked at every corner.
      - low_range_drop and s21_high at every corner
    * - 13
      - Fitting the model's gain from the same S21 it is compared with makes the agreement rows
@@ -121,6 +124,61 @@ Findings
      - The low-range single-tone sweep runs on transistors at every corner before layout
        (``make tone-corners``), and its result is recorded.
      - ``doc/low-range-linearity.md``
+
+Review before drawing the core
+------------------------------
+
+A second review took the plan for the layout and the model, with the netlists, benches and records.
+Its findings keep their own numbers here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The extracted core simulates every RF finger as its own device. Split that way with no
+       other change, S21 at 5 GHz fell and the step and NF at ss_hot moved toward their limits.
+     - Fails s21_high and low_range_drop at ss_hot
+     - Re-centred before drawing on a split copy with estimated wire loads: three M2 cells, M1 at
+       67 uA a finger, M4 of 140 fingers. The node sensitivities and every attempt are in
+       ``doc/recentring.md``.
+     - every row of ``signoff/dewal.toml`` on the extracted core
+   * - 9
+     - LVS merges parallel devices, so a different split of the RF cells matches the schematic
+       while the gate resistance changes.
+     - Nothing checks the cell split
+     - ``layout/dewal_core.py`` holds the RF cell plan, and a test holds it to the schematic.
+     - ``tests/test_rf_plan.py``; the layout fault on lvs
+   * - 10
+     - A model fitted from the macro's own Y-parameters at 4 GHz passes the agreement rows by
+       construction.
+     - Agreement rows prove nothing
+     - The model's terms come from block simulations and are compared with the whole extracted
+       macro.
+     - Pending (model, model_bench)
+   * - 11
+     - The model bench cannot fit its time budget with settled tone levels on the extracted core.
+     - CI time
+     - Early windows of the low range only in CI; the settled sweep and two tones are make
+       targets with records.
+     - Pending (model_bench)
+   * - 12
+     - The buffer sink kept 0.05 V beyond Vdsat at ss_hot, so the top of the g3 fit would measure
+       M4 leaving saturation.
+     - iip3_low reads the sink
+     - M4 is 140 fingers at half the unit's density, fed from a two-finger replica. It keeps
+       0.110 V at ss_hot and 0.165 V at ss_cold (schematic operating point).
+     - ``doc/recentring.md``; supply_current and every buffer row
+   * - 13
+     - A missing R_sh branch or Rf_lo moves iip3_low too little to be caught.
+     - Planted fault not caught
+     - The iip3 fault is chosen by a recorded pre-run.
+     - Pending (fault_model_iip3)
 
 Bench run times
 ---------------
