@@ -35,6 +35,8 @@ CUT = {
     "TopVia1": (0.42, 0.42, 0.10, 0.42),
     "TopVia2": (0.90, 1.06, 0.50, 0.50),
 }
+# Past 3 x 3 cuts, Via1 to Via4 must be 0.29 um apart in one direction (V1.b1 to V4.b1).
+ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
              "TopMetal1": 1.64, "TopMetal2": 2.00}
 GRID = 0.005
@@ -115,12 +117,16 @@ def cuts(cell, cut, x0, y0, x1, y1):
     y0, y1 = sorted((y0, y1))
     columns = max(1, int((x1 - x0 + space) // (size + space)))
     rows = max(1, int((y1 - y0 + space) // (size + space)))
+    row_space = space
+    if columns > 3 and rows > 3 and cut in ARRAY_SPACE:
+        row_space = ARRAY_SPACE[cut]
+        rows = max(1, int((y1 - y0 + row_space) // (size + row_space)))
     left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
-    bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+    bottom = (y0 + y1 - rows * size - (rows - 1) * row_space) / 2
     for i in range(columns):
         for j in range(rows):
             x = left + i * (size + space)
-            y = bottom + j * (size + space)
+            y = bottom + j * (size + row_space)
             rect(cell, cut, x, y, x + size, y + size)
     return columns * rows
 
