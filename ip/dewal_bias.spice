@@ -42,7 +42,7 @@ XM2r vb1 vcas r1 vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a quarter M2 finger, M2's
 XP41 vbn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 XP42 vbn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 XP43 vbn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-XM4r vbn vbn vss vss sg13_lv_nmos w=10u l=0.26u ng=2  ; two M4 fingers at 75 uA each
+XM4r vbn vbn vss vss sg13_lv_nmos w=10u l=0.26u ng=1  ; one M4 finger at 150 uA
 
 * VCAS AND VSF
 * Both sit one I*R drop below VDD, which shares the headroom at 1.08 V between M1 and M2.

@@ -18,7 +18,7 @@ XM3_1 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 XM3_2 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 
 * SINK
-XM4 s3 vbn vss vss sg13_lv_nmos w=700u l=0.26u ng=140   ; 140 fingers of the vbn unit at half its density, 10.5 mA with Vdsat low enough for 0.1 V of margin at ss_hot
+XM4 s3 vbn vss vss sg13_lv_nmos w=700u l=0.26u ng=70    ; 70 fingers of 10 um, the vbn unit at half its density, 10.5 mA with Vdsat low enough for 0.1 V of margin at ss_hot
 
 * The output swing reaches vbn through Cgd of M4 and modulates the sink, which
 * cost 0.7 dB of gain. Decouple vbn here to hold it still at RF.

@@ -7,6 +7,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
+from devices import LAYER, label, rect, via  # noqa: E402
 
 # RF CELL PLAN
 # (cells, fingers) of each RF device. LVS merges parallel devices, so tests/test_rf_plan.py holds
@@ -18,3 +19,188 @@ RF_PLAN = {
     "Msw1": (1, 4),
     "Msw2": (1, 8),
 }
+
+# FLOORPLAN
+# The input stage sits at the origin with the range switch below, the bias generator above and the
+# buffer to the right. The gaps between blocks carry the top cell's straight wires.
+GAP_BELOW = 6.0                 # input to range switch: d2 and g1
+GAP_RIGHT = 6.0                 # input to buffer: d2, and ld on its way down
+GAP_ABOVE = 10.0                # input and buffer to bias generator: vb1, vcas, vbn, vsf
+RANGE_X = -15.0                 # range switch's g1 pin under the input's g1 landing
+LOAD_X = 66.0                   # R_L in the free corner under C_f
+LEFT = -30.0
+VSS_TRUNK = (-29.0, -25.0)      # Metal3 down the left side
+VDD_TRUNK = (-24.0, -21.0)      # Metal5 down the left side
+LD_WIRE = (83.2, 84.84)         # TopMetal1 down the gap right of the input
+
+
+def place(top, block, x, y, mirror=False):
+    """Places a block; returns its pins and bounding box in core coordinates."""
+    top.add(gdstk.Reference(block.cell, (x, y), x_reflection=mirror))
+    pins = {}
+    for name, (layer, (x0, y0, x1, y1)) in block.pins.items():
+        if mirror:
+            y0, y1 = -y1, -y0
+        pins[name] = (layer, (x0 + x, y0 + y, x1 + x, y1 + y))
+    (left, bottom), (right, above) = block.cell.bounding_box()
+    if mirror:
+        bottom, above = -above, -bottom
+    return pins, (left + x, bottom + y, right + x, above + y)
+
+
+def plate(block, pin, reach=2.0):
+    """Bounding box of the largest TopMetal1 shape within reach of a pin, such as the MIM plate behind it."""
+    x0, y0, x1, y1 = block.pins[pin][1]
+    x0, y0, x1, y1 = x0 - reach, y0 - reach, x1 + reach, y1 + reach
+    found = []
+    for polygon in block.cell.get_polygons(layer=LAYER["TopMetal1"][0], datatype=0):
+        (left, bottom), (right, above) = polygon.bounding_box()
+        if left <= x1 and right >= x0 and bottom <= y1 and above >= y0:
+            found.append(((right - left) * (above - bottom), (left, bottom, right, above)))
+    if not found:
+        raise RuntimeError(f"layout: no TopMetal1 under {pin} of {block.cell.name}")
+    return max(found)[1]
+
+
+def stack(cell, bottom, top, box):
+    """Via stack over a box, metals included."""
+    via(cell, bottom, top, *box)
+
+
+def draw(library):
+    import bias
+    import buffer
+    import input_stage
+    import range_switch
+
+    top = gdstk.Cell("dewal_core")
+    library.add(top)
+    stage = input_stage.draw(library, RF_PLAN)
+    blocks = {"input": stage["dewal_input"], "load": stage["dewal_load"], "range": range_switch.draw(library, RF_PLAN),
+              "buffer": buffer.draw(library, RF_PLAN), "bias": bias.draw(library, RF_PLAN)}
+
+    def size(name):
+        (x0, y0), (x1, y1) = blocks[name].cell.bounding_box()
+        return x1 - x0, y1 - y0
+
+    # PLACEMENT
+    inp, box_in = place(top, blocks["input"], 0.0, 0.0)
+    rng, box_rng = place(top, blocks["range"], RANGE_X, -GAP_BELOW - size("range")[1])
+    buf, box_buf = place(top, blocks["buffer"], box_in[2] + GAP_RIGHT, box_in[3] - size("buffer")[1])
+    vsf_x = buf["vsf"][1][0] - blocks["bias"].pins["vsf"][1][0]
+    bia, box_bia = place(top, blocks["bias"], vsf_x, box_in[3] + GAP_ABOVE)
+    # R_L mirrored under C_f, its d2 bar strapped up onto the plate on TopMetal1. The bar's own
+    # stack keeps clear of C_f's Metal5 bottom plate, which is 0.6 um wider than the MIM.
+    cf_plate = plate(blocks["input"], "d2")
+    load_top = cf_plate[1] - 0.24 - 0.6 - 1.0
+    lod, _ = place(top, blocks["load"], LOAD_X, load_top + blocks["load"].pins["d2"][1][1], mirror=True)
+    bar = lod["d2"][1]
+    rect(top, "TopMetal1", bar[0], bar[1], bar[2], cf_plate[1] + 2.0)
+    bottom = box_rng[1]
+    right = box_buf[2] + 2.0
+    trunk = (right, right + 3.0)        # Metal4 vdd to the buffer, right of everything
+
+    # INPUT TO RANGE SWITCH
+    # Every pin of a block already carries its stack up to TopMetal1 or down to the metal named here,
+    # so the top cell lands on it with wire alone. g1 drops straight onto the switch's pin, d2 takes
+    # one jog along the gap.
+    gap_top, gap_bottom = box_in[1], box_rng[3]
+    g1_pin, g1_land = rng["g1"][1], inp["g1@bottom"][1]
+    rect(top, "TopMetal1", g1_pin[0], g1_pin[1], g1_pin[2], g1_land[3])
+    d2_pin, d2_land = rng["d2"][1], inp["d2@bottom"][1]
+    jog = (gap_top + gap_bottom) / 2
+    rect(top, "TopMetal1", d2_pin[0], d2_pin[1], d2_pin[2], jog + 1.0)
+    rect(top, "TopMetal1", d2_pin[0], jog - 1.0, d2_land[2], jog + 1.0)
+    rect(top, "TopMetal1", d2_land[0], jog - 1.0, d2_land[2], d2_land[3])
+
+    # INPUT TO BUFFER AND LOAD
+    # d2 bridges the gap on TopMetal1 from C_f's plate to the buffer's pin. Only the pin's own
+    # height reaches the buffer, whose C_bg plate starts just past it.
+    d2_buf, d2_in = buf["d2"][1], inp["d2"][1]
+    middle = (d2_in[2] + d2_buf[0]) / 2
+    rect(top, "TopMetal1", cf_plate[2] - 1.0, min(d2_in[1], d2_buf[1]), middle, max(d2_in[3], d2_buf[3]))
+    rect(top, "TopMetal1", middle - 1.0, d2_buf[1], d2_buf[2], d2_buf[3])
+    ld = lod["ld"][1]
+    rect(top, "TopMetal1", ld[0], ld[1], LD_WIRE[1], ld[3])
+    rect(top, "TopMetal1", LD_WIRE[0], bottom, LD_WIRE[1], ld[3])
+    label(top, "TopMetal1", "ld", sum(LD_WIRE) / 2, bottom + 1.0)
+
+    # BIAS LINES
+    # Each leaves the bias block down on Metal3 and runs along the gap on Metal2.
+    lines = {"vb1": box_in[3] + 2.6, "vcas": box_in[3] + 5.4, "vbn": box_in[3] + 4.0}
+    for name, y in lines.items():
+        source = bia[name][1]
+        target = (inp if name in ("vb1", "vcas") else buf)[name][1]
+        rect(top, "Metal3", source[0], y - 0.4, source[2], source[3])
+        via(top, "Metal2", "Metal3", source[0], y - 0.4, source[2], y + 0.4)
+        rect(top, "Metal2", min(source[0], target[0]), y - 0.4, max(source[2], target[2]), y + 0.4)
+        if name == "vbn":
+            via(top, "Metal2", "Metal3", target[0], y - 0.4, target[2], y + 0.4)
+            rect(top, "Metal3", target[0], target[1], target[2], y + 0.4)
+        else:
+            rect(top, "Metal2", target[0], target[1], target[2], y + 0.4)
+    source, target = bia["vsf"][1], buf["vsf"][1]
+    rect(top, "Metal3", target[0], target[1], target[2], source[3])
+
+    # VDD
+    # Left trunk on Metal5 feeds the bias block and the range switch; the buffer takes its
+    # supply from the bias block's top strap through a Metal4 trunk on the right.
+    strap = bia["vdd"][1]
+    rect(top, "Metal5", VDD_TRUNK[0], rng["vdd"][1][1], VDD_TRUNK[1], strap[3])
+    rect(top, "Metal4", VDD_TRUNK[0], strap[1], trunk[1], strap[3])
+    via(top, "Metal4", "Metal5", VDD_TRUNK[0], strap[1], VDD_TRUNK[1], strap[3], metals=False)
+    pin = rng["vdd"][1]
+    rect(top, "Metal4", VDD_TRUNK[0], pin[1], pin[2], pin[3])
+    via(top, "Metal4", "Metal5", VDD_TRUNK[0], pin[1], VDD_TRUNK[1], pin[3], metals=False)
+    pin = buf["vdd"][1]
+    level = box_in[3] + 7.0
+    rect(top, "Metal4", trunk[0], level - 1.0, trunk[1], strap[3])
+    rect(top, "Metal4", pin[0], level - 1.0, trunk[1], level + 1.0)
+    rect(top, "Metal4", pin[0], pin[1], pin[2], level + 1.0)
+    label(top, "Metal5", "vdd", sum(VDD_TRUNK) / 2, strap[1] - 5.0)
+
+    # VSS
+    # Left trunk on Metal3; the buffer's rail reaches the range switch's rail down the gap.
+    rail = rng["vss"][1]
+    rect(top, "Metal3", VSS_TRUNK[0], rail[1], VSS_TRUNK[1], bia["vss"][1][3])
+    rect(top, "Metal3", VSS_TRUNK[0], rail[1], rail[2], rail[3])
+    strap = inp["vss"][1]
+    rect(top, "Metal2", VSS_TRUNK[0], strap[1], strap[0], strap[3])
+    via(top, "Metal2", "Metal3", VSS_TRUNK[0], strap[1], VSS_TRUNK[1], strap[3], metals=False)
+    strap = bia["vss"][1]
+    rect(top, "Metal4", VSS_TRUNK[0], strap[1], strap[0], strap[3])
+    via(top, "Metal3", "Metal4", VSS_TRUNK[0], strap[1], VSS_TRUNK[1], strap[3], metals=False)
+    buffer_rail = buf["vss"][1]
+    drop = (buffer_rail[0], buffer_rail[0] + 3.0)
+    rect(top, "Metal3", drop[0], rail[1], drop[1], buffer_rail[3])
+    rect(top, "Metal3", rail[2], rail[1], drop[1], rail[3])
+    label(top, "Metal3", "vss", sum(VSS_TRUNK) / 2, rail[3] + 5.0)
+
+    # PORTS
+    # RF ports run out to the core's edges on their own metal.
+    for name in ("rfin", "lg_in", "g1", "s1"):
+        layer, (x0, y0, x1, y1) = inp[name]
+        rect(top, layer, LEFT, y0, x1, y1)
+        label(top, layer, name, LEFT + 1.0, (y0 + y1) / 2)
+    layer, (x0, y0, x1, y1) = rng["lowg"]
+    rect(top, layer, LEFT, y0, x1, y1)
+    label(top, layer, "lowg", LEFT + 1.0, (y0 + y1) / 2)
+    layer, (x0, y0, x1, y1) = buf["rfout"]
+    rfout_plate = plate(blocks["buffer"], "rfout")
+    y0 = max(y0, rfout_plate[1] + box_buf[1])
+    rect(top, "TopMetal1", x0, y0, trunk[1], y0 + 2.0)
+    label(top, "TopMetal1", "rfout", trunk[1] - 1.0, y0 + 1.0)
+    return top
+
+
+def main():
+    library = gdstk.Library("dewal_core")
+    draw(library)
+    out = devices.ROOT / "build" / "gds" / "dewal_core.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    print(f"layout: wrote {out.relative_to(devices.ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
