@@ -153,7 +153,8 @@ def wide_space(cell, rule):
             if gdstk.boolean(piece, other, "and", precision=1e-4):
                 continue
             space = facing(piece, other, rule.run) if rule.run else distance(piece, other)
-            if space is not None:
+            # Shapes that abut are one piece of metal, whatever the merge left of their edge.
+            if space is not None and space > 1e-3:
                 smallest = space if smallest is None else min(smallest, space)
     return len(pieces), smallest
 

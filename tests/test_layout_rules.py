@@ -114,3 +114,8 @@ def test_metal2_end_facing_a_long_strip_is_not_a_run(tmp_path):
     cell = rules.top_cell(write(tmp_path, [(10, 0, -3, 3.4, 0.96, 4.6), (10, 0, 1.19, 2.0, 1.39, 6.0)]))
     count, space = rules.wide_space(cell, rule)
     assert count == 1 and space == pytest.approx(0.23, abs=1e-6)
+
+
+def test_abutting_shapes_are_one_piece(tmp_path):
+    cell = rules.top_cell(write(tmp_path, [(8, 0, 0, 0, 4, 1.4), (8, 0, 1, -4, 1.16, 0), (8, 0, 2, -4, 2.16, 0)]))
+    assert rules.wide_space(cell, rules.WIDE[0]) == (1, None)
