@@ -11,13 +11,15 @@ Vlowg lowg_drive 0 pwl(0 0 1.3u 0 1.301u {vdd})
 Rlowg lowg_drive LOWG 1k
 
 * TONE WINDOWS
-* -30 dBm available from 50 ohm is 20 mV of EMF. Each window is 200 periods:
-* a second source of opposite sign starts exactly 200 periods later and cancels
-* the first, so the solver takes fine steps only while a tone is on.
+* -30 dBm available from 50 ohm is 20 mV of EMF. Each window is 60 periods:
+* a second source of opposite sign starts exactly 60 periods later and cancels
+* the first, so the solver takes fine steps only while a tone is on. The RF
+* networks settle within a nanosecond, so 20 periods are left to settle. The
+* 2 ns step limit keeps the solver from stepping over a whole window.
 Vtone_hi_on source mid1 dc 0 sin(0 20m 4e9 1.2u)
-Vtone_hi_off mid1 mid2 dc 0 sin(0 -20m 4e9 1.25u)
+Vtone_hi_off mid1 mid2 dc 0 sin(0 -20m 4e9 1.215u)
 Vtone_lo_on mid2 mid3 dc 0 sin(0 20m 4e9 1.8u)
-Vtone_lo_off mid3 0 dc 0 sin(0 -20m 4e9 1.85u)
+Vtone_lo_off mid3 0 dc 0 sin(0 -20m 4e9 1.815u)
 Rsource source RFIN 50
 
 Xdut RFIN RFOUT VDD 0 0 LOWG dewal
@@ -28,21 +30,21 @@ Rload RFOUT 0 50
 .save v(RFOUT) v(source)
 
 .control
-tran 10p 1.86u 0 50n
+tran 10p 1.816u 0 2n
 
-* DFT AT 4 GHZ OVER THE LAST 160 PERIODS OF EACH WINDOW
+* DFT AT 4 GHZ OVER THE LAST 40 PERIODS OF EACH WINDOW
 let out_cos = v(RFOUT)*cos(2*pi*4e9*time)
 let out_sin = v(RFOUT)*sin(2*pi*4e9*time)
 let src_cos = v(source)*cos(2*pi*4e9*time)
 let src_sin = v(source)*sin(2*pi*4e9*time)
-meas tran hi_out_cos integ out_cos from=1.21u to=1.25u
-meas tran hi_out_sin integ out_sin from=1.21u to=1.25u
-meas tran hi_src_cos integ src_cos from=1.21u to=1.25u
-meas tran hi_src_sin integ src_sin from=1.21u to=1.25u
-meas tran lo_out_cos integ out_cos from=1.81u to=1.85u
-meas tran lo_out_sin integ out_sin from=1.81u to=1.85u
-meas tran lo_src_cos integ src_cos from=1.81u to=1.85u
-meas tran lo_src_sin integ src_sin from=1.81u to=1.85u
+meas tran hi_out_cos integ out_cos from=1.205u to=1.215u
+meas tran hi_out_sin integ out_sin from=1.205u to=1.215u
+meas tran hi_src_cos integ src_cos from=1.205u to=1.215u
+meas tran hi_src_sin integ src_sin from=1.205u to=1.215u
+meas tran lo_out_cos integ out_cos from=1.805u to=1.815u
+meas tran lo_out_sin integ out_sin from=1.805u to=1.815u
+meas tran lo_src_cos integ src_cos from=1.805u to=1.815u
+meas tran lo_src_sin integ src_sin from=1.805u to=1.815u
 
 * transducer gain: output amplitude over half the EMF
 let gain_hi = 20*log10(2*sqrt(hi_out_cos^2 + hi_out_sin^2)/sqrt(hi_src_cos^2 + hi_src_sin^2))
