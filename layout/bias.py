@@ -53,27 +53,6 @@ def stack(cell, x, y, bottom, top, pad=0.4):
             rect(cell, metals[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
-def via_rows(cell, bottom, top, x0, y0, x1, y1):
-    """A via stack over the box like devices.via, with its rows of cuts at least 0.29 um apart.
-
-    Arrays over 3 x 3 cuts need that space in one direction (V1.b1 to V4.b1), and devices.via
-    spaces every array at 0.22 um both ways.
-    """
-    metals = devices.METALS
-    for level in range(metals.index(bottom), metals.index(top)):
-        name = ("Via1", "Via2", "Via3", "Via4", "TopVia1")[level]
-        size, space, below, above = CUT[name]
-        margin, rise = max(below, above), size + max(space, 0.29)
-        columns = int((x1 - x0 - 2 * margin + space) // (size + space))
-        rows = int((y1 - y0 - 2 * margin + rise - size) // rise)
-        for i in range(columns):
-            for j in range(rows):
-                x = (x0 + x1) / 2 + (i - (columns - 1) / 2) * (size + space)
-                cut(cell, name, x, (y0 + y1) / 2 + (j - (rows - 1) / 2) * rise)
-    for level in range(metals.index(bottom), metals.index(top) + 1):
-        rect(cell, metals[level], x0, y0, x1, y1)
-
-
 def track(cell, y, *xs):
     return rect(cell, "Metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
 
@@ -359,12 +338,12 @@ def draw(library, plan):
     sheet = x_caps["Cbn"] - 0.6
     rect(cell, "Metal5", sheet, y_caps["Cbn"] - 0.6, right - 0.4, y_vdd - 0.3)
     for x0, x1 in ((sheet, pin_bn - 2.0), (pin_bn + 2.0, pin_sf - 2.0), (pin_sf + 2.0, right - 0.4)):
-        via_rows(cell, "Metal4", "Metal5", x0, 0.3, x1, STRAP - 0.3)
+        devices.via(cell, "Metal4", "Metal5", x0, 0.3, x1, STRAP - 0.3)
         rect(cell, "Metal5", x0, 0.3, x1, y_caps["Cbn"] - 0.6)
 
     # top plates to their nets
     for name, xc, net in (("Cbn", pin_bn, "vbn"), ("Csf", pin_sf, "vsf")):
-        via_rows(cell, "Metal3", "TopMetal1", xc - PIN / 2, 4.3, xc + PIN / 2, 6.3)
+        devices.via(cell, "Metal3", "TopMetal1", xc - PIN / 2, 4.3, xc + PIN / 2, 6.3)
         rect(cell, "TopMetal1", xc - PIN / 2, 4.3, xc + PIN / 2, plates[name][1] + 0.5)
         trunk(cell, xc, 0.0, 6.1, PIN)
         cut(cell, "Via2", xc, Y_BOTTOM[net])
@@ -372,10 +351,10 @@ def draw(library, plan):
     x_lead = x_caps["Cb1"] + 5.0
     rect(cell, "TopMetal1", X_VB1 - PIN / 2, y_lead, x_lead + PIN / 2, y_lead + LEAD)
     rect(cell, "TopMetal1", x_lead - PIN / 2, y_lead, x_lead + PIN / 2, plates["Cb1"][1] + 0.5)
-    via_rows(cell, "Metal3", "TopMetal1", X_VB1 - PIN / 2, y_lead, X_VB1 + PIN / 2, y_lead + LEAD)
+    devices.via(cell, "Metal3", "TopMetal1", X_VB1 - PIN / 2, y_lead, X_VB1 + PIN / 2, y_lead + LEAD)
     y_lead = y_caps["Ccas"] + 10.0
     rect(cell, "TopMetal1", X_VCAS - PIN / 2, y_lead, plates["Ccas"][0] + 0.5, y_lead + PIN)
-    via_rows(cell, "Metal3", "TopMetal1", X_VCAS - PIN / 2, y_lead, X_VCAS + PIN / 2, y_lead + PIN)
+    devices.via(cell, "Metal3", "TopMetal1", X_VCAS - PIN / 2, y_lead, X_VCAS + PIN / 2, y_lead + PIN)
 
     # TRUNKS
     y_rfs = centre(pads["Rfs"])[1]
@@ -401,15 +380,15 @@ def draw(library, plan):
     # SUPPLY STRAPS
     # vss strap and ptap
     tap(cell, library, "ptap1", 0.5, area - 0.5, 1.0)
-    via_rows(cell, "Metal1", "Metal2", 0.0, 0.3, area, STRAP - 0.3)
+    devices.via(cell, "Metal1", "Metal2", 0.0, 0.3, area, STRAP - 0.3)
     for x0 in range(10, int(area) - 3, 10):
         if abs(x0 + 1.5 - x_vss) > 3.0:
-            via_rows(cell, "Metal2", "Metal4", x0, 0.3, x0 + 3.0, STRAP - 0.3)
-    via_rows(cell, "Metal2", "Metal4", x_vss - TRUNK / 2, 0.3, x_vss + TRUNK / 2, STRAP - 0.3)
+            devices.via(cell, "Metal2", "Metal4", x0, 0.3, x0 + 3.0, STRAP - 0.3)
+    devices.via(cell, "Metal2", "Metal4", x_vss - TRUNK / 2, 0.3, x_vss + TRUNK / 2, STRAP - 0.3)
     rect(cell, "Metal4", 0.0, 0.0, right, STRAP)
 
     # vdd strap
-    via_rows(cell, "Metal1", "Metal4", 0.0, y_vdd, area, height)
+    devices.via(cell, "Metal1", "Metal4", 0.0, y_vdd, area, height)
     rect(cell, "Metal4", 0.0, y_vdd, right, height)
 
     # PINS
