@@ -185,4 +185,48 @@ Bench run times
 
 The architecture allows, per corner at tt, 20 s for sp, 10 s for noise, 30 s for startup and
 60 s for function. ``.ci/run`` prints the measured wall time of every bench run from signoff's
-run folders, so a bench that outgrows its budget shows in every CI log.
+run folders, so a bench that outgrows its budget shows in every CI log. The extracted core has
+about 250 RF devices and 1.2 pF of wiring spread over many nodes, so each time step costs more.
+The times below are wall clock of single-threaded ngspice runs, read by ``design/bench_times.py``
+from ``signoff run signoff/dewal.toml`` on this machine (8 cores, every corner and sample at once).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Schematic, tt (s)
+     - Extracted, tt (s)
+     - Extracted, worst (s)
+     - Budget (s)
+   * - sp
+     - 4, and 4 for the circuit fault
+     - 1.2
+     - 6.7
+     - 9.0
+     - 20
+   * - noise
+     - 4
+     - 0.9
+     - 6.5
+     - 9.1
+     - 10
+   * - startup
+     - 14 (4 corners, 10 samples)
+     - 2.5
+     - 25.3
+     - 25.3
+     - 30
+   * - function
+     - 14 (4 corners, 10 samples)
+     - 28.5
+     - 81
+     - see below
+     - 60
+
+The function bench first took 5 minutes a run on the extracted core with its 200-period tone
+windows, and 117 s with 60-period windows. Its windows are now 40 periods, with the DFT over the
+last 20, which gave the same gain to 0.001 dB at tt and takes 81 s. That is still above the 60 s
+budget. The whole configuration's spec check took 283 s of wall time with the 60-period windows,
+well inside the 30 minutes that CI aims at, and about 36 minutes of CPU time in all, which keeps a
+2-core machine near 20 minutes.

@@ -30,47 +30,78 @@ the drain, so the gain drops by about 10 dB and the match holds. A source follow
 
 ## Results
 
-Every figure is from the schematic: transistors with junction areas, estimated wire loads and
-estimated MIM bottom plates, simulated in ngspice through `signoff run signoff/dewal.toml`. The
-core is not drawn yet, so no figure is from an extracted layout, and the model is not built, so
-no figure is from the model. Each figure is the worst over the four locked corners unless a
-corner is named.
+The core is drawn (layout/dewal_core.py) and every transistor row below is judged on its extracted
+netlist (Magic, capacitance only) inside the macro's coils and pads. The figures come from the whole
+`signoff run signoff/dewal.toml` on the extracted core at the four locked corners, and the mismatch
+rows from its ten fixed-seed samples at tt. The model is not built, so no figure is from the model.
+Each figure is the worst over the four corners unless a corner is named.
 
-| row | limit | result | worst corner |
+| row | limit | result (extracted) | worst corner |
 |---|---|---|---|
-| high-range S21, 3.1 to 5 GHz | at least 9 dB | 10.5 dB (12.8 dB at tt) | ss_hot |
-| S11, high range | at most -8 dB | -11.2 dB | ss_hot |
-| S11, low range | at most -8 dB | -12.0 dB | ss_hot |
-| high-range noise figure | at most 4.5 dB | 4.34 dB (3.44 dB at tt) | ss_hot |
-| low-range step at 4 GHz | 8 to 12 dB | 8.94 to 11.14 dB | ss_hot, ff_cold |
-| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.021 | ff_cold |
-| start-up to 3% of final drain current | at most 1 us | 0.51 us | ss_cold |
-| start-up under mismatch (10 samples, tt) | at most 1 us | 0.38 us | tt |
-| final input-stage current of the start-up run | at least 1 mA | 3.89 mA | ss_cold |
-| supply current | under 20 mA at tt | 15.6 mA | tt |
-| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 14.0 dB (16.0 dB at tt) | ss_hot |
-| the same under mismatch (10 samples, tt) | at least 9 dB | 15.6 dB | tt |
+| high-range S21, 3.1 to 5 GHz | at least 9 dB | 12.58 dB (14.69 dB at tt) | ss_hot |
+| S11, high range | at most -8 dB | -9.70 dB | ff_cold |
+| S11, low range | at most -8 dB | -12.91 dB | ss_hot |
+| high-range noise figure | at most 4.5 dB | 3.40 dB (2.61 dB at tt) | ss_hot |
+| low-range step at 4 GHz | 8 to 12 dB | 9.18 to 10.84 dB | ss_hot, ff_cold |
+| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.019 | ff_cold |
+| start-up to 3% of final drain current | at most 1 us | 0.57 us | ss_cold |
+| start-up under mismatch (10 samples, tt) | at most 1 us | 0.41 us | tt |
+| final input-stage current of the start-up run | at least 1 mA | 5.15 mA | ss_cold |
+| supply current | under 20 mA at tt | 17.45 mA | tt |
+| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 15.18 dB (16.83 dB at tt) | ss_hot |
+| the same under mismatch (10 samples, tt) | at least 9 dB | 16.36 dB | tt |
+| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 12.58 dB | ss_hot |
 | low-range IIP3 (model) | at least -5 dBm | not built | |
 | model against transistors, S21 at 4 GHz | within 1 dB | not built | |
 
-The stretch rows are met as well: 3.44 dB noise figure at tt against 3.5 dB, and S11 below
--10 dB in both ranges at every corner. The low range's single-tone sweep on transistors is
-recorded in [doc/low-range-linearity.md](doc/low-range-linearity.md).
+The stretch noise figure is met (2.61 dB at tt against 3.5 dB). The stretch S11 of -10 dB holds in the
+low range at every corner and in the high range at three corners; at ff_cold the high range reads
+-9.70 dB near 4.5 GHz, so that stretch row is missed. The low range's single-tone sweep on transistors
+is recorded in [doc/low-range-linearity.md](doc/low-range-linearity.md), from the schematic.
+
+## Layout
+
+![Dewal core layout](doc/layout.png)
+
+The core measures 282 by 246 um (0.069 mm2). The input stage sits in the middle with its ten M1 cells in
+two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above. The range
+switch is below it, the bias generator above and the buffer to the right. The coils and pads are outside
+the core. The bias block's PMOS mirror units and the beta multiplier's pair are interdigitated with
+dummies at both ends, and the vb1 replica sits at the bias block's lower edge, next to M1.
+
+`signoff run signoff/dewal_core.toml` gives zero DRC errors in the kit's deck and an LVS match, and the
+extracted wiring adds 1239 fF over the whole core. Our own measurement of two rules on the built GDS
+(`make rules`, layout/rules.py) reads:
+
+| rule | limit | measured |
+|---|---|---|
+| N+ active outside a well to a substrate tie, largest (LU.b) | at most 20 um | 15.0 um |
+| space beside Metal1 wider than 0.3 um | at least 0.22 um | 0.30 um |
+| space beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um | at least 0.24 um | 0.24 um (Metal3) |
+| space beside Metal2 to Metal5 with width and run above 10 um | at least 0.6 um | 0.6 um (Metal5) |
+| space beside TopMetal2 wider than 5 um over a run above 50 um | at least 5 um | no such neighbour |
+
+The re-centring for the extracted netlist, with the node sensitivities and every attempt, is in
+[doc/recentring.md](doc/recentring.md). The crossings of the specification's ranges, rerun on the
+extracted core, are in [doc/crossings.md](doc/crossings.md).
 
 ## Running it
 
 Two commands set up and run everything on a fresh machine of this project's kind (ngspice 45,
-the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` installed):
+KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` installed):
 
 ```
 python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the gm/ID tables (`make gmid`), runs the pytest cases of the RF measurement code
-(`make pytest`) and then `signoff run signoff/dewal.toml`, whole. `.ci/run` does the same on CI and
-also installs `make` and `rsync` through apt where they are missing, prints `signoff/pending` and
-prints each bench's run time.
+`make test` builds the gm/ID tables (`make gmid`), runs the pytest cases (`make pytest`), draws the
+core into build/gds/dewal_core.gds (`make layout`, which makes each kit PCell once with KLayout) and
+prints its rule figures (`make rules`), and then runs `signoff run` whole on both configurations,
+signoff/dewal_core.toml (the drawn core: DRC, LVS, extraction and its own S21 row) and
+signoff/dewal.toml (every row on the extracted core). `.ci/run` does the same on CI and also installs
+`make` and `rsync` through apt where they are missing, prints `signoff/pending` and prints each
+bench's run time.
 
 `signoff` is the project's sign-off tool and is needed to run the benches against the locked
 limits. Its last line decides: only SIGNOFF PASS is signed off. While rows or parts stand in
@@ -78,8 +109,10 @@ limits. Its last line decides: only SIGNOFF PASS is signed off. While rows or pa
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/dewal.toml BENCH --corner tt` (BENCH is sp, noise, startup or function).
-`make tone` runs the low range's 4 GHz single-tone sweep at tt, and `make tone-corners` at every
-corner. Neither runs in CI.
+`make tone` runs the low range's 4 GHz single-tone sweep at tt on the schematic, and
+`make tone-corners` at every corner. `make crossings` reruns the sp, noise and startup benches on the
+extracted core at the crossings of the specification's ranges and rewrites doc/crossings.md.
+`make layout-plot` redraws doc/layout.png from the built GDS. None of these runs in CI.
 
 ## Files
 
@@ -88,10 +121,11 @@ corner. Neither runs in CI.
 | ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
 | benches/ | ngspice decks: sp, noise, startup, function |
 | dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit |
-| design/ | gm/ID tables, the single-tone sweep, bench run times |
-| signoff/ | dewal.toml, the locked limits and the pending list |
-| tests/ | pytest cases; inputs we wrote are in tests/cases |
-| doc/ | the design review record, the linearity record and one note per design failure |
+| layout/ | the core's layout script (dewal_core.py) with one module a block, the kit PCell and wiring helpers, the rule measurement and the plot |
+| design/ | gm/ID tables, the single-tone sweep, the crossings run and its corners, bench run times |
+| signoff/ | dewal.toml and dewal_core.toml, the locked limits and the pending list |
+| tests/ | pytest cases; inputs we wrote are in tests/cases, planted faults in tests/faults |
+| doc/ | the design review record, the re-centring and crossings records, the linearity record, the layout plot and one note per design failure |
 
-The RF measurement code uses numpy and scikit-rf; the tests use pytest, and the sweep's plot uses
-matplotlib.
+The RF measurement code uses numpy and scikit-rf; the tests use pytest, the sweep's plot uses
+matplotlib, and the layout uses gdstk (the plot also uses KLayout's Python module).
