@@ -51,8 +51,10 @@ def run(config, corner, at):
         found = re.match(rf"({'|'.join(BENCHES)}) {corner}\b[^:]*: (.*)", line)
         if found:
             figures.update({key: float(value) for key, value in re.findall(r"(\w+)=([-+\d.e]+)", found[2])})
+    # signoff sim exits 1 when a row misses, even one bounded at tt only, so a finished run is
+    # told by its closing line and the figures it printed.
     missing = [name for name in ("s21_hi_min_db", "nf_hi_max_db", "settle_us") if name not in figures]
-    if done.returncode or missing:
+    if missing or "Not a sign-off." not in done.stdout:
         raise SystemExit(f"crossings: {' '.join(command)} failed (exit {done.returncode}, missing {missing})\n"
                          f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
     figures["mu"] = min(figures["mu_hi_min"], figures["mu_lo_min"])

@@ -92,7 +92,7 @@ def draw(library):
     # R_L mirrored under C_f, its d2 bar strapped up onto the plate on TopMetal1. The bar's own
     # stack keeps clear of C_f's Metal5 bottom plate, which is 0.6 um wider than the MIM.
     cf_plate = plate(blocks["input"], "d2")
-    load_top = cf_plate[1] - 0.24 - 0.6 - 1.0
+    load_top = cf_plate[1] - 0.24 - 0.6 - 1.0     # plate to MIM edge, MIM to Metal5 edge, 1 um clear
     lod, _ = place(top, blocks["load"], LOAD_X, load_top + blocks["load"].pins["d2"][1][1], mirror=True)
     bar = lod["d2"][1]
     rect(top, "TopMetal1", bar[0], bar[1], bar[2], cf_plate[1] + 2.0)

@@ -93,3 +93,21 @@ The loaded split copy with these sizes gave, at the four corners:
 | ff_cold | 14.60 | -13.7 / -12.9 | 11.29 | 1.020 | 2.39 |
 
 The start-up bench on the same copy settled in 0.55 us at worst (ss_cold) and drew 17.4 mA at tt.
+
+## After drawing
+
+On the extracted core every row was met at the four corners (README). The stretch S11 of -10 dB was
+missed in the high range at ff_cold only, -9.70 dB near 4.5 GHz, where the higher gain lowers the
+Miller resistance at the gate. We tried Lg on scratch copies with the extracted core, through
+`signoff sim signoff/dewal.toml sp noise --samples 0`:
+
+| Lg (nH) | S11 high at ff_cold (dB) | S11 high at tt (dB) | NF high at ss_hot (dB) |
+|---|---|---|---|
+| 2.30 | -9.42 | | |
+| 2.46 (as built) | -9.70 | -12.04 | 3.40 |
+| 2.60 | -9.93 | | |
+| 2.80 | -8.94 | -11.34 | 3.62 |
+| 3.00 | -8.43 | -10.71 | 3.78 |
+
+No value of Lg reaches -10 dB at ff_cold, and a larger Lg costs noise everywhere, so Lg stays at
+2.46 nH and the stretch row stays missed at that corner.

@@ -6,5 +6,5 @@ R_L landed 15 um too high. Its ld bar then lay on C_f's top plate, and LVS found
 top plates, that is ld shorted to d2.
 
 Fix: the plate is the largest TopMetal1 shape within 2 um of the pin. R_L now sits below C_f with
-1.84 um between its stack and C_f's Metal5 bottom plate, and a TopMetal1 strap joins its d2 bar to
+at least 1 um between its cell and C_f's Metal5 bottom plate, and a TopMetal1 strap joins its d2 bar to
 the plate.
