@@ -62,9 +62,11 @@ def plate(block, pin, reach=2.0):
     return max(found)[1]
 
 
-def stack(cell, bottom, top, box):
-    """Via stack over a box, metals included."""
-    via(cell, bottom, top, *box)
+def spur(cell, layer, trunk_layer, trunk, box, end=None):
+    """A wire on layer from a trunk on the core's left side to a box (to end, if given), with its via."""
+    rect(cell, layer, trunk[0], box[1], box[2] if end is None else end, box[3])
+    lower, upper = sorted((layer, trunk_layer), key=devices.METALS.index)
+    via(cell, lower, upper, trunk[0], box[1], trunk[1], box[3], metals=False)
 
 
 def draw(library):
@@ -147,11 +149,8 @@ def draw(library):
     # supply from the bias block's top strap through a Metal4 trunk on the right.
     strap = bia["vdd"][1]
     rect(top, "Metal5", VDD_TRUNK[0], rng["vdd"][1][1], VDD_TRUNK[1], strap[3])
-    rect(top, "Metal4", VDD_TRUNK[0], strap[1], trunk[1], strap[3])
-    via(top, "Metal4", "Metal5", VDD_TRUNK[0], strap[1], VDD_TRUNK[1], strap[3], metals=False)
-    pin = rng["vdd"][1]
-    rect(top, "Metal4", VDD_TRUNK[0], pin[1], pin[2], pin[3])
-    via(top, "Metal4", "Metal5", VDD_TRUNK[0], pin[1], VDD_TRUNK[1], pin[3], metals=False)
+    spur(top, "Metal4", "Metal5", VDD_TRUNK, strap, trunk[1])
+    spur(top, "Metal4", "Metal5", VDD_TRUNK, rng["vdd"][1])
     pin = buf["vdd"][1]
     level = box_in[3] + 7.0
     rect(top, "Metal4", trunk[0], level - 1.0, trunk[1], strap[3])
@@ -164,12 +163,8 @@ def draw(library):
     rail = rng["vss"][1]
     rect(top, "Metal3", VSS_TRUNK[0], rail[1], VSS_TRUNK[1], bia["vss"][1][3])
     rect(top, "Metal3", VSS_TRUNK[0], rail[1], rail[2], rail[3])
-    strap = inp["vss"][1]
-    rect(top, "Metal2", VSS_TRUNK[0], strap[1], strap[0], strap[3])
-    via(top, "Metal2", "Metal3", VSS_TRUNK[0], strap[1], VSS_TRUNK[1], strap[3], metals=False)
-    strap = bia["vss"][1]
-    rect(top, "Metal4", VSS_TRUNK[0], strap[1], strap[0], strap[3])
-    via(top, "Metal3", "Metal4", VSS_TRUNK[0], strap[1], VSS_TRUNK[1], strap[3], metals=False)
+    spur(top, "Metal2", "Metal3", VSS_TRUNK, inp["vss"][1], inp["vss"][1][0])
+    spur(top, "Metal4", "Metal3", VSS_TRUNK, bia["vss"][1], bia["vss"][1][0])
     buffer_rail = buf["vss"][1]
     drop = (buffer_rail[0], buffer_rail[0] + 3.0)
     rect(top, "Metal3", drop[0], rail[1], drop[1], buffer_rail[3])
