@@ -96,7 +96,7 @@ The start-up bench on the same copy settled in 0.55 us at worst (ss_cold) and dr
 
 ## After drawing
 
-On the extracted core every row was met at the four corners (README). The stretch S11 of -10 dB was
+On the extracted core every row was met at the four corners. The stretch S11 of -10 dB was
 missed in the high range at ff_cold only, -9.70 dB near 4.5 GHz, where the higher gain lowers the
 Miller resistance at the gate. We tried Lg on scratch copies with the extracted core, through
 `signoff sim signoff/dewal.toml sp noise --samples 0`:
@@ -110,4 +110,15 @@ Miller resistance at the gate. We tried Lg on scratch copies with the extracted 
 | 3.00 | -8.43 | -10.71 | 3.78 |
 
 No value of Lg reaches -10 dB at ff_cold, and a larger Lg costs noise everywhere, so Lg stays at
-2.46 nH and the stretch row stays missed at that corner.
+2.46 nH. The mismatch at ff_cold comes from the gate's Miller resistance, Rf/(1 - Av), which falls
+where the gain is highest, so a larger Rf was tried next, on scratch copies with the core redrawn:
+
+| R_f (kohm) | S11 high, worst (dB) | S11 low, worst (dB) | NF high at ss_hot (dB) | S21 high at ss_hot (dB) | step (dB) |
+|---|---|---|---|---|---|
+| 1.03 (first drawn) | -9.70 (ff_cold) | -12.91 | 3.40 | 12.58 | 9.18 to 10.84 |
+| 1.18 (l = 4.3 um) | -10.81 (ff_cold) | -12.41 | 3.34 | 12.55 | 9.27 to 11.06 |
+| 1.34 (l = 4.9 um) | -11.23 (ss_hot) | -12.03 | 3.29 | 12.52 | 9.33 to 11.21 |
+
+R_f is now 1.18 kohm. It meets the stretch S11 in both ranges at every corner and lowers the noise
+figure, at the cost of 0.22 dB of room under the step's upper limit at ff_cold. The larger 1.34 kohm
+would take more of that room for little more.
