@@ -26,5 +26,5 @@ XM2_2 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 
 * SHUNT FEEDBACK
 XCf d2 fb cap_cmim w=34.5u l=34.5u              ; 1.79 pF, blocks the d2 level from the gate
-XRf fb g1 vss rppd w=1u l=4.3u                  ; 1.18 kohm, Miller resistance flattens the input Q across the band; 1.03 kohm left S11 at -9.7 dB at ff_cold
+XRf fb g1 vss rppd w=1u l=4.3u                  ; 1.18 kohm, Miller resistance flattens the input Q across the band and holds S11 where the gain is highest
 .ends dewal_input
