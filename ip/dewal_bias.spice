@@ -6,6 +6,7 @@ XPa1 vgn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4   ; gm/ID 7.6 at L=1, 2.5 uA/u
 XPa2 vgn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 XPb1 vbp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 XPb2 vbp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+XP11 vb1 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4   ; feeds the vb1 replica in dewal_input
 
 * BETA MULTIPLIER
 * Ma is one M1 finger at M1's own density, so gm*R of the pair carries over to M1 and R_L.
@@ -30,13 +31,6 @@ XRb sb vss vss rppd w=2u l=11u                       ; 1.45 kohm, 100 uA per bra
 XMs1 start start vdd vdd sg13_lv_pmos w=2u l=1u ng=1   ; 7 uA diode, Vsg 0.64 V at tt
 XMs2 start vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1   ; 7 uA at tt, the only running cost
 XMs3 vbp start vgn vss sg13_lv_nmos w=1u l=0.13u ng=1  ; strong enough to leave zero state in 0.2 us at ss_cold
-
-* VB1 REPLICA
-* The M2 finger above holds the replica at M1's Vds. A plain diode sits up to 0.35 V higher,
-* and the short channel then leaves M1 10 to 20% below 60 replica currents.
-XP11 vb1 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-XM1r r1 vb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; three quarters of an M1 finger at 50 uA, so M1 runs at 67 uA a finger
-XM2r vb1 vcas r1 vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a quarter M2 finger, M2's 50 uA/um
 
 * VBN REPLICA
 XP41 vbn vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4

@@ -24,6 +24,13 @@ XM2_0 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1  ; 30 fingers at 
 XM2_1 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 XM2_2 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 
+* VB1 REPLICA
+* It sits beside M1 to share M1's gradients and temperature, and P11 in dewal_bias feeds it.
+* The M2 finger above holds the replica at M1's Vds. A plain diode sits up to 0.35 V higher,
+* and the short channel then leaves M1 10 to 20% below 60 replica currents.
+XM1r r1 vb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; three quarters of an M1 finger at 50 uA, so M1 runs at 67 uA a finger
+XM2r vb1 vcas r1 vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a quarter M2 finger, M2's 50 uA/um
+
 * SHUNT FEEDBACK
 XCf d2 fb cap_cmim w=34.5u l=34.5u              ; 1.79 pF, blocks the d2 level from the gate
 XRf fb g1 vss rppd w=1u l=3.7u                  ; 1.03 kohm, Miller resistance flattens the input Q across the band
