@@ -25,7 +25,7 @@ ROW_GAP = 5.0       # between cap rows, room for the vb1 lead
 X_VCAS, X_VB1 = 2.0, 5.5
 
 # Metal2 tracks under the bottom row
-Y_BOTTOM = {"vcas": 3.6, "vsf": 4.2, "vbn": 4.8, "start": 5.4, "vb1": 6.0}
+Y_BOTTOM = {"vcas": 3.6, "vsf": 4.2, "vbn": 4.8, "start": 5.4}
 
 
 # SHAPES
@@ -290,29 +290,13 @@ def draw(library, plan):
         stack(cell, x, centre(pads[name])[1], "Metal1", "Metal3")
 
     # BOTTOM ROW
-    # Replicas and sinks hang below their gate bars, so sources reach the vss strap straight down.
-    bottom_row = ("M1r", "M2r", "M4r", "Mcs", "Mfs", "Ms2")
+    # M4r and the sinks hang below their gate bar, so sources reach the vss strap straight down.
+    # The vb1 replica is drawn beside M1 in dewal_input.
+    bottom_row = ("M4r", "Mcs", "Mfs", "Ms2")
     y_replica = max(Y_BOTTOM.values()) + 1.0 + max(parts["X" + name]["w"] for name in bottom_row) * 1e6
 
     def hang(name, x):
         return Mos(cell, kit(name), x, y_replica - parts["X" + name]["w"] * 1e6)
-
-    m1r, m2r = hang("M1r", X_VB1 + 2.5), hang("M2r", X_VB1 + 4.0)
-    riser(cell, m1r, 0, -1, STRAP - 0.5, cuts=False)
-    y_jump = m1r.y0 - 0.6
-    rect(cell, "Metal1", m1r.strips[1] - RISER / 2, m1r.y0, m1r.strips[1] + RISER / 2, y_jump)
-    rect(cell, "Metal1", m2r.strips[0] - RISER / 2, m2r.y0, m2r.strips[0] + RISER / 2, y_jump)
-    rect(cell, "Metal1", m1r.strips[1] - RISER / 2, y_jump - 0.26, m2r.strips[0] + RISER / 2, y_jump)
-    riser(cell, m2r, 1, -1, Y_BOTTOM["vb1"])
-    track(cell, Y_BOTTOM["vb1"], X_VB1, m2r.strips[1])
-
-    y_m1r = gate_bar(cell, [m1r], +1)
-    stack(cell, m1r.gate, y_m1r, "Metal1", "Metal2")
-    track(cell, y_m1r, X_VB1, m1r.gate)
-    y_m2r = gate_bar(cell, [m2r], +1)
-    stack(cell, m2r.gate, y_m2r, "Metal1", "Metal2")
-    rect(cell, "Metal2", m2r.gate - 0.2, y_m2r - 0.15, m2r.gate + 0.2, y_m2r + 0.9)
-    track(cell, y_m2r + 0.9, X_VCAS, m2r.gate)
 
     # vbn sinks and M4r
     sinks = {name: hang(name, x_start - 12.0 + 1.5 * k) for k, name in enumerate(("M4r", "Mcs", "Mfs", "Ms2"))}
@@ -359,8 +343,8 @@ def draw(library, plan):
     # TRUNKS
     y_rfs = centre(pads["Rfs"])[1]
     trunks = [
-        (X_VCAS, 0.0, y_vcas, PIN, [Y_BOTTOM["vcas"], y_m2r + 0.9, y_vcas]),
-        (X_VB1, 0.0, y_vb1, PIN, [Y_BOTTOM["vb1"], y_m1r, y_vb1]),
+        (X_VCAS, 0.0, y_vcas, PIN, [Y_BOTTOM["vcas"], y_vcas]),
+        (X_VB1, 0.0, y_vb1, PIN, [y_vb1]),
         (x_vss, STRAP / 2, y_ss, TRUNK, [y_ss]),
         (x_vgn, y_gate, y_vgn, TRUNK, [y_gate, y_gn, y_vgn]),
         (x_vbp, y_bp, y_vbp, TRUNK, [y_bp, y_vbp]),

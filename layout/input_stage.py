@@ -22,6 +22,11 @@ VSS_STRAP = 2.0
 EDGE = 3.0                   # M1's rows from the left edge
 G1_BAR = 1.8
 
+# VB1 REPLICA
+REPLICA_LINE = 0.55          # vb1 riser's centre left of the spine
+REPLICA_GATE = 0.25          # gate contact's centre beyond the poly end
+REPLICA_PITCH = 1.41         # M1r to M2r
+
 
 def draw(library, plan):
     """{'dewal_input': Block, 'dewal_load': Block}; plan['M1'] and plan['M2'] are (cells, fingers)."""
@@ -250,6 +255,14 @@ def _input(library, plan, netlist):
     rect(top, "Metal2", vb1[0] - 0.2, vb1[1], vb1[2] + 0.2, height)
     pins["vb1"] = ("Metal2", (vb1[0] - 0.2, height - 1.0, vb1[2] + 0.2, height))
 
+    # VB1 REPLICA
+    # M1r and M2r sit right of M1's upper row. vb1 comes down to them on Metal2 between C_in and the
+    # spine, and vcas crosses the g1 riser on Metal3.
+    line = res_x - REPLICA_LINE
+    contact = _replica(library, top, netlist, m1_rows, line, vcas)
+    rect(top, "Metal2", line - 0.15, contact - 0.15, line + 0.15, vb1[3])
+    rect(top, "Metal2", line - 0.15, vb1[1], vb1[0], vb1[3])
+
     # C_in: rfin on the top plate, lg_in on the bottom plate, both on TopMetal1 at the left edge
     plate = _plate(c_in, in_origin)
     pins["rfin"] = ("TopMetal1", rect(top, "TopMetal1", 0.0, mim_y + 20.0, plate[0] + 1.0, mim_y + 30.0))
@@ -272,6 +285,73 @@ def _input(library, plan, netlist):
         label(top, layer, name.split("@")[0], (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     library.add(top)
     return Block(top, pins)
+
+
+def _replica(library, top, netlist, m1_rows, line, vcas):
+    """M1r with M2r above it, their gates along x like M1's fingers; returns the y of M1r's gate contact.
+
+    line is the x of the vb1 riser, which the caller draws.
+    """
+    y = m1_rows["top"] + 1.0
+    right = line - REPLICA_GATE - 0.18          # the kit's poly runs 0.18 um past Activ
+    m1r = _turned(library, top, netlist["XM1r"], right, y)
+    m2r = _turned(library, top, netlist["XM2r"], right, y + REPLICA_PITCH)
+
+    # M1r: gate up to the vb1 riser, source down to the vss strap
+    _, contact = _gate_contact(top, m1r["gate"], +1)
+    source = m1r["source"]
+    rect(top, "Metal1", source[0], VSS_STRAP - 0.5, source[0] + 0.4, source[3])
+
+    # r1: M1r's drain to M2r's source
+    drain, source = m1r["drain"], m2r["source"]
+    rect(top, "Metal1", source[0] + 0.2, drain[1], source[0] + 0.5, source[3])
+
+    # M2r: drain out to the vb1 riser, gate over to the vcas riser
+    drain = m2r["drain"]
+    middle = (drain[1] + drain[3]) / 2
+    rect(top, "Metal1", drain[2], drain[1], line + 0.15, drain[3])
+    rect(top, "Metal1", line - 0.15, middle - 0.15, line + 0.15, middle + 0.15)
+    cuts(top, "Via1", line - 0.095, middle - 0.095, line + 0.095, middle + 0.095)
+    x, level = _gate_contact(top, m2r["gate"], -1)
+    via(top, "Metal2", "Metal3", x - 0.2, level - 0.2, x + 0.2, level + 0.2)
+    rect(top, "Metal3", x - 0.2, level - 0.2, vcas[1], level + 0.2)
+    cuts(top, "Via2", vcas[0] + 0.1, level - 0.1, vcas[1] - 0.1, level + 0.1)
+    return contact
+
+
+def _turned(library, top, device, right, y):
+    """A kit nmos turned a quarter turn, its Activ's lower right corner at (right, y).
+
+    Returns its strips and gate finger, the lower strip taken as the source.
+    """
+    cell = kit_cell(library, "nmos", w=um(device["w"]), l=um(device["l"]), ng=int(device["ng"]))
+    (x0, y0), (x1, y1) = max((polygon.bounding_box() for polygon in cell.polygons
+                              if (polygon.layer, polygon.datatype) == LAYER["Activ"]),
+                             key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+    origin = (right + y0, y - x0)
+    top.add(gdstk.Reference(cell, origin, rotation=math.pi / 2))
+
+    def turn(box):
+        (a, b), (c, d) = box
+        return origin[0] - d, origin[1] + a, origin[0] - b, origin[1] + c
+
+    strips = sorted((turn(polygon.bounding_box()) for polygon in cell.polygons
+                     if (polygon.layer, polygon.datatype) == LAYER["Metal1"]), key=lambda box: box[1])
+    finger = next(turn(polygon.bounding_box()) for polygon in cell.polygons
+                  if (polygon.layer, polygon.datatype) == LAYER["GatPoly"])
+    return {"source": strips[0], "drain": strips[-1], "gate": finger}
+
+
+def _gate_contact(top, finger, side):
+    """Poly pad, contact and Via1 past one end of a gate finger along x (+1 right); returns the Via1 centre."""
+    level = (finger[1] + finger[3]) / 2
+    end = finger[2] if side > 0 else finger[0]
+    x = end + side * REPLICA_GATE
+    rect(top, "GatPoly", end - side * 0.08, level - 0.15, x + side * 0.22, level + 0.15)
+    rect(top, "Cont", x - 0.08, level - 0.08, x + 0.08, level + 0.08)
+    rect(top, "Metal1", x - side * 0.15, level - 0.15, x + side * 0.2, level + 0.15)
+    cuts(top, "Via1", x - 0.095, level - 0.095, x + 0.095, level + 0.095)
+    return x, level
 
 
 def _ends(resistor, origin):
