@@ -67,7 +67,9 @@ The core measures 282 by 246 um (0.069 mm2). The input stage sits in the middle 
 two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above. The range
 switch is below it, the bias generator above and the buffer to the right. The coils and pads are outside
 the core. The bias block's PMOS mirror units and the beta multiplier's pair are interdigitated with
-dummies at both ends, and the vb1 replica sits at the bias block's lower edge, next to M1.
+dummies at both ends. The vb1 replica (M1r with its cascode M2r) is drawn in the input stage, right of
+M1's upper row, with its gate running the same way as M1's fingers, so that it sees M1's gradients and
+temperature.
 
 `signoff run signoff/dewal_core.toml` gives zero DRC errors in the kit's deck and an LVS match, and the
 extracted wiring adds 1239 fF over the whole core. Our own measurement of two rules on the built GDS
@@ -75,7 +77,7 @@ extracted wiring adds 1239 fF over the whole core. Our own measurement of two ru
 
 | rule | limit | measured |
 |---|---|---|
-| N+ active outside a well to a substrate tie, largest (LU.b) | at most 20 um | 15.0 um |
+| N+ active outside a well to a substrate tie, largest (LU.b) | at most 20 um | 14.4 um |
 | space beside Metal1 wider than 0.3 um | at least 0.22 um | 0.30 um |
 | space beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um | at least 0.24 um | 0.24 um (Metal3) |
 | space beside Metal2 to Metal5 with width and run above 10 um | at least 0.6 um | 0.6 um (Metal5) |
