@@ -29,7 +29,7 @@ XM2_2 d2 vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=10 rfmode=1
 * The M2 finger above holds the replica at M1's Vds. A plain diode sits up to 0.35 V higher,
 * and the short channel then leaves M1 10 to 20% below 60 replica currents.
 XM1r r1 vb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; three quarters of an M1 finger at 50 uA, so M1 runs at 67 uA a finger
-XM2r vb1 vcas r1 vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a quarter M2 finger, M2's 50 uA/um
+XM2r vb1 vcas r1 vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a quarter M2 finger at 50 uA/um, near M2's 58
 
 * SHUNT FEEDBACK
 XCf d2 fb cap_cmim w=34.5u l=34.5u              ; 1.79 pF, blocks the d2 level from the gate
