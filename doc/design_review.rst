@@ -202,31 +202,32 @@ from ``signoff run signoff/dewal.toml`` on this machine (8 cores, every corner a
    * - sp
      - 4, and 4 for the circuit fault
      - 1.2
-     - 6.7
-     - 9.0
+     - 8.7
+     - 9.2
      - 20
    * - noise
      - 4
      - 0.9
-     - 6.5
      - 9.1
+     - 11.3
      - 10
    * - startup
      - 14 (4 corners, 10 samples)
      - 2.5
-     - 25.3
-     - 25.3
+     - 24.2
+     - 24.2
      - 30
    * - function
      - 14 (4 corners, 10 samples)
      - 28.5
-     - 81
-     - see below
+     - 79.0
+     - 90.0
      - 60
 
 The function bench first took 5 minutes a run on the extracted core with its 200-period tone
 windows, and 117 s with 60-period windows. Its windows are now 40 periods, with the DFT over the
-last 20, which gave the same gain to 0.001 dB at tt and takes 81 s. That is still above the 60 s
-budget. The whole configuration's spec check took 283 s of wall time with the 60-period windows,
-well inside the 30 minutes that CI aims at, and about 36 minutes of CPU time in all, which keeps a
-2-core machine near 20 minutes.
+last 20, which gave the same gain to 0.001 dB at tt and takes 79 s, still above its 60 s budget.
+The slowest noise run took 11.3 s against 10 s. In the whole run of ``signoff/dewal.toml`` the spec check
+took 211 s of wall time and its fault 13 s, well inside the 30 minutes that CI aims at. Adding the run
+times above gives about 30 minutes of CPU time for that configuration, so a 2-core machine would need
+about a quarter of an hour for it; that figure is counted, not measured.

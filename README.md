@@ -38,26 +38,27 @@ Each figure is the worst over the four corners unless a corner is named.
 
 | row | limit | result (extracted) | worst corner |
 |---|---|---|---|
-| high-range S21, 3.1 to 5 GHz | at least 9 dB | 12.58 dB (14.69 dB at tt) | ss_hot |
-| S11, high range | at most -8 dB | -9.70 dB | ff_cold |
-| S11, low range | at most -8 dB | -12.91 dB | ss_hot |
-| high-range noise figure | at most 4.5 dB | 3.40 dB (2.61 dB at tt) | ss_hot |
-| low-range step at 4 GHz | 8 to 12 dB | 9.18 to 10.84 dB | ss_hot, ff_cold |
+| high-range S21, 3.1 to 5 GHz | at least 9 dB | 12.55 dB (14.66 dB at tt) | ss_hot |
+| S11, high range | at most -8 dB | -10.81 dB | ff_cold |
+| S11, low range | at most -8 dB | -12.40 dB | ss_hot |
+| high-range noise figure | at most 4.5 dB | 3.34 dB (2.55 dB at tt) | ss_hot |
+| low-range step at 4 GHz | 8 to 12 dB | 9.27 to 11.06 dB | ss_hot, ff_cold |
 | Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.019 | ff_cold |
 | start-up to 3% of final drain current | at most 1 us | 0.57 us | ss_cold |
 | start-up under mismatch (10 samples, tt) | at most 1 us | 0.41 us | tt |
 | final input-stage current of the start-up run | at least 1 mA | 5.15 mA | ss_cold |
 | supply current | under 20 mA at tt | 17.45 mA | tt |
-| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 15.18 dB (16.83 dB at tt) | ss_hot |
-| the same under mismatch (10 samples, tt) | at least 9 dB | 16.36 dB | tt |
-| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 12.58 dB | ss_hot |
+| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 15.42 dB (17.13 dB at tt) | ss_hot |
+| the same under mismatch (10 samples, tt) | at least 9 dB | 16.74 dB | tt |
+| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 12.55 dB | ss_hot |
 | low-range IIP3 (model) | at least -5 dBm | not built | |
 | model against transistors, S21 at 4 GHz | within 1 dB | not built | |
 
-The stretch noise figure is met (2.61 dB at tt against 3.5 dB). The stretch S11 of -10 dB holds in the
-low range at every corner and in the high range at three corners; at ff_cold the high range reads
--9.70 dB near 4.5 GHz, so that stretch row is missed. The low range's single-tone sweep on transistors
-is recorded in [doc/low-range-linearity.md](doc/low-range-linearity.md), from the schematic.
+The thinnest margins are Mu (1.019 at ff_cold, at 0.1 GHz, where both AC-coupled ports are nearly
+reactive) and the step's upper limit (11.06 dB at ff_cold against 12 dB). The stretch rows are met as
+well: 2.55 dB noise figure at tt against 3.5 dB, and S11 at most -10.81 dB in both ranges at every
+corner. The low range's single-tone sweep on transistors is recorded in
+[doc/low-range-linearity.md](doc/low-range-linearity.md), from the schematic.
 
 ## Layout
 

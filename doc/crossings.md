@@ -16,10 +16,10 @@ These move a locked corner's supply or temperature, for example
 
 | crossing | S21 high, lowest (dB) | S11 high / low (dB) | step at 4 GHz (dB) | Mu lowest | NF high (dB) | settle (us) | idd (mA) |
 |---|---|---|---|---|---|---|---|
-| slow, cold, 1.32 V | 14.74 | -12.6 / -14.4 | 10.26 | 1.037 | 2.17 | 0.497 | 14.1 |
-| slow, hot, 1.32 V | 13.76 | -13.3 / -13.7 | 9.53 | 1.039 | 3.22 | 0.433 | 17.7 |
-| fast, hot, 1.08 V | 13.68 | -12.6 / -14.8 | 9.72 | 1.022 | 3.20 | 0.289 | 21.7 |
-| fast, hot, 1.32 V | 14.71 | -10.6 / -14.4 | 9.87 | 1.020 | 3.02 | 0.246 | 25.6 |
+| slow, cold, 1.32 V | 14.68 | -13.8 / -13.8 | 10.39 | 1.037 | 2.12 | 0.498 | 14.1 |
+| slow, hot, 1.32 V | 13.73 | -13.3 / -13.1 | 9.63 | 1.039 | 3.16 | 0.432 | 17.7 |
+| fast, hot, 1.08 V | 13.67 | -14.0 / -14.2 | 9.87 | 1.022 | 3.12 | 0.287 | 21.7 |
+| fast, hot, 1.32 V | 14.70 | -11.7 / -15.0 | 10.03 | 1.020 | 2.95 | 0.245 | 25.6 |
 
 The supply current is bounded at tt only.
 
@@ -31,7 +31,7 @@ design/crossings.toml, where slow MOS meets low-value passives and fast MOS high
 
 | crossing | S21 high, lowest (dB) | S11 high / low (dB) | step at 4 GHz (dB) | Mu lowest | NF high (dB) | settle (us) | idd (mA) |
 |---|---|---|---|---|---|---|---|
-| slow MOS, low-value passives, -40 C, 1.08 V | 14.91 | -11.1 / -15.3 | 10.74 | 1.024 | 2.18 | 0.440 | 15.5 |
-| slow MOS, low-value passives, 105 C, 1.08 V | 13.29 | -13.0 / -13.8 | 10.01 | 1.024 | 3.36 | 0.357 | 19.1 |
-| fast MOS, high-value passives, -40 C, 1.32 V | 14.97 | -12.9 / -15.1 | 9.99 | 1.032 | 2.12 | 0.439 | 16.6 |
-| fast MOS, high-value passives, 105 C, 1.08 V | 12.89 | -14.1 / -13.5 | 8.92 | 1.036 | 3.29 | 0.379 | 17.4 |
+| slow MOS, low-value passives, -40 C, 1.08 V | 14.87 | -12.3 / -14.6 | 10.95 | 1.024 | 2.13 | 0.441 | 15.5 |
+| slow MOS, low-value passives, 105 C, 1.08 V | 13.27 | -13.2 / -13.2 | 10.18 | 1.024 | 3.28 | 0.356 | 19.1 |
+| fast MOS, high-value passives, -40 C, 1.32 V | 14.92 | -14.3 / -14.5 | 10.11 | 1.032 | 2.08 | 0.437 | 16.6 |
+| fast MOS, high-value passives, 105 C, 1.08 V | 12.87 | -12.8 / -13.0 | 9.00 | 1.036 | 3.23 | 0.377 | 17.4 |
