@@ -231,3 +231,7 @@ The slowest noise run took 11.3 s against 10 s. In the whole run of ``signoff/de
 took 211 s of wall time and its fault 13 s, well inside the 30 minutes that CI aims at. Adding the run
 times above gives about 30 minutes of CPU time for that configuration, so a 2-core machine would need
 about a quarter of an hour for it; that figure is counted, not measured.
+
+Run times vary from run to run. In a later ``.ci/run`` in a fresh clone, the same benches took 101 s
+for function at tt (127 s at worst), 11.5 s for noise, 10.4 s for sp and 24.6 s for startup (35.7 s at
+worst), and ``make test`` took 454 s in all, PCells, pytest and both configurations included.

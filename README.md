@@ -58,7 +58,9 @@ The thinnest margins are Mu (1.019 at ff_cold, at 0.1 GHz, where both AC-coupled
 reactive) and the step's upper limit (11.06 dB at ff_cold against 12 dB). The stretch rows are met as
 well: 2.55 dB noise figure at tt against 3.5 dB, and S11 at most -10.81 dB in both ranges at every
 corner. The low range's single-tone sweep on transistors is recorded in
-[doc/low-range-linearity.md](doc/low-range-linearity.md), from the schematic.
+[doc/low-range-linearity.md](doc/low-range-linearity.md), from the schematic as it stood before the
+re-centring for the drawn core; it is to be rerun on the extracted core with the model, which is
+pending.
 
 ## Layout
 
