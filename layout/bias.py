@@ -3,7 +3,7 @@ import math
 import gdstk
 
 import devices
-from devices import CUT, LAYER, Block, kit_cell, label, rect, um
+from devices import CUT, Block, boxes, kit_cell, label, rect, um
 
 PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 
@@ -29,16 +29,6 @@ Y_BOTTOM = {"vcas": 3.6, "vsf": 4.2, "vbn": 4.8, "start": 5.4}
 
 
 # SHAPES
-def boxes(kit, layer):
-    number, datatype = LAYER[layer]
-    found = []
-    for polygon in kit.polygons:
-        if (polygon.layer, polygon.datatype) == (number, datatype):
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-    return found
-
-
 def cut(cell, layer, x, y):
     size = CUT[layer][0] if layer in CUT else 0.16
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)

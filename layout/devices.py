@@ -154,6 +154,14 @@ def via(cell, bottom, top, x0, y0, x1, y1, margin=None, metals=True):
         rect(cell, METALS[level], x0, y0, x1, y1)
 
 
+def boxes(cell, layer):
+    """Bounding boxes (x0, y0, x1, y1) of a cell's own shapes on a named layer, snapped, bottom to top."""
+    number, datatype = LAYER[layer]
+    found = {tuple(snap(value) for corner in polygon.bounding_box() for value in corner)
+             for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)}
+    return sorted(found, key=lambda box: (box[1], box[0]))
+
+
 # BLOCKS
 @dataclass
 class Block:

@@ -2,7 +2,7 @@ import math
 
 import gdstk
 
-from devices import LAYER, ROOT, Block, cuts, kit_cell, label, rect, schematic, um, via
+from devices import LAYER, ROOT, Block, boxes, cuts, kit_cell, label, rect, schematic, um, via
 
 # RFNMOS CELL
 # Edges inside the kit's rfnmos cell from its lower left corner (um).
@@ -67,12 +67,6 @@ def _place(top, device, x, y):
 def _size(device):
     (x0, y0), (x1, y1) = device.bounding_box()
     return x1 - x0, y1 - y0
-
-
-def _shape(device, layer):
-    """Bounding box of a device's first shape on a layer."""
-    return next(polygon.bounding_box() for polygon in device.polygons
-                if (polygon.layer, polygon.datatype) == LAYER[layer])
 
 
 # MIRRORED ROWS
@@ -364,7 +358,7 @@ def _ends(resistor, origin):
 
 def _plate(capacitor, origin):
     """The TopMetal1 top plate of a placed MIM."""
-    (x0, y0), (x1, y1) = _shape(capacitor, "TopMetal1")
+    x0, y0, x1, y1 = boxes(capacitor, "TopMetal1")[0]
     return x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1]
 
 
@@ -379,7 +373,7 @@ def _load(library, device):
     # substrate tie on the left, then the resistor with d2 below it and ld above it
     tie = kit_cell(library, "ptap1", w="0.6u", l=um((height + 2 * pad + gap) * 1e-6))
     tie_x, tie_y = _place(top, tie, 0.0, 0.0)
-    (x0, y0), (x1, y1) = _shape(tie, "Metal1")
+    x0, y0, x1, y1 = boxes(tie, "Metal1")[0]
     pins = {"vss": ("Metal1", (tie_x + x0, tie_y + y0, tie_x + x1, tie_y + y1))}
     origin = (tie_x + 1.6, tie_y + pad + gap)
     top.add(gdstk.Reference(resistor, origin))

@@ -3,22 +3,12 @@ from types import SimpleNamespace
 
 import gdstk
 
-from devices import CUT, LAYER, METALS, kit_cell, rect, snap, um, via
+from devices import CUT, LAYER, METALS, boxes, kit_cell, rect, snap, um, via
 
 PLATE = 0.6    # Metal5 around a MIM (MIM.c), also kept between plates
 
 
 # SHAPES
-def _boxes(cell, layer):
-    number, datatype = LAYER[layer]
-    found = set()
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == (number, datatype):
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.add(tuple(snap(value) for value in (x0, y0, x1, y1)))
-    return sorted(found, key=lambda box: (box[1], box[0]))
-
-
 def _turn(box, rotation, x, y):
     """A box in a reference's frame, turned by a multiple of 90 degrees and moved."""
     x0, y0, x1, y1 = box
@@ -59,7 +49,7 @@ def rf_transistor(library, cell, size, fingers, x, y):
     (left, bottom), (right, top) = device.bounding_box()
     return SimpleNamespace(
         box=_turn((left, bottom, right, top), 0, x, y),
-        strips=[_turn(box, 0, x, y) for box in _boxes(device, "Metal2")],
+        strips=[_turn(box, 0, x, y) for box in boxes(device, "Metal2")],
         gate=rings[LAYER["Metal1"]],
         guard=rings[LAYER["Activ"]])
 
@@ -104,8 +94,8 @@ def device_shapes(library, cell, pcell, x, y, rotation=0, **params):
     (left, bottom), (right, top) = device.bounding_box()
     return SimpleNamespace(
         box=_turn((left, bottom, right, top), rotation, x, y),
-        metal1=[_turn(box, rotation, x, y) for box in _boxes(device, "Metal1")],
-        poly=[_turn(box, rotation, x, y) for box in _boxes(device, "GatPoly")])
+        metal1=[_turn(box, rotation, x, y) for box in boxes(device, "Metal1")],
+        poly=[_turn(box, rotation, x, y) for box in boxes(device, "GatPoly")])
 
 
 def resistor(library, cell, pcell, size, x, y, rotation=0):
@@ -140,7 +130,7 @@ def capacitor(library, cell, size, x, y):
     """A cap_cmim with its MIM's lower left at (x, y); returns the MIM, Metal5 and TopMetal1 boxes."""
     device = kit_cell(library, "cmim", w=um(size["w"]), l=um(size["l"]))
     place(cell, device, x, y)
-    return SimpleNamespace(**{name.lower(): _turn(_boxes(device, name)[0], 0, x, y)
+    return SimpleNamespace(**{name.lower(): _turn(boxes(device, name)[0], 0, x, y)
                               for name in ("MIM", "Metal5", "TopMetal1")})
 
 
