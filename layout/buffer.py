@@ -1,8 +1,8 @@
 import gdstk
 
-from devices import ROOT, Block, kit_cell, label, rect, schematic, um, via
+from devices import ROOT, Block, kit_cell, label, rect, rf_plan, rf_size, schematic, um, via
 from kit_wiring import (PLATE, capacitor, centre_x, centre_y, contact_up, device_shapes, place, resistor, rf_gate,
-                        rf_guard, rf_plan, rf_size, rf_strap, rf_transistor, stack)
+                        rf_guard, rf_strap, rf_transistor, stack)
 
 RAIL = 3.0      # vss rail along the bottom edge
 PIN = 2.0       # depth of a pin box

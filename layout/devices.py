@@ -37,8 +37,6 @@ CUT = {
 }
 # Past 3 x 3 cuts, Via1 to Via4 must be 0.29 um apart in one direction (V1.b1 to V4.b1).
 ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
-             "TopMetal1": 1.64, "TopMetal2": 2.00}
 GRID = 0.005
 
 
@@ -169,11 +167,6 @@ class Block:
     cell: gdstk.Cell
     pins: dict = field(default_factory=dict)
 
-    def pin(self, name, at=(0.0, 0.0)):
-        """(layer, box) of a port, shifted by the block's placement."""
-        layer, (x0, y0, x1, y1) = self.pins[name]
-        return layer, (x0 + at[0], y0 + at[1], x1 + at[0], y1 + at[1])
-
 
 # SCHEMATIC SIZES
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -202,6 +195,25 @@ def schematic(path):
                   (word.split("=", 1) for word in words[1:] if "=" in word)}
         devices[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], **values}
     return devices
+
+
+# RF CELL PLAN
+def _instances(sizes, name):
+    return [size for instance, size in sizes.items() if instance == f"X{name}" or instance.startswith(f"X{name}_")]
+
+
+def rf_size(sizes, plan, name):
+    """Schematic size of one RF device, checked against the integrator's cell plan."""
+    cells, fingers = plan[name]
+    found = _instances(sizes, name)
+    if len(found) != cells or any(size["ng"] != fingers or size["w"] != found[0]["w"] for size in found):
+        raise ValueError(f"{name}: the plan {plan[name]} does not match the schematic")
+    return found[0]
+
+
+def rf_plan(sizes, *names):
+    """The RF cell plan that the schematic implies, to draw a block on its own."""
+    return {name: (len(_instances(sizes, name)), int(_instances(sizes, name)[0]["ng"])) for name in names}
 
 
 def um(value):

@@ -31,7 +31,7 @@ LOAD_X = 66.0                   # R_L in the free corner under C_f
 LEFT = -30.0
 VSS_TRUNK = (-29.0, -25.0)      # Metal3 down the left side
 VDD_TRUNK = (-24.0, -21.0)      # Metal5 down the left side
-LD_WIRE = (83.2, 84.84)         # TopMetal1 down the gap right of the input
+LD_WIRE = (2.7, 4.34)           # TopMetal1 down the gap right of the input, from its edge
 
 
 def place(top, block, x, y, mirror=False):
@@ -123,9 +123,10 @@ def draw(library):
     rect(top, "TopMetal1", cf_plate[2] - 1.0, min(d2_in[1], d2_buf[1]), middle, max(d2_in[3], d2_buf[3]))
     rect(top, "TopMetal1", middle - 1.0, d2_buf[1], d2_buf[2], d2_buf[3])
     ld = lod["ld"][1]
-    rect(top, "TopMetal1", ld[0], ld[1], LD_WIRE[1], ld[3])
-    rect(top, "TopMetal1", LD_WIRE[0], bottom, LD_WIRE[1], ld[3])
-    label(top, "TopMetal1", "ld", sum(LD_WIRE) / 2, bottom + 1.0)
+    ld_wire = (box_in[2] + LD_WIRE[0], box_in[2] + LD_WIRE[1])
+    rect(top, "TopMetal1", ld[0], ld[1], ld_wire[1], ld[3])
+    rect(top, "TopMetal1", ld_wire[0], bottom, ld_wire[1], ld[3])
+    label(top, "TopMetal1", "ld", sum(ld_wire) / 2, bottom + 1.0)
 
     # BIAS LINES
     # Each leaves the bias block down on Metal3 and runs along the gap on Metal2.

@@ -2,7 +2,7 @@ import math
 
 import gdstk
 
-from devices import LAYER, ROOT, Block, boxes, cuts, kit_cell, label, rect, schematic, um, via
+from devices import LAYER, ROOT, Block, boxes, cuts, kit_cell, label, rect, rf_size, schematic, um, via
 
 # RFNMOS CELL
 # Edges inside the kit's rfnmos cell from its lower left corner (um).
@@ -43,13 +43,8 @@ def _rf(library, netlist, name, plan):
     put 84 fF on d2 rather than 64 fF, most of it between M2's interleaved stripes.
     """
     cells, fingers = plan[name]
-    found = [device for instance, device in netlist.items() if instance.upper().startswith(f"X{name}_")]
-    split = sorted({int(device.get("ng", 1)) for device in found})
-    if len(found) != cells or split != [fingers]:
-        raise ValueError(f"layout: the plan draws {name} as {cells} cells of {fingers} fingers, "
-                         f"the schematic as {len(found)} of {split}")
-    width = sum(device["w"] for device in found) / cells
-    return kit_cell(library, "rfnmos", w=um(width), l=um(found[0]["l"]), ng=fingers, Met2Cont="No"), cells
+    size = rf_size(netlist, plan, name)
+    return kit_cell(library, "rfnmos", w=um(size["w"]), l=um(size["l"]), ng=fingers, Met2Cont="No"), cells
 
 
 def _passive(library, device):

@@ -153,22 +153,3 @@ def stack(cell, bottom, top, box):
     if "TopMetal1" in levels:
         via(cell, "Metal5", "TopMetal1", *box, metals=False)
     return tuple(snap(value) for value in box)
-
-
-# RF CELL PLAN
-def _instances(sizes, name):
-    return [size for instance, size in sizes.items() if instance == f"X{name}" or instance.startswith(f"X{name}_")]
-
-
-def rf_size(sizes, plan, name):
-    """Schematic size of one RF device, checked against the integrator's cell plan."""
-    cells, fingers = plan[name]
-    found = _instances(sizes, name)
-    if len(found) != cells or any(size["ng"] != fingers for size in found):
-        raise ValueError(f"{name}: the plan {plan[name]} does not match the schematic")
-    return found[0]
-
-
-def rf_plan(sizes, *names):
-    """The RF cell plan that the schematic implies, to draw a block on its own."""
-    return {name: (len(_instances(sizes, name)), int(_instances(sizes, name)[0]["ng"])) for name in names}
