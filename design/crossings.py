@@ -83,10 +83,8 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"))
     arguments = parser.parse_args()
 
-    results = {}
-    for group in (SUPPLY_TEMPERATURE, PASSIVES):
-        results[id(group)] = [(name, run(config, corner, at)) for name, config, corner, at in group]
-    first, second = results[id(SUPPLY_TEMPERATURE)], results[id(PASSIVES)]
+    first, second = ([(name, run(config, corner, at)) for name, config, corner, at in group]
+                     for group in (SUPPLY_TEMPERATURE, PASSIVES))
     misses = [f"{name}: {', '.join(missed(figures))}" for name, figures in first + second if missed(figures)]
 
     text = f"""# Crossings
