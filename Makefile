@@ -1,11 +1,15 @@
 PYTHON ?= python3
 
-.PHONY: all gmid pytest layout rules layout-plot signoff test tone tone-corners crossings clean
+.PHONY: all gmid model pytest layout rules layout-plot signoff test tone tone-corners crossings clean
 
-all: gmid layout
+all: gmid layout model
 
 gmid:
 	$(PYTHON) design/gmid.py
+
+model:
+	mkdir -p build
+	openvaf model/dewal_lna.va -o build/dewal_lna.osdi
 
 pytest:
 	$(PYTHON) -m pytest -q tests

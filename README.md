@@ -90,10 +90,43 @@ The re-centring for the extracted netlist, with the node sensitivities and every
 [doc/recentring.md](doc/recentring.md). The crossings of the specification's ranges, rerun on the
 extracted core, are in [doc/crossings.md](doc/crossings.md).
 
+## Behavioural model
+
+model/dewal_lna.va is a Verilog-A model of the macro at 4 GHz for system simulation, with its
+terms fitted per corner from transistor simulations of the extracted core (dewal/model_fit.py).
+It is unilateral, so S12 and S22 are not modelled. The pads are not in it.
+
+| terminal | function |
+|---|---|
+| rfin | RF input, RFIN without its pad |
+| rfout | RF output, RFOUT without its pad |
+| lowg | range select, low range above vth (0.6 V) |
+| gnd | reference for every branch |
+
+The input stage has one set of terms for each range (suffix _hi and _lo), and LOWG blends them with
+the weight 0.5*(1 + tanh((V(lowg) - vth)/vsmooth)). The buffer is common to both ranges. Each
+susceptance is a capacitor where it is positive and an inductor where it is negative, and the other
+element is then 0.
+
+| terms | element | fitted from |
+|---|---|---|
+| gin, cin, lin | input admittance at rfin | y11 - y12*y21/y22 of the input stage, d2 loaded by the buffer |
+| g1, g3 | transconductance i = g1*v - g3*v^3 into d2 | \|y21\| of the input stage; g1\|a3/a1\|/\|h_in\|^2 from the low range's single-tone fit |
+| gout, cout, lout | admittance at d2 | y22 of the input stage |
+| in2 | noise current at rfin (A^2/Hz) | (e_n^2 - 4kT0Rs)/Rs^2 from the input stage's input-referred noise |
+| gbuf | transconductance from d2 into rfout | \|y21\| of the buffer |
+| gob, cob, lob | admittance at rfout | y22 of the buffer |
+
+The high range's g3 stays 0, because only the low range has a single-tone fit. The buffer's input
+admittance with the pad and 50 ohm at RFOUT, y11 - y12*y21/(y22 + y_load), loads d2 in the input
+stage's simulation. ngspice loads the compiled model with an `osdi build/dewal_lna.osdi` line in
+.spiceinit, and an instance reads `N1 rfin rfout lowg 0 dewal_lna_model` with a
+`.model dewal_lna_model dewal_lna ...` card (dewal.model_fit.write_model_card).
+
 ## Running it
 
 Two commands set up and run everything on a fresh machine of this project's kind (ngspice 45,
-KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` installed):
+OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` installed):
 
 ```
 python3 -m pip install -r requirements.txt
@@ -117,6 +150,7 @@ While designing, one bench runs at one corner with
 `make tone` runs the low range's 4 GHz single-tone sweep at tt on the schematic, and
 `make tone-corners` at every corner. `make crossings` reruns the sp, noise and startup benches on the
 extracted core at the crossings of the specification's ranges and rewrites doc/crossings.md.
+`make model` (also part of `make all`) compiles the Verilog-A model into build/dewal_lna.osdi.
 `make layout-plot` redraws doc/layout.png from the built GDS. None of these runs in CI.
 
 ## Files
@@ -125,7 +159,8 @@ extracted core at the crossings of the specification's ranges and rewrites doc/c
 |---|---|
 | ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
 | benches/ | ngspice decks: sp, noise, startup, function |
-| dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit |
+| model/ | the Verilog-A model dewal_lna.va |
+| dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the model's fit |
 | layout/ | the core's layout script (dewal_core.py) with one module a block, the kit PCell and wiring helpers, the rule measurement and the plot |
 | design/ | gm/ID tables, the single-tone sweep, the crossings run and its corners, bench run times |
 | signoff/ | dewal.toml and dewal_core.toml, the locked limits and the pending list |
