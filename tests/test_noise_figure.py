@@ -76,7 +76,7 @@ def test_rppd_makes_thermal_noise(run_deck, pdk_root):
         resistance = impedance[:, 1]
         assert 900 < resistance[0] < 1300, "rppd w=1u l=4u should be near 1 kohm"
         thermal = 4 * BOLTZMANN * (celsius + 273.15) * resistance
-        assert noise[:, 1] ** 2 == pytest.approx(thermal, rel=0.01), f"{celsius} C"
+        assert noise[:, 1] ** 2 == pytest.approx(thermal, rel=0.01, abs=0), f"{celsius} C"
 
 
 # GENERATED SPECTRA IN BOTH ORDERS
@@ -120,7 +120,7 @@ def test_bad_noise_file_fails_with_its_name(name, problem):
 def test_vector_names_line_is_read():
     frequency, density = read_noise_spectrum(CASES / "noise_named.txt", 3.1e9, 5e9)
     assert len(frequency) == 3
-    assert density == pytest.approx(1.8130598615e-09)
+    assert density == pytest.approx(1.8130598615e-09, rel=1e-6, abs=0)
 
 
 def test_band_beyond_noise_file_fails():
