@@ -30,6 +30,11 @@ set numdgt=12
 tran 1n 7u 0 5n
 let run_end = vecmax(time)
 
+* WAVEFORMS
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt i(Vid1) i(Vdd)
+
 * HIGH RANGE
 meas tran id1_mean avg i(Vid1) from=4.5u to=5u
 meas tran idd_high avg i(Vdd) from=4.5u to=5u
