@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all gmid pytest layout rules layout-plot signoff test tone tone-corners crossings clean
+.PHONY: all gmid pytest layout rules layout-plot signoff test tone tone-corners crossings datasheet-plots clean
 
 all: gmid layout
 
@@ -40,6 +40,12 @@ tone-corners:
 # Short benches at the crossings of the specification's ranges, on the extracted core, outside CI
 crossings: layout
 	$(PYTHON) design/crossings.py
+
+# Datasheet plots and figure table from the last whole sign-off run, outside CI
+DATASHEET_RUN ?= build/signoff/dewal
+DATASHEET_OPTIONS ?=
+datasheet-plots:
+	$(PYTHON) design/datasheet_plots.py $(DATASHEET_RUN) $(DATASHEET_OPTIONS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,138 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import CASES, grid, write_noise, write_touchstone
+from dewal import InputError
+from dewal.noise import BOLTZMANN, T0
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
+import datasheet_plots  # noqa: E402
+
+CORNERS, ROWS = datasheet_plots.read_limits()
+S21_BY_CORNER = {"tt": 14.7, "ss_cold": 13.6, "ss_hot": 12.5, "ff_cold": 16.0}
+MODEL_FILES = {"tone_levels.csv": "datasheet_tone_levels.csv", "model_tone.csv": "datasheet_model_tone.csv",
+               "model_two_tone.csv": "datasheet_model_two_tone.csv"}
+
+
+# SYNTHETIC RUN FOLDER
+def write_values(path, s21_by_corner, samples=()):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"s21_high,{corner},{value},dB,configured" for corner, value in s21_by_corner.items()]
+    lines += [f"startup_mismatch,tt sample {index},{value},us,configured"
+              for index, value in enumerate(samples, start=1)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_startup(path):
+    time = np.linspace(0, 2e-6, 201)
+    rise = 1 - np.exp(-np.clip(time - 0.1e-6, 0, None) / 0.1e-6)
+    lines = [" time                i(Vid1)             i(Vdd)"]
+    lines += [f" {point:.12e}  {6.9e-3 * level:.12e}  {-17.4e-3 * level:.12e}" for point, level in zip(time, rise)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    write_values(spec / "values.csv", S21_BY_CORNER)
+
+    frequency = grid(0.1, 20.0, 0.1)
+    gain = np.zeros((len(frequency), 2, 2), dtype=complex)
+    gain[:, 0, 0] = gain[:, 1, 1] = 0.2
+    gain[:, 1, 0] = 4.0
+    density = np.full(len(grid(3.1, 5.0)), np.sqrt(10 ** 0.25 * 4 * BOLTZMANN * T0 * 50))
+    for corner in CORNERS:
+        for bench in ("sp", "noise", "startup", "model"):
+            (spec / bench / corner).mkdir(parents=True)
+        write_touchstone(spec / "sp" / corner / "sp_hi.s2p", frequency, gain)
+        write_touchstone(spec / "sp" / corner / "sp_lo.s2p", frequency, gain / 3)
+        write_noise(spec / "noise" / corner / "noise_hi.txt", grid(3.1, 5.0), density)
+        write_startup(spec / "startup" / corner / "startup.txt")
+        for name, case in MODEL_FILES.items():
+            shutil.copy(CASES / case, spec / "model" / corner / name)
+    (tmp_path / "tone").mkdir()
+    shutil.copy(CASES / "datasheet_sweep.csv", tmp_path / "tone" / "tt.csv")
+    return folder
+
+
+def draw(run, *options):
+    doc = run.parent / "doc"
+    code = datasheet_plots.main([str(run), "--doc", str(doc), "--tone", str(run.parent / "tone"), *options])
+    return code, doc
+
+
+# READING
+def test_missing_values_csv_fails(run, capsys):
+    (run / "spec" / "values.csv").unlink()
+    code, doc = draw(run)
+    assert code == 1
+    assert "values.csv: no such file" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+def test_missing_s2p_fails_and_draws_nothing(run, capsys):
+    (run / "spec" / "sp" / "ss_hot" / "sp_lo.s2p").unlink()
+    code, doc = draw(run)
+    assert code == 1
+    assert "ss_hot/sp_lo.s2p: no such file" in capsys.readouterr().err
+    assert not doc.exists()
+
+
+@pytest.mark.parametrize("lowest", ["ss_hot", "ff_cold"])
+def test_worst_corner_is_the_lowest_s21(tmp_path, lowest):
+    other = "ff_cold" if lowest == "ss_hot" else "ss_hot"
+    s21 = dict(S21_BY_CORNER, **{lowest: 11.2, other: 11.9})
+    write_values(tmp_path / "values.csv", s21)
+    values = datasheet_plots.read_values(tmp_path / "values.csv", CORNERS, ROWS)
+    assert datasheet_plots.worst_corner(values, CORNERS) == lowest
+
+
+def test_mismatch_row_shows_its_worst_sample(tmp_path):
+    write_values(tmp_path / "values.csv", S21_BY_CORNER, samples=(0.40, 0.47, 0.41))
+    values = datasheet_plots.read_values(tmp_path / "values.csv", CORNERS, ROWS)
+    table = datasheet_plots.figure_table(values, CORNERS, ROWS)
+    assert "| startup_mismatch | at most 1 us | 0.4700 (sample 2 of 3) |  |  |  |" in table
+    assert "| iip3_low | at least -5 dBm | not run | not run | not run | not run |" in table
+
+
+def test_garbled_model_line_fails(tmp_path):
+    path = tmp_path / "model_tone.csv"
+    path.write_text("power_dbm,gain_db,phase_deg\n-40,5.7,-120\n-30,5.7 dB,-120\n")
+    with pytest.raises(InputError, match="line 3"):
+        datasheet_plots.read_columns(path, datasheet_plots.TONE_COLUMNS)
+
+
+def test_iip3_lines_of_a_known_amplifier():
+    table = datasheet_plots.read_columns(CASES / "datasheet_model_two_tone.csv", datasheet_plots.TWO_TONE_COLUMNS)
+    fit = datasheet_plots.extrapolate_iip3(table["power_dbm"], table["fundamental_dbm"], table["im3_dbm"])
+    assert fit["iip3_dbm"] == pytest.approx(2.0, abs=0.01)
+    assert fit["oip3_dbm"] == pytest.approx(7.7, abs=0.01)
+
+
+# WHOLE SCRIPT
+def test_every_plot_is_drawn_and_small(run):
+    code, doc = draw(run)
+    assert code == 0
+    for name in datasheet_plots.PLOTS.values():
+        size = (doc / name).stat().st_size
+        assert 0 < size < datasheet_plots.MAX_BYTES
+
+
+def test_missing_model_file_is_named_unless_left_out(run, capsys):
+    (run / "spec" / "model" / "ss_cold" / "model_two_tone.csv").unlink()
+    code, doc = draw(run)
+    assert code == 1
+    assert "ss_cold/model_two_tone.csv: no such file" in capsys.readouterr().err
+    assert not doc.exists()
+
+    code, doc = draw(run, "--leave-out", "iip3")
+    assert code == 0
+    assert "left out: iip3" in capsys.readouterr().out
+    assert sorted(path.name for path in doc.iterdir()) == sorted(
+        name for plot, name in datasheet_plots.PLOTS.items() if plot != "iip3")
