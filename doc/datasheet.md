@@ -1,0 +1,176 @@
+# Dewal datasheet (draft)
+
+Dewal is a low-noise amplifier hard macro for the 3.1 to 5 GHz band of an ultra-wideband receiver, in
+IHP SG13G2. It has a single-ended 50 ohm input and output, both AC-coupled, and two gain ranges
+selected by the LOWG pin. In the high range it gives about 17 dB of gain at 4 GHz with a 2.5 dB noise
+figure at the typical corner. The low range is about 10 dB lower with the input match held. The macro
+runs from 1.08 to 1.32 V over -40 to 105 C and draws 17.5 mA at the typical corner.
+
+The amplifier is an inductively degenerated cascode (M1 with M2) with shunt feedback Rf behind Cf from
+the cascode drain to the input gate. The feedback's Miller resistance lowers the Q of the
+series-resonant input so that the match covers the whole band. LOWG brings in a second feedback
+resistor Rf_lo and an AC-coupled shunt R_sh at the drain, which together take about 10 dB off the gain.
+A source follower drives RFOUT. A self-biased beta multiplier with its own start-up circuit sets every
+bias, so the macro needs no reference current.
+
+## Block diagram
+
+```
+ VDD ─────────┬──────────────────────────────┬──────────────────────────┐
+              │                          Lload (5 nH)                   │
+        dewal_bias                           │ ld                  dewal_buffer
+  beta multiplier, start-up            dewal_load  R_L                 M3 follower
+  vb1  vcas  vbn  vsf                        │ d2 ── C_bg ── M3 ── C_bo ── pad ── RFOUT
+   │    │                         M2 ────────┤                       │
+   R_G  └──────── gate of M2      M1         ├── Cf ── Rf ──┐        M4 sink (vbn)
+   │                               │         │              │
+ RFIN ─ pad ─ C_in ─ Lg (2.46 nH) ─┴── g1 ───┼──────────────┘
+                          M1 source s1 ── Ls (0.33 nH) ── VSS_RF
+ LOWG ── inverter pair ── switch gates       ├── C_s1 ── Rf_lo ── Msw1 ── C_s2 ── g1   (dewal_range)
+                                             └── C_s3 ── R_sh ── Msw2 ── VSS
+```
+
+The core (dewal_core) measures 282 by 246 um. Lg, Ls and Lload are outside the core, and every figure
+below takes them as coils with a Q of 10 at 4 GHz and each pad as 150 fF.
+
+## Pins
+
+The macro's pins:
+
+| pin | type | function |
+|---|---|---|
+| RFIN | RF input | 50 ohm input, AC-coupled through C_in (1.94 pF) |
+| RFOUT | RF output | 50 ohm output from the follower, AC-coupled through C_bo (8 pF) |
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | ground | ground of the bias, buffer, range switch and load |
+| VSS_RF | ground | return of M1's source through Ls, a pin of its own |
+| LOWG | CMOS input | low at VSS selects the high range, high at VDD the low range |
+
+The core's own pins for the off-core parts:
+
+| core pin | connects to | part |
+|---|---|---|
+| lg_in, g1 | each other | Lg, 2.46 nH |
+| s1 | VSS_RF | Ls, 0.33 nH |
+| ld | VDD | Lload, 5 nH |
+
+Every testbench ties VSS_RF to VSS at ground and drives LOWG from a source at 0 V or VDD through
+1 kohm.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.20 | 1.32 | V |
+| temperature | -40 | 27 | 105 | C |
+| source and load impedance | | 50 | | ohm |
+| supply ramp, 0 to VDD, in the start-up figures | | 0.1 | | us |
+
+Four corners are characterised:
+
+| corner | MOS | resistors, capacitors | VDD | temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.20 V | 27 C |
+| ss_cold | ss | wcs | 1.08 V | -40 C |
+| ss_hot | ss | wcs | 1.08 V | 105 C |
+| ff_cold | ff | bcs | 1.32 V | -40 C |
+
+The corners where supply and temperature or passives and transistors cross the other way are covered
+in the Crossings record, for the S-parameters, noise and start-up only. No row missed there.
+
+## Electrical characteristics
+
+Every figure in this section is from the `signoff run` of signoff/dewal.toml on commit c144d83, on the
+extracted core (capacitance only) inside the macro's coils and pads. Band figures are the worst over
+3.1 to 5 GHz. The mismatch rows are the worst of ten fixed-seed samples at tt.
+
+| parameter | specification's limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| high-range S21, lowest in the band (dB) | at least 9 | 14.66 | 13.65 | 12.55 | 16.00 |
+| high-range S11, highest in the band (dB) | at most -8 | -13.28 | -13.48 | -12.10 | -10.81 |
+| low-range S11, highest in the band (dB) | at most -8 | -14.15 | -13.30 | -12.40 | -15.02 |
+| high-range noise figure, highest in the band (dB) | at most 4.5 | 2.55 | 2.22 | 3.34 | 1.98 |
+| step, high-range less low-range S21 at 4 GHz (dB) | 8 to 12 | 10.34 | 10.01 | 9.27 | 11.06 |
+| Mu, lowest over 0.1 to 20 GHz, high range | at least 1 | 1.028 | 1.041 | 1.041 | 1.019 |
+| Mu, lowest over 0.1 to 20 GHz, low range | at least 1 | 1.028 | 1.041 | 1.041 | 1.019 |
+| start-up, ramp start to M1 current within 3% of final (us) | at most 1 | 0.399 | 0.566 | 0.469 | 0.330 |
+| final M1 current of the start-up run (mA) | at least 1 | 6.92 | 5.15 | 6.28 | 7.95 |
+| start-up under mismatch, worst sample (us) | at most 1 | 0.413 | | | |
+| supply current, larger of the two ranges (mA) | at most 20 at tt | 17.45 | 12.09 | 15.16 | 20.75 |
+| high-range gain, 4 GHz tone at -30 dBm, transient (dB) | at least 9 | 17.13 | 16.55 | 15.42 | 18.13 |
+| the same under mismatch, worst sample (dB) | at least 9 | 16.74 | | | |
+| low-range IIP3, tones at 3.995 and 4.005 GHz, model (dBm) | at least -5 | not yet run | not yet run | not yet run | not yet run |
+| model against extracted core, high-range S21 at 4 GHz (dB) | within 1 | not yet run | not yet run | not yet run | not yet run |
+| model against extracted core, low-range S21 at 4 GHz (dB) | within 1 | not yet run | not yet run | not yet run | not yet run |
+
+The supply current is bounded at tt only, so the 20.75 mA at ff_cold does not miss. The stretch rows
+are met as well: 2.55 dB noise figure at tt against 3.5 dB, and S11 at most -10.81 dB in both ranges
+at every corner against -10 dB.
+
+The thinnest margins are Mu at ff_cold (1.019, at 0.1 GHz, where both AC-coupled ports are nearly
+reactive) and the step's upper limit at ff_cold (11.06 dB against 12 dB).
+
+### Other figures
+
+These come from the same run, from the S-parameter files and the benches' printed figures. The
+specification sets no limit on them.
+
+| parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| high-range S21 at 4 GHz (dB) | 17.24 | 16.69 | 15.56 | 18.22 |
+| high-range S21, highest in the band (dB) | 17.33 | 16.82 | 15.77 | 18.25 |
+| low-range S21 at 4 GHz (dB) | 6.90 | 6.68 | 6.29 | 7.17 |
+| low-range S21, lowest in the band (dB) | 6.18 | 5.93 | 5.52 | 6.40 |
+| S22, highest in the band, high range (dB) | -3.93 | -4.81 | -5.00 | -3.15 |
+| S22, highest in the band, low range (dB) | -3.85 | -4.61 | -4.74 | -3.19 |
+| S12, highest in the band, high range (dB) | -43.3 | -42.8 | -43.1 | -43.5 |
+| high-range noise figure at 4 GHz (dB) | 2.13 | 1.81 | 2.80 | 1.63 |
+| low-range noise figure, highest in the band (dB) | 4.30 | 3.76 | 5.33 | 3.46 |
+| Mu', lowest over 0.1 to 20 GHz, high range | 1.021 | 1.027 | 1.028 | 1.016 |
+| Mu', lowest over 0.1 to 20 GHz, low range | 1.017 | 1.022 | 1.022 | 1.013 |
+| low-range gain, 4 GHz tone at -30 dBm, transient (dB) | 6.85 | 6.61 | 6.23 | 7.11 |
+
+Note that the output match is poor. The follower's output impedance has a real part of 9 to 17 ohm
+in the band (read from S22 at 3.1, 4 and 5 GHz), and no back termination is placed, so S22 reaches
+-3.15 dB at ff_cold. A following stage that needs a matched source must be checked against these
+figures.
+
+## Plots
+
+![S21, S11 and S22 of both ranges at tt and ss_hot, extracted layout](datasheet-sparameters.png)
+
+S21, S11 and S22 from 0.1 to 10 GHz in both ranges, at tt and at ss_hot, the corner with the lowest
+high-range S21. Extracted layout, from the sign-off run on commit c144d83.
+
+![High-range noise figure at every corner, extracted layout](datasheet-noise-figure.png)
+
+High-range noise figure over the band at every corner, with the source resistor at 290 K. Extracted
+layout, from the sign-off run on commit c144d83.
+
+![Input-stage and supply current after the supply ramp at every corner, extracted layout](datasheet-startup.png)
+
+M1's current (top) and the supply current (bottom) during the first 1.5 us from the start of the
+0.1 us supply ramp, high range, at every corner. The sign-off run on commit c144d83 wrote no
+waveform, so this plot comes from the start-up bench as changed in commit b53fc72, which adds one
+`wrdata` and leaves every measure as it was. It ran on the extracted core through
+`signoff sim signoff/dewal.toml startup --corner CORNER --samples 0`, once per corner. Its start-up
+time, final M1 current and supply current match the sign-off run's to every printed digit.
+
+The plots are drawn by `make datasheet-plots` from a whole sign-off run. The low range's compression
+at 4 GHz and its two-tone IIP3 plot are not drawn yet, because they need the model bench's results.
+
+## Not characterised
+
+- The low-range IIP3 and the model's agreement with the extracted core wait for the Verilog-A model
+  and its testbench, so those rows are not yet run. The low range's single tone on transistors is
+  recorded in the Low-range linearity record. It was run on the schematic before the re-centring for
+  the drawn core, and its two-tone check (section Two tones) gave an IIP3 of -1.57 dBm or more over
+  the four corners. No linearity figure is from the extracted core yet.
+- The high range's linearity (P1dB and IIP3) has no specification row and was not run.
+- The extraction is capacitance only. Wire resistance inside the core is not extracted.
+- The coils and pads are models (Q of 10 at 4 GHz, 150 fF), not extracted or measured parts. Bond
+  wires, the package and ESD protection are not included.
+- Mismatch was run at tt only, with ten samples, and only for start-up and the transient gain.
+- The time the gain takes to settle after a LOWG edge was not measured. The transient gain bench
+  reads the low range 0.5 us after the edge.
+- Supply rejection and the noise figure outside the band were not characterised.
