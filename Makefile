@@ -25,7 +25,7 @@ layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/dewal_core.gds doc/layout.png
 
 # Both configurations run whole, so one failure does not hide the other
-signoff: layout
+signoff: layout model
 	status=0; \
 	signoff run signoff/dewal_core.toml || status=1; \
 	signoff run signoff/dewal.toml || status=1; \

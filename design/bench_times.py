@@ -3,7 +3,7 @@ from collections import defaultdict
 from pathlib import Path
 
 # per-corner budgets at tt, in seconds
-BUDGET = {"sp": 20, "noise": 10, "startup": 30, "function": 60}
+BUDGET = {"sp": 20, "noise": 10, "startup": 30, "function": 60, "model": 90}
 
 
 def run_seconds(log):
@@ -18,7 +18,8 @@ def run_seconds(log):
 
 
 def main(folder):
-    logs = sorted(Path(folder).glob("spec/*/*/run.log"))
+    # Decks log to run.log, command benches to command.log
+    logs = sorted(Path(folder).glob("spec/*/*/run.log")) + sorted(Path(folder).glob("spec/*/*/command.log"))
     if not logs:
         print(f"bench_times: no run logs under {folder}/spec", file=sys.stderr)
         return 1
