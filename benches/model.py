@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dewal import model_fit  # noqa: E402
+from dewal.core_split import SplitError, split_core  # noqa: E402
 from dewal.band import magnitude_db, value_at  # noqa: E402
 from dewal.errors import InputError  # noqa: E402
 from dewal.touchstone import read_two_port  # noqa: E402
@@ -45,67 +46,12 @@ MODEL_OSDI = ROOT / "build" / "dewal_lna.osdi"
 LOAD_RESISTANCE = 50.0
 MODEL_INSTANCE = f"N1 RFIN RFOUT LOWG 0 {model_fit.MODEL_NAME}"
 
-# The buffer's own nets in the extracted core, as the layout labels them
-BUFFER_NETS = {"xbuffer_g3", "xbuffer_g3s", "xbuffer_s3", "rfout"}
-CORE_PORTS = "vdd vss rfin lg_in g1 s1 ld rfout lowg"
-
 
 class BenchError(RuntimeError):
     pass
 
 
-# SPLIT CORE
-# The extracted core is one flat subcircuit. The d2 net is cut in two: the buffer's side
-# (C_bg and every wire capacitance from d2 to a buffer net) goes to port d2b, the rest
-# stays on d2s. Each block can then be driven alone while the bias generator still feeds
-# both.
-def element_nodes(tokens):
-    kind = tokens[0][0].lower()
-    if kind in "rc":
-        return 2
-    if kind == "x":
-        first_parameter = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
-        return first_parameter - 2
-    raise BenchError(f"unexpected element in the extracted core: {tokens[0]}")
-
-
-def split_core(netlist):
-    text = Path(netlist).read_text()
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt dewal_core ")]
-    if len(starts) != 1:
-        raise BenchError(f"{netlist}: expected one .subckt dewal_core, found {len(starts)}")
-    start = starts[0]
-    if lines[start].split()[2:] != CORE_PORTS.split():
-        raise BenchError(f"{netlist}: dewal_core ports changed: {lines[start]}")
-    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise BenchError(f"{netlist}: dewal_core has no .ends")
-
-    body, moved, seen = [], 0, set()
-    for line in lines[start + 1:end]:
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        if tokens[0].startswith("+"):
-            raise BenchError(f"{netlist}: continuation lines are not read: {line}")
-        count = element_nodes(tokens)
-        nodes = tokens[1:1 + count]
-        seen.update(nodes)
-        if BUFFER_NETS & set(nodes):
-            nodes = ["d2b" if node == "d2" else node for node in nodes]
-            moved += nodes.count("d2b")
-        else:
-            nodes = ["d2s" if node == "d2" else node for node in nodes]
-        body.append(" ".join([tokens[0], *nodes, *tokens[1 + count:]]))
-    missing = (BUFFER_NETS | {"d2"}) - seen
-    if missing:
-        raise BenchError(f"{netlist}: nets not found in the extracted core: {', '.join(sorted(missing))}")
-    if moved == 0:
-        raise BenchError(f"{netlist}: nothing joins d2 to the buffer")
-    return [f".subckt dewal_core_split {CORE_PORTS} d2s d2b", *body, ".ends dewal_core_split"]
-
-
+# SPLIT MACRO
 def split_macro():
     """The macro around the split core, without its pads, and the pad lines themselves."""
     lines = (ROOT / "ip" / "dewal.spice").read_text().splitlines()
@@ -505,6 +451,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, SimulationError, InputError, OSError) as error:
+    except (BenchError, SplitError, SimulationError, InputError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)
