@@ -1,6 +1,11 @@
 PYTHON ?= python3
 
-.PHONY: all gmid pytest layout rules layout-plot signoff test tone tone-corners crossings clean
+.PHONY: all gmid pytest layout rules layout-plot signoff test tone tone-corners tone-corners-schematic \
+	two-tone crossings clean
+
+# The extracted core of the last whole sign-off run
+CORE ?= build/signoff/dewal/netlists/dewal_core.spice
+CORNERS = --corner tt --corner ss_cold --corner ss_hot --corner ff_cold
 
 all: gmid layout
 
@@ -30,12 +35,18 @@ signoff: layout
 # CI entry: unit tests, the layout and its rule figures, then the whole sign-off
 test: gmid pytest rules signoff
 
-# Low-range single-tone sweep at 4 GHz on transistors, outside CI
+# Low-range single-tone sweep at 4 GHz and two-tone IIP3 on transistors, outside CI
 tone:
-	$(PYTHON) design/tone_sweep.py --corner tt
+	$(PYTHON) design/tone_sweep.py --corner tt --core $(CORE)
 
 tone-corners:
-	$(PYTHON) design/tone_sweep.py --corner tt --corner ss_cold --corner ss_hot --corner ff_cold
+	$(PYTHON) design/tone_sweep.py $(CORNERS) --core $(CORE)
+
+tone-corners-schematic:
+	$(PYTHON) design/tone_sweep.py $(CORNERS)
+
+two-tone:
+	$(PYTHON) design/two_tone.py --core $(CORE)
 
 # Short benches at the crossings of the specification's ranges, on the extracted core, outside CI
 crossings: layout

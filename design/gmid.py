@@ -1,10 +1,19 @@
 #!/usr/bin/env python3
-import csv
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dewal.simulate import (  # noqa: E402
+    SimulationError,
+    kit_paths,
+    read_wrdata,
+    run_ngspice,
+    write_csv,
+    write_spiceinit,
+)
 
 # SWEEP SETTINGS
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -29,11 +38,6 @@ COLUMNS = (
     "vth_v",
 )
 OP_VARIABLES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vdss", "vth")
-OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-
-
-class GmidError(RuntimeError):
-    pass
 
 
 def table_name(device, length):
@@ -44,23 +48,9 @@ def instance(device, index):
     return f"n.xm{index}.n{DEVICES[device]}"
 
 
-def kit_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise GmidError("PDK_ROOT is not set")
-    ngspice = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    osdi = [ngspice / "osdi" / name for name in OSDI_FILES]
-    models = ngspice / "models" / "cornerMOSlv.lib"
-    for path in osdi + [models]:
-        if not path.is_file():
-            raise GmidError(f"kit file not found: {path}")
-    return osdi, models
-
-
-def write_spiceinit(folder, osdi):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+def saved_variables(device):
+    return [f"@{instance(device, index)}[{name}]"
+            for index in range(len(LENGTHS_UM)) for name in OP_VARIABLES]
 
 
 def write_deck(folder, device, models):
@@ -80,9 +70,7 @@ def write_deck(folder, device, models):
             f"w={FINGER_WIDTH_UM:g}u l={length:g}u ng=1 rfmode=0"
         )
 
-    saves = ["v(gate)"]
-    for index in range(len(LENGTHS_UM)):
-        saves += [f"@{instance(device, index)}[{name}]" for name in OP_VARIABLES]
+    saves = ["v(gate)", *saved_variables(device)]
     lines.append(".save " + " ".join(saves))
 
     lines += [
@@ -99,40 +87,18 @@ def write_deck(folder, device, models):
     return deck
 
 
-def read_sweep(path):
-    path = Path(path)
-    if not path.is_file():
-        raise GmidError(f"ngspice wrote no data: {path}")
-    rows = path.read_text().split("\n")
-    header = rows[0].split()
-    data = []
-    for row in rows[1:]:
-        if not row.strip():
-            continue
-        try:
-            values = [float(field) for field in row.split()]
-        except ValueError as error:
-            raise GmidError(f"garbled line in {path}: {row[:60]!r}") from error
-        if len(values) != len(header):
-            raise GmidError(f"short line in {path}: {row[:60]!r}")
-        data.append(dict(zip(header, values)))
-    if not data:
-        raise GmidError(f"empty sweep in {path}")
-    return data
-
-
 def table_rows(device, index, sweep):
     width = FINGER_WIDTH_UM
     prefix = f"@{instance(device, index)}"
     rows = []
-    for point in sweep:
-        op = {name: abs(point[f"{prefix}[{name}]"]) for name in OP_VARIABLES}
+    for point in range(sweep["v-sweep"].size):
+        op = {name: abs(float(sweep[f"{prefix}[{name}]"][point])) for name in OP_VARIABLES}
         if op["ids"] <= 0:
             continue
         cgg = op["cgg"] + op["cgsol"] + op["cgdol"]  # cgg alone leaves out overlap
         rows.append(
             {
-                "vgs_v": abs(point["v-sweep"]),
+                "vgs_v": abs(float(sweep["v-sweep"][point])),
                 "id_ua_per_um": op["ids"] / width * 1e6,
                 "gm_id_per_v": op["gm"] / op["ids"],
                 "ft_ghz": op["gm"] / (2 * math.pi * cgg) / 1e9,
@@ -149,32 +115,13 @@ def table_rows(device, index, sweep):
 def check_rows(name, rows):
     expected = round(VGS_STOP / VGS_STEP) + 1
     if len(rows) != expected:
-        raise GmidError(f"{name}: {len(rows)} points, expected {expected}")
+        raise SimulationError(f"{name}: {len(rows)} points, expected {expected}")
     for row in rows:
         if not all(math.isfinite(value) for value in row.values()):
-            raise GmidError(f"{name}: non-finite entry at Vgs = {row['vgs_v']}")
+            raise SimulationError(f"{name}: non-finite entry at Vgs = {row['vgs_v']}")
     currents = [row["id_ua_per_um"] for row in rows]
     if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
-        raise GmidError(f"{name}: drain current does not rise with Vgs")
-
-
-def write_table(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([f"{row[column]:.6g}" for column in COLUMNS])
-
-
-def load_table(path):
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != COLUMNS:
-            raise GmidError(f"unexpected columns in {path}")
-        rows = [{key: float(value) for key, value in row.items()} for row in reader]
-    if not rows:
-        raise GmidError(f"empty table: {path}")
-    return rows
+        raise SimulationError(f"{name}: drain current does not rise with Vgs")
 
 
 def build(folder):
@@ -185,25 +132,16 @@ def build(folder):
 
     written = []
     for device in DEVICES:
-        deck = write_deck(folder, device, models)
-        data = folder / f"{device}.dat"
-        data.unlink(missing_ok=True)
-        run = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-        )
-        (folder / f"{device}.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise GmidError(f"ngspice failed on {deck} (exit {run.returncode}), see {device}.log")
-        sweep = read_sweep(data)
+        deck = write_deck(folder, device, models / "cornerMOSlv.lib")
+        data = f"{device}.dat"
+        run_ngspice(folder, deck.name, records=[data])
+        sweep = read_wrdata(folder / data, ["v-sweep", *saved_variables(device)])
 
         for index, length in enumerate(LENGTHS_UM):
             name = table_name(device, length)
             rows = table_rows(device, index, sweep)
             check_rows(name, rows)
-            write_table(folder / name, rows)
+            write_csv(folder / name, COLUMNS, rows)
             written.append(folder / name)
     return written
 
@@ -212,7 +150,7 @@ def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gmid")
     try:
         written = build(folder)
-    except (GmidError, OSError) as error:
+    except (SimulationError, OSError) as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 1
     for path in written:

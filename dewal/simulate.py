@@ -1,5 +1,7 @@
 import csv
+import hashlib
 import os
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -10,6 +12,8 @@ from dewal.tone import emf_amplitude, fundamental
 
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 KIT_LIBRARIES = ("cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib")
+LEAF_CELLS = ("dewal_input", "dewal_load", "dewal_buffer", "dewal_bias", "dewal_range")
+SCHEMATIC_FILES = ("ind_q10.spice", *(f"{cell}.spice" for cell in LEAF_CELLS), "dewal_core.spice", "dewal.spice")
 
 # A failed operating point falls back to a transient one with the bias unsettled, and
 # ngspice still exits 0, so the log is searched as well.
@@ -72,11 +76,59 @@ def write_spiceinit(folder, osdi, lines=()):
     (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
 
 
+# MACRO FILES
+def check_extracted_core(path):
+    """Fail unless path holds one flat dewal_core subcircuit, as the sign-off extraction writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no extracted core at {path}, run 'signoff run signoff/dewal.toml' first")
+    cells = []
+    for line in path.read_text().lower().splitlines():
+        fields = line.split()
+        if fields and fields[0] == ".subckt" and len(fields) > 1:
+            cells.append(fields[1])
+        if fields and fields[0].startswith("x") and any(cell in fields for cell in LEAF_CELLS):
+            raise SimulationError(f"{path} instantiates a leaf cell, so it is no extracted core")
+    if cells != ["dewal_core"]:
+        raise SimulationError(f"{path} defines {cells or 'no subcircuit'}, expected dewal_core alone")
+
+
+def snapshot_macro(folder, ip, core=None):
+    """Copy the macro's SPICE files into folder and return their names in include order and a digest.
+
+    With core, that extracted netlist stands in for ip/dewal_core.spice and its leaves.
+    """
+    # Every run includes the same copy, so an edit under ip/ during a long sweep
+    # cannot mix two circuits in one result.
+    ip = Path(ip)
+    if core is None:
+        sources = [(ip / name, name) for name in SCHEMATIC_FILES]
+    else:
+        check_extracted_core(core)
+        sources = [(ip / "ind_q10.spice", "ind_q10.spice"), (Path(core), "dewal_core.spice"),
+                   (ip / "dewal.spice", "dewal.spice")]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    digest = hashlib.sha256()
+    for source, name in sources:
+        if not source.is_file():
+            raise SimulationError(f"macro file not found: {source}")
+        shutil.copyfile(source, folder / name)
+        digest.update((folder / name).read_bytes())
+    return [name for _, name in sources], digest.hexdigest()[:12]
+
+
 # RUNS
-def run_ngspice(folder, deck):
-    """Run one deck in batch mode in its folder, and fail on any sign of a bad run."""
+def run_ngspice(folder, deck, records=()):
+    """Run one deck in batch mode in its folder, and fail on any sign of a bad run.
+
+    records are files the deck writes. They are removed first, so that a run that
+    writes nothing cannot leave an older record to be read.
+    """
     folder = Path(folder)
     log_path = folder / (Path(deck).stem + ".log")
+    for record in records:
+        (folder / record).unlink(missing_ok=True)
     run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     log_path.write_text(log)
@@ -112,14 +164,17 @@ def read_wrdata(path, columns):
 
 # CSV
 def write_csv(path, columns, rows):
+    """Numbers to 6 significant digits, strings as they are."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns)
         for row in rows:
-            writer.writerow([f"{row[column]:.6g}" for column in columns])
+            writer.writerow([row[column] if isinstance(row[column], str) else f"{row[column]:.6g}"
+                             for column in columns])
 
 
-def read_csv(path, columns):
+def read_csv(path, columns, text=()):
+    """Rows as dictionaries of numbers, except the columns named in text, which stay strings."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no such file: {path}")
@@ -128,15 +183,18 @@ def read_csv(path, columns):
         if tuple(reader.fieldnames or ()) != tuple(columns):
             raise SimulationError(f"unexpected columns in {path}: {reader.fieldnames}")
         try:
-            rows = [{key: float(value) for key, value in row.items()} for row in reader]
+            rows = [{key: value if key in text else float(value) for key, value in row.items()}
+                    for row in reader]
         except (TypeError, ValueError) as error:
             raise SimulationError(f"garbled row in {path}") from error
+        if any(not row[key] for row in rows for key in text):
+            raise SimulationError(f"empty field in {path}")
     if not rows:
         raise SimulationError(f"no rows in {path}")
     return rows
 
 
-# SINGLE TONE
+# TONE DECKS
 def tone_deck(title, includes, power_dbm, frequency, stop_s, max_step_s, signals, low_range=True):
     """A deck that drives the macro from 50 ohm with one tone from its operating point.
 
@@ -144,6 +202,22 @@ def tone_deck(title, includes, power_dbm, frequency, stop_s, max_step_s, signals
     level.dat, one column per signal after time.
     """
     emf = float(emf_amplitude(power_dbm))
+    sources = [f"Vtone source 0 dc 0 sin(0 {emf:.9g} {frequency:.9g} 0)"]
+    return drive_deck(title, includes, sources, stop_s, max_step_s, signals, low_range)
+
+
+def two_tone_deck(title, includes, power_dbm, frequencies, stop_s, max_step_s, signals, low_range=True):
+    """As tone_deck, with two sources in series, each at power_dbm available from the 50 ohm."""
+    emf = float(emf_amplitude(power_dbm))
+    first, second = frequencies
+    sources = [
+        f"Vtone1 source mid dc 0 sin(0 {emf:.9g} {first:.9g} 0)",
+        f"Vtone2 mid 0 dc 0 sin(0 {emf:.9g} {second:.9g} 0)",
+    ]
+    return drive_deck(title, includes, sources, stop_s, max_step_s, signals, low_range)
+
+
+def drive_deck(title, includes, sources, stop_s, max_step_s, signals, low_range=True):
     lines = [f"* {title}", *includes]
     lines += [
         "",
@@ -153,7 +227,7 @@ def tone_deck(title, includes, power_dbm, frequency, stop_s, max_step_s, signals
         "Rlowg lowg_drive LOWG 1k",
         "",
         "* RF PORTS",
-        f"Vtone source 0 dc 0 sin(0 {emf:.9g} {frequency:.9g} 0)",
+        *sources,
         "Rsource source RFIN 50",
         "Rload RFOUT 0 50",
         "",

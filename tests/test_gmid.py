@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from dewal.simulate import SimulationError, read_csv
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
 import gmid  # noqa: E402
 
@@ -12,7 +14,7 @@ def tables(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gmid")
     gmid.build(folder)
     return {
-        (device, length): gmid.load_table(folder / gmid.table_name(device, length))
+        (device, length): read_csv(folder / gmid.table_name(device, length), gmid.COLUMNS)
         for device in gmid.DEVICES
         for length in gmid.LENGTHS_UM
     }
@@ -67,7 +69,7 @@ def test_longer_channel_is_slower(tables):
 # BAD INPUTS
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(gmid.GmidError):
+    with pytest.raises(SimulationError):
         gmid.build(tmp_path / "out")
 
 
@@ -75,22 +77,3 @@ def test_unset_kit_fails_with_exit_code(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     monkeypatch.setattr(sys, "argv", ["gmid.py", str(tmp_path / "out")])
     assert gmid.main() == 1
-
-
-def test_garbled_sweep_fails(tmp_path):
-    data = tmp_path / "nmos.dat"
-    data.write_text("v-sweep @x[ids]\n0.0 1e-9\n0.005 not-a-number\n")
-    with pytest.raises(gmid.GmidError):
-        gmid.read_sweep(data)
-
-
-def test_missing_sweep_fails(tmp_path):
-    with pytest.raises(gmid.GmidError):
-        gmid.read_sweep(tmp_path / "nmos.dat")
-
-
-def test_empty_table_fails(tmp_path):
-    table = tmp_path / "nmos_l0.13.csv"
-    table.write_text(",".join(gmid.COLUMNS) + "\n")
-    with pytest.raises(gmid.GmidError):
-        gmid.load_table(table)
