@@ -35,10 +35,13 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 TONE_COLUMNS = ("power_dbm", "gain_db", "phase_deg")
 TWO_TONE_COLUMNS = ("power_dbm", "fundamental_dbm", "im3_dbm")
 SWEEP_COLUMNS = ("power_dbm", "gain_db", "phase_deg", "window_gain_db", "drift_db", "id1_ma")
+TRANSISTOR_TWO_TONE_COLUMNS = ("power_dbm", "fundamental_dbm", "im3_dbm", "iip3_dbm", "floor_dbm", "id1_ma")
 STARTUP_COLUMNS = ("time", "i(vid1)", "i(vdd)")
 
-# design/tone_sweep.py simulates the schematic netlists under ip/, not the extracted core.
-SWEEP_LABEL = "transistors, settled (schematic)"
+# The sweeps of design/tone_sweep.py and design/two_tone.py name their netlist, schematic or
+# extracted, in a last column, and the plots say which.
+NETLIST_COLUMN = "netlist"
+NETLISTS = ("schematic", "extracted")
 
 
 # LIMITS AND VALUES
@@ -190,8 +193,11 @@ def figure_table(values, corners, rows):
 
 
 # MEASURED DATA
-def read_columns(path, columns, minimum_rows=2):
-    """A CSV file with exactly these columns, every field a finite number, the first column rising."""
+def read_columns(path, columns, minimum_rows=2, netlist=False):
+    """A CSV file with exactly these columns, every field a finite number, the first column rising.
+
+    With netlist, a last column names the netlist, the same on every row, and comes back as text.
+    """
     path = Path(path)
     if not path.is_file():
         raise InputError(path, "no such file")
@@ -200,14 +206,17 @@ def read_columns(path, columns, minimum_rows=2):
         header = next(reader, None)
         if header is None:
             raise InputError(path, "the file is empty")
-        if tuple(field.strip() for field in header) != columns:
-            raise InputError(path, f"columns {','.join(header)}, expected {','.join(columns)}")
-        table = []
+        expected = columns + ((NETLIST_COLUMN,) if netlist else ())
+        if tuple(field.strip() for field in header) != expected:
+            raise InputError(path, f"columns {','.join(header)}, expected {','.join(expected)}")
+        table, names = [], set()
         for number, fields in enumerate(reader, start=2):
             if not fields:
                 continue
-            if len(fields) != len(columns):
-                raise InputError(path, f"line {number}: {len(fields)} fields, expected {len(columns)}")
+            if len(fields) != len(expected):
+                raise InputError(path, f"line {number}: {len(fields)} fields, expected {len(expected)}")
+            if netlist:
+                names.add(fields.pop().strip())
             try:
                 row = [float(field) for field in fields]
             except ValueError:
@@ -219,8 +228,13 @@ def read_columns(path, columns, minimum_rows=2):
             table.append(row)
     if len(table) < minimum_rows:
         raise InputError(path, f"{len(table)} data rows, at least {minimum_rows} needed")
+    if netlist and (len(names) != 1 or not names <= set(NETLISTS)):
+        raise InputError(path, f"netlist column holds {sorted(names)}, expected one of {', '.join(NETLISTS)}")
     table = np.array(table)
-    return {name: table[:, index] for index, name in enumerate(columns)}
+    result = {name: table[:, index] for index, name in enumerate(columns)}
+    if netlist:
+        result[NETLIST_COLUMN] = names.pop()
+    return result
 
 
 def read_startup(path):
@@ -308,7 +322,7 @@ def load(plot, run, corners, values, options):
             data[corner] = {
                 "transistors": read_columns(model / corner / "tone_levels.csv", TONE_COLUMNS),
                 "model": read_columns(model / corner / "model_tone.csv", TONE_COLUMNS),
-                "settled": read_columns(sweep, SWEEP_COLUMNS) if sweep.is_file() else None,
+                "settled": read_columns(sweep, SWEEP_COLUMNS, netlist=True) if sweep.is_file() else None,
             }
             if data[corner]["settled"] is None:
                 print(f"compression at {corner}: no settled sweep ({sweep}), drawn without it")
@@ -323,6 +337,11 @@ def load(plot, run, corners, values, options):
                                                 options.fit_below)
             except ValueError as error:
                 raise InputError(path, str(error)) from error
+            transistors = options.two_tone / f"{corner}.csv"
+            table["transistors"] = (read_columns(transistors, TRANSISTOR_TWO_TONE_COLUMNS, minimum_rows=1,
+                                                 netlist=True) if transistors.is_file() else None)
+            if table["transistors"] is None:
+                print(f"iip3 at {corner}: no two-tone run on transistors ({transistors}), drawn without it")
             data[corner] = table
         return data
     raise ValueError(f"unknown plot {plot}")
@@ -416,7 +435,7 @@ def draw_compression(plt, data, corners, rows):
                    linewidth=1.2, label="transistors, early windows (extracted)")
         if settled is not None:
             panel.plot(settled["power_dbm"], settled["gain_db"], "s-", color="tab:orange", markersize=3,
-                       linewidth=1.0, label=SWEEP_LABEL)
+                       linewidth=1.0, label=f"transistors, settled ({settled[NETLIST_COLUMN]})")
         panel.plot(model["power_dbm"], model["gain_db"], "--", color="tab:green", linewidth=1.4, label="model")
         panel.set_title(corner_label(name, corners[name]), fontsize=8)
         panel.grid(True, linewidth=0.4)
@@ -436,11 +455,18 @@ def draw_iip3(plt, data, corners, rows):
         fit = table["fit"]
         power = table["power_dbm"]
         reach = np.linspace(power[0], max(power[-1], fit["iip3_dbm"]) + 2, 50)
-        panel.plot(power, table["fundamental_dbm"], "o", markersize=3, label="fundamental")
-        panel.plot(power, table["im3_dbm"], "s", markersize=3, label="IM3")
+        panel.plot(power, table["fundamental_dbm"], "o", markersize=3, label="fundamental, model")
+        panel.plot(power, table["im3_dbm"], "s", markersize=3, label="IM3, model")
         panel.plot(reach, reach + fit["fundamental_offset"], "-", linewidth=0.8, color="tab:blue")
         panel.plot(reach, 3 * reach + fit["im3_offset"], "-", linewidth=0.8, color="tab:orange")
         panel.plot(fit["iip3_dbm"], fit["oip3_dbm"], "kx")
+        transistors = table["transistors"]
+        if transistors is not None:
+            label = f"transistors ({transistors[NETLIST_COLUMN]})"
+            panel.plot(transistors["power_dbm"], transistors["fundamental_dbm"], "o", markersize=6,
+                       markerfacecolor="none", color="tab:blue", label=f"fundamental, {label}")
+            panel.plot(transistors["power_dbm"], transistors["im3_dbm"], "s", markersize=6,
+                       markerfacecolor="none", color="tab:orange", label=f"IM3, {label}")
         panel.axvline(limit, color="black", linestyle=":", linewidth=1.0, label=f"limit {limit:g} dBm")
         panel.set_title(f"{corner_label(name, corners[name])}, IIP3 {fit['iip3_dbm']:.1f} dBm", fontsize=8)
         panel.grid(True, linewidth=0.4)
@@ -451,7 +477,8 @@ def draw_iip3(plt, data, corners, rows):
     for panel in axes[:, 0]:
         panel.set_ylabel("output power into 50 ohm (dBm)")
     axes[0, 0].legend(fontsize=6, loc="upper left")
-    figure.suptitle("Dewal low range, two tones at 3.995 and 4.005 GHz, model, every corner", fontsize=9)
+    figure.suptitle("Dewal low range, two tones at 3.995 and 4.005 GHz, model (lines) and transistors, "
+                    "every corner", fontsize=9)
     return figure
 
 
@@ -479,8 +506,10 @@ def main(argv=None):
     parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="folder for the PNG files")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file of the run")
     parser.add_argument("--startup", type=Path, help="folder with CORNER/startup.txt (default: RUN/spec/startup)")
-    parser.add_argument("--tone", type=Path, default=ROOT / "build" / "tone",
+    parser.add_argument("--tone", type=Path, default=ROOT / "build" / "tone" / "extracted",
                         help="folder with the settled sweeps CORNER.csv of design/tone_sweep.py")
+    parser.add_argument("--two-tone", type=Path, default=ROOT / "build" / "two_tone",
+                        help="folder with the transistor two-tone runs CORNER.csv of design/two_tone.py")
     parser.add_argument("--fit-below", type=float, default=IIP3_FIT_BELOW_DBM,
                         help="top level of the IIP3 lines, dBm per tone")
     parser.add_argument("--leave-out", action="append", default=[], choices=list(PLOTS), help="plot not drawn")

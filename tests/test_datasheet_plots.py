@@ -58,12 +58,15 @@ def run(tmp_path):
             shutil.copy(CASES / case, spec / "model" / corner / name)
     (tmp_path / "tone").mkdir()
     shutil.copy(CASES / "datasheet_sweep.csv", tmp_path / "tone" / "tt.csv")
+    (tmp_path / "two_tone").mkdir()
+    shutil.copy(CASES / "datasheet_two_tone.csv", tmp_path / "two_tone" / "ss_hot.csv")
     return folder
 
 
 def draw(run, *options):
     doc = run.parent / "doc"
-    code = datasheet_plots.main([str(run), "--doc", str(doc), "--tone", str(run.parent / "tone"), *options])
+    code = datasheet_plots.main([str(run), "--doc", str(doc), "--tone", str(run.parent / "tone"),
+                                 "--two-tone", str(run.parent / "two_tone"), *options])
     return code, doc
 
 
@@ -106,6 +109,21 @@ def test_garbled_model_line_fails(tmp_path):
     path.write_text("power_dbm,gain_db,phase_deg\n-40,5.7,-120\n-30,5.7 dB,-120\n")
     with pytest.raises(InputError, match="line 3"):
         datasheet_plots.read_columns(path, datasheet_plots.TONE_COLUMNS)
+
+
+def test_sweep_names_its_netlist(tmp_path):
+    table = datasheet_plots.read_columns(CASES / "datasheet_sweep.csv", datasheet_plots.SWEEP_COLUMNS, netlist=True)
+    assert table["netlist"] == "extracted"
+    mixed = tmp_path / "mixed.csv"
+    lines = (CASES / "datasheet_sweep.csv").read_text().splitlines()
+    mixed.write_text("\n".join(lines[:-1] + [lines[-1].replace("extracted", "schematic")]) + "\n")
+    with pytest.raises(InputError, match="netlist column"):
+        datasheet_plots.read_columns(mixed, datasheet_plots.SWEEP_COLUMNS, netlist=True)
+
+
+def test_sweep_without_netlist_column_fails():
+    with pytest.raises(InputError, match="columns"):
+        datasheet_plots.read_columns(CASES / "datasheet_sweep.csv", datasheet_plots.SWEEP_COLUMNS)
 
 
 def test_iip3_lines_of_a_known_amplifier():
