@@ -3,8 +3,8 @@ Design review record
 
 The plan was reviewed before any design work, and a second reading of the plan and the
 specification added two cases on linearity. Each finding below is one failing case, what it
-would break, what was changed and which bench, test or run now covers it. "Pending" means the
-part that carries the fix is not built yet and stands in ``signoff/pending``.
+would break, what was changed and which bench, test or run now covers it. Every part that carries
+a fix is built, so no finding is pending.
 
 Findings
 --------
@@ -54,7 +54,8 @@ Findings
      - Model cannot run, fails iip3_low
      - The model's input is a conductance with a capacitor or an inductor chosen by the sign of
        the fitted susceptance.
-     - Pending (model, model_bench)
+     - ``tests/test_model_fit.py`` (an inductive input); the model bench at every corner
+       (``doc/model.md``)
    * - 6
      - CI time. A function run forced to a fine step over 1.6 us and a model bench with a settle
        per level would take about 42 minutes.
@@ -68,7 +69,9 @@ Findings
      - Risk to supply_current and iip3_low
      - IIP3 is extrapolated from small tones. The buffer's sink is sized for the swing at the top
        of the fit range.
-     - supply_current; pending (buffer_swing_ss_cold, model_bench)
+     - supply_current; the model bench prints the follower's swing at the fit's top level
+       against the sink's headroom at every corner (73 to 82 mV against 110 to 377 mV on the
+       extracted core)
    * - 8
      - The default rfmode=0 device has no gate resistance and no non-quasi-static terms, so NF
        and S11 read optimistic.
@@ -107,7 +110,7 @@ Findings
      - Agreement rows prove nothing
      - The model is fitted from Y-parameters and noise and compared in the 50 ohm system with
        the pads.
-     - Pending (model_bench)
+     - model_s21_high and model_s21_low at every corner, by the model bench (``doc/model.md``)
    * - 14
      - A real cubic fitted to the magnitude of the fundamental misses a cubic term in
        quadrature. At an IIP3 of -10 dBm the magnitude moves by 0.04 dB at -20 dBm, and the fit
@@ -116,7 +119,7 @@ Findings
      - ``dewal.tone`` fits the complex describing function, amplitude and phase, and takes g3
        from the magnitude of the complex cubic coefficient.
      - ``tests/test_tone_fit.py`` (quadrature and in-phase cubic with known IIP3); the model
-       bench is pending
+       bench takes g3 this way at every corner
    * - 15
      - The low range's IIP3 rests on M1, which had no linearity budget and was first to be
        checked after layout.
@@ -160,25 +163,30 @@ Its findings keep their own numbers here.
      - Agreement rows prove nothing
      - The model's terms come from block simulations and are compared with the whole extracted
        macro.
-     - Pending (model, model_bench)
+     - model_s21_high and model_s21_low at every corner, by the model bench; the split in
+       ``tests/test_core_split.py`` (``doc/model.md``)
    * - 11
      - The model bench cannot fit its time budget with settled tone levels on the extracted core.
      - CI time
      - Early windows of the low range only in CI; the settled sweep and two tones are make
        targets with records.
-     - Pending (model_bench)
+     - bench run times printed by ``.ci/run`` (model budget 90 s); ``make tone-corners`` and
+       ``make two-tone`` on the extracted core, recorded in ``doc/low-range-linearity.md``
    * - 12
      - The buffer sink kept 0.05 V beyond Vdsat at ss_hot, so the top of the g3 fit would measure
        M4 leaving saturation.
      - iip3_low reads the sink
      - M4 is 140 fingers at half the unit's density, fed from a two-finger replica. It keeps
        0.110 V at ss_hot and 0.165 V at ss_cold (schematic operating point).
-     - ``doc/recentring.md``; supply_current and every buffer row
+     - ``doc/recentring.md``; supply_current and every buffer row; the model bench's follower
+       line at every corner (110 mV at ss_hot on the extracted core)
    * - 13
      - A missing R_sh branch or Rf_lo moves iip3_low too little to be caught.
      - Planted fault not caught
-     - The iip3 fault is chosen by a recorded pre-run.
-     - Pending (fault_model_iip3)
+     - The iip3 fault is chosen by a recorded pre-run: a dropped LOWG inverter, which leaves the
+       low range at the high range's gain.
+     - fault lowg_inverter_bypassed in ``signoff/dewal.toml``, with its pre-run and results in
+       ``doc/model.md``
 
 Bench run times
 ---------------

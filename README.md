@@ -30,37 +30,45 @@ the drain, so the gain drops by about 10 dB and the match holds. A source follow
 
 ## Results
 
-The core is drawn (layout/dewal_core.py) and every transistor row below is judged on its extracted
-netlist (Magic, capacitance only) inside the macro's coils and pads. The figures come from the whole
-`signoff run signoff/dewal.toml` on the extracted core at the four locked corners, and the mismatch
-rows from its ten fixed-seed samples at tt. The model is not built, so no figure is from the model.
-Each figure is the worst over the four corners unless a corner is named.
+Both configurations end in SIGNOFF PASS. The core is drawn (layout/dewal_core.py), and every
+transistor row below is judged on its extracted netlist (Magic, capacitance only) inside the macro's
+coils and pads. The three model rows are judged on the Verilog-A model, whose terms the model bench
+fits at the same corner from block simulations of that extracted core. Every figure comes from one
+run, `signoff run signoff/dewal.toml` on commit 33266fd (run A below), at the four locked corners,
+and the mismatch rows from its ten fixed-seed samples at tt. Each figure is the worst over the four
+corners unless a corner is named.
 
-| row | limit | result (extracted) | worst corner |
-|---|---|---|---|
-| high-range S21, 3.1 to 5 GHz | at least 9 dB | 12.55 dB (14.66 dB at tt) | ss_hot |
-| S11, high range | at most -8 dB | -10.81 dB | ff_cold |
-| S11, low range | at most -8 dB | -12.40 dB | ss_hot |
-| high-range noise figure | at most 4.5 dB | 3.34 dB (2.55 dB at tt) | ss_hot |
-| low-range step at 4 GHz | 8 to 12 dB | 9.27 to 11.06 dB | ss_hot, ff_cold |
-| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.019 | ff_cold |
-| start-up to 3% of final drain current | at most 1 us | 0.57 us | ss_cold |
-| start-up under mismatch (10 samples, tt) | at most 1 us | 0.41 us | tt |
-| final input-stage current of the start-up run | at least 1 mA | 5.15 mA | ss_cold |
-| supply current | under 20 mA at tt | 17.45 mA | tt |
-| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 15.42 dB (17.13 dB at tt) | ss_hot |
-| the same under mismatch (10 samples, tt) | at least 9 dB | 16.74 dB | tt |
-| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 12.55 dB | ss_hot |
-| low-range IIP3 (model) | at least -5 dBm | not built | |
-| model against transistors, S21 at 4 GHz | within 1 dB | not built | |
+| row | limit | result | worst corner | source |
+|---|---|---|---|---|
+| high-range S21, 3.1 to 5 GHz | at least 9 dB | 12.55 dB (14.66 dB at tt) | ss_hot | extracted, run A |
+| S11, high range | at most -8 dB | -10.81 dB | ff_cold | extracted, run A |
+| S11, low range | at most -8 dB | -12.40 dB | ss_hot | extracted, run A |
+| high-range noise figure | at most 4.5 dB | 3.34 dB (2.55 dB at tt) | ss_hot | extracted, run A |
+| low-range step at 4 GHz | 8 to 12 dB | 9.27 to 11.06 dB | ss_hot, ff_cold | extracted, run A |
+| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.019 | ff_cold | extracted, run A |
+| start-up to 3% of final drain current | at most 1 us | 0.57 us | ss_cold | extracted, run A |
+| start-up under mismatch (10 samples, tt) | at most 1 us | 0.41 us | tt | extracted, run A |
+| final input-stage current of the start-up run | at least 1 mA | 5.15 mA | ss_cold | extracted, run A |
+| supply current | under 20 mA at tt | 17.45 mA | tt | extracted, run A |
+| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 15.42 dB (17.13 dB at tt) | ss_hot | extracted, run A |
+| the same under mismatch (10 samples, tt) | at least 9 dB | 16.74 dB | tt | extracted, run A |
+| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 12.55 dB | ss_hot | extracted, `signoff run signoff/dewal_core.toml` on commit 33266fd |
+| low-range IIP3, two tones at 3.995 and 4.005 GHz | at least -5 dBm | -2.09 dBm (0.50 dBm at tt) | ss_cold | model, run A |
+| model against transistors, high-range S21 at 4 GHz | within 1 dB | 0.023 dB | ss_hot | model and extracted, run A |
+| model against transistors, low-range S21 at 4 GHz | within 1 dB | 0.008 dB | ff_cold | model and extracted, run A |
 
+Run A took 9.6 minutes of wall time for both configurations on this machine's 8 cores (`-j 6`).
 The thinnest margins are Mu (1.019 at ff_cold, at 0.1 GHz, where both AC-coupled ports are nearly
 reactive) and the step's upper limit (11.06 dB at ff_cold against 12 dB). The stretch rows are met as
 well: 2.55 dB noise figure at tt against 3.5 dB, and S11 at most -10.81 dB in both ranges at every
-corner. The low range's single-tone sweep on transistors is recorded in
-[doc/low-range-linearity.md](doc/low-range-linearity.md), from the schematic as it stood before the
-re-centring for the drawn core; it is to be rerun on the extracted core with the model, which is
-pending.
+corner. The model rows are close by construction at 4 GHz, and the model overstates S21 by up to
+2.2 dB at the band's edges; [doc/model.md](doc/model.md) says why and has the bench, its per-corner
+results and the iip3 fault. Two tones on the extracted transistors (`make two-tone`) gave -2.31 dBm at
+ss_cold and -1.32 dBm at ss_hot, 0.22 and 0.10 dB below the model; that run and the settled
+single-tone sweep on the extracted core are in
+[doc/low-range-linearity.md](doc/low-range-linearity.md).
+
+The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Layout
 
@@ -142,30 +150,39 @@ signoff/dewal.toml (every row on the extracted core). `.ci/run` does the same on
 bench's run time.
 
 `signoff` is the project's sign-off tool and is needed to run the benches against the locked
-limits. Its last line decides: only SIGNOFF PASS is signed off. While rows or parts stand in
-`signoff/pending`, the verdict is not a pass, and that list says what is open and why.
+limits. Its last line decides: only SIGNOFF PASS is signed off. `signoff/pending` lists every row or
+part of the specification that is open, with its reason, and `.ci/run` prints it.
 
 While designing, one bench runs at one corner with
-`signoff sim signoff/dewal.toml BENCH --corner tt` (BENCH is sp, noise, startup or function).
-`make tone` runs the low range's 4 GHz single-tone sweep at tt on the schematic, and
-`make tone-corners` at every corner. `make crossings` reruns the sp, noise and startup benches on the
-extracted core at the crossings of the specification's ranges and rewrites doc/crossings.md.
+`signoff sim signoff/dewal.toml BENCH --corner tt` (BENCH is sp, noise, startup, function or model).
 `make model` (also part of `make all`) compiles the Verilog-A model into build/dewal_lna.osdi.
-`make layout-plot` redraws doc/layout.png from the built GDS. None of these runs in CI.
+The following need a whole sign-off run first, since they read its extracted core
+(build/signoff/dewal/netlists/dewal_core.spice) or its run folders, and none of them runs in CI:
+
+- `make tone` runs the low range's settled 4 GHz single-tone sweep at tt on the extracted core, and
+  `make tone-corners` at every corner (`make tone-corners-schematic` on the schematic); two ngspice
+  runs at once, about 13 minutes a corner.
+- `make two-tone` runs two tones at -25 dBm each on the extracted transistors at ss_hot and ss_cold
+  and compares the IIP3 with the model bench's at the same corner; about 14 minutes.
+- `make datasheet-plots` draws the datasheet's plots from the run folder, the sweeps and the
+  two-tone runs.
+- `make crossings` reruns the sp, noise and startup benches on the extracted core at the crossings
+  of the specification's ranges and rewrites doc/crossings.md.
+- `make layout-plot` redraws doc/layout.png from the built GDS.
 
 ## Files
 
 | path | contents |
 |---|---|
 | ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
-| benches/ | ngspice decks: sp, noise, startup, function |
+| benches/ | ngspice decks: sp, noise, startup, function; the model bench model.py |
 | model/ | the Verilog-A model dewal_lna.va |
-| dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the model's fit |
+| dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the model's fit, the split of the extracted core, the shared simulation helpers |
 | layout/ | the core's layout script (dewal_core.py) with one module a block, the kit PCell and wiring helpers, the rule measurement and the plot |
-| design/ | gm/ID tables, the single-tone sweep, the crossings run and its corners, bench run times |
+| design/ | gm/ID tables, the single-tone sweep, the two-tone run, the crossings run and its corners, bench run times, the datasheet plots |
 | signoff/ | dewal.toml and dewal_core.toml, the locked limits and the pending list |
 | tests/ | pytest cases; inputs we wrote are in tests/cases, planted faults in tests/faults |
-| doc/ | the design review record, the re-centring and crossings records, the linearity record, the layout plot and one note per design failure |
+| doc/ | the datasheet and its plots, the model record, the design review record, the re-centring and crossings records, the linearity record, the layout plot and one note per design failure |
 
 The RF measurement code uses numpy and scikit-rf; the tests use pytest, the sweep's plot uses
 matplotlib, and the layout uses gdstk (the plot also uses KLayout's Python module).

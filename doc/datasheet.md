@@ -1,4 +1,4 @@
-# Dewal datasheet (draft)
+# Dewal datasheet
 
 Dewal is a low-noise amplifier hard macro for the 3.1 to 5 GHz band of an ultra-wideband receiver, in
 IHP SG13G2. It has a single-ended 50 ohm input and output, both AC-coupled, and two gain ranges
@@ -80,12 +80,16 @@ in the Crossings record, for the S-parameters, noise and start-up only. No row m
 
 ## Electrical characteristics
 
-Every figure in this section is from the `signoff run` of signoff/dewal.toml on commit c144d83, on the
-extracted core (capacitance only) inside the macro's coils and pads. Band figures are the worst over
-3.1 to 5 GHz. The mismatch rows are the worst of ten fixed-seed samples at tt.
+Every figure in this section is from one run, `signoff run signoff/dewal.toml` on commit 33266fd
+(run A), which ended in SIGNOFF PASS. The transistor rows are on the extracted core (capacitance only)
+inside the macro's coils and pads. The last three rows are on the Verilog-A model, whose terms the
+model bench fitted at the same corner from block simulations of the same extracted core
+(doc/model.md). Band figures are the worst over 3.1 to 5 GHz. The mismatch rows are the worst of ten
+fixed-seed samples at tt.
 
 | parameter | specification's limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
+| *extracted core* | | | | | |
 | high-range S21, lowest in the band (dB) | at least 9 | 14.66 | 13.65 | 12.55 | 16.00 |
 | high-range S11, highest in the band (dB) | at most -8 | -13.28 | -13.48 | -12.10 | -10.81 |
 | low-range S11, highest in the band (dB) | at most -8 | -14.15 | -13.30 | -12.40 | -15.02 |
@@ -99,16 +103,37 @@ extracted core (capacitance only) inside the macro's coils and pads. Band figure
 | supply current, larger of the two ranges (mA) | at most 20 at tt | 17.45 | 12.09 | 15.16 | 20.75 |
 | high-range gain, 4 GHz tone at -30 dBm, transient (dB) | at least 9 | 17.13 | 16.55 | 15.42 | 18.13 |
 | the same under mismatch, worst sample (dB) | at least 9 | 16.74 | | | |
-| low-range IIP3, tones at 3.995 and 4.005 GHz, model (dBm) | at least -5 | not yet run | not yet run | not yet run | not yet run |
-| model against extracted core, high-range S21 at 4 GHz (dB) | within 1 | not yet run | not yet run | not yet run | not yet run |
-| model against extracted core, low-range S21 at 4 GHz (dB) | within 1 | not yet run | not yet run | not yet run | not yet run |
+| *model* | | | | | |
+| low-range IIP3, tones at 3.995 and 4.005 GHz at -25 dBm each (dBm) | at least -5 | 0.50 | -2.09 | -1.22 | 1.35 |
+| model against extracted core, high-range S21 at 4 GHz (dB) | within 1 | 0.014 | 0.020 | 0.023 | 0.013 |
+| model against extracted core, low-range S21 at 4 GHz (dB) | within 1 | 0.007 | 0.006 | 0.005 | 0.008 |
 
 The supply current is bounded at tt only, so the 20.75 mA at ff_cold does not miss. The stretch rows
 are met as well: 2.55 dB noise figure at tt against 3.5 dB, and S11 at most -10.81 dB in both ranges
 at every corner against -10 dB.
 
 The thinnest margins are Mu at ff_cold (1.019, at 0.1 GHz, where both AC-coupled ports are nearly
-reactive) and the step's upper limit at ff_cold (11.06 dB against 12 dB).
+reactive) and the step's upper limit at ff_cold (11.06 dB against 12 dB). The low-range IIP3 is 2.91 dB
+above its limit at ss_cold.
+
+The model's S21 rows agree closely because the model is a unilateral cascade of the two blocks it was
+fitted from, at 4 GHz. Its capacitors and inductors are fixed at their 4 GHz values, so it overstates
+S21 at the band's edges, by up to 2.17 dB in the high range at 5 GHz (ss_cold) and 0.48 dB in the low
+range at 3.1 GHz (ss_hot); doc/model.md has the whole table. Use the macro's S-parameters for a system
+simulation across the band.
+
+### Low-range linearity on the extracted transistors
+
+These are from runs outside `signoff`, on the extracted core of run A, recorded in the Low-range
+linearity record. The specification judges iip3_low on the model; these check it.
+
+| parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| two tones at 3.995 and 4.005 GHz, -25 dBm each, after 200 ns (`make two-tone`), IIP3 (dBm) | | -2.31 | -1.32 | |
+| the model's IIP3 less the transistors' (dB) | | +0.22 | +0.10 | |
+| single tone at 4 GHz, settled (`make tone-corners`), input P1dB (dBm) | TONE_P1DB |
+| the same, IIP3 extrapolated from -29 to -19 dBm (dBm) | TONE_IIP3 |
+| the same, small-signal gain (dB) | TONE_GAIN |
 
 ### Other figures
 
