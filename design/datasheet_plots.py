@@ -476,7 +476,12 @@ def draw_iip3(plt, data, corners, rows):
         panel.set_xlabel("available input power per tone (dBm)")
     for panel in axes[:, 0]:
         panel.set_ylabel("output power into 50 ohm (dBm)")
-    axes[0, 0].legend(fontsize=6, loc="upper left")
+    # One legend for every panel, since only some panels have transistor runs
+    entries = {}
+    for panel in axes.flat:
+        for handle, label in zip(*panel.get_legend_handles_labels()):
+            entries.setdefault(label, handle)
+    axes[0, 0].legend(list(entries.values()), list(entries), fontsize=6, loc="upper left")
     figure.suptitle("Dewal low range, two tones at 3.995 and 4.005 GHz, model (lines) and transistors, "
                     "every corner", fontsize=9)
     return figure

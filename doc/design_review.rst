@@ -196,7 +196,9 @@ The architecture allows, per corner at tt, 20 s for sp, 10 s for noise, 30 s for
 run folders, so a bench that outgrows its budget shows in every CI log. The extracted core has
 about 250 RF devices and 1.2 pF of wiring spread over many nodes, so each time step costs more.
 The times below are wall clock of single-threaded ngspice runs, read by ``design/bench_times.py``
-from ``signoff run signoff/dewal.toml`` on this machine (8 cores, every corner and sample at once).
+from ``signoff run signoff/dewal.toml`` on commit df5ff36 on this machine (8 cores, every corner and
+sample at once). The schematic column is from an earlier run, before the core was drawn. The model
+bench runs on the extracted core only.
 
 .. list-table::
    :header-rows: 1
@@ -210,36 +212,46 @@ from ``signoff run signoff/dewal.toml`` on this machine (8 cores, every corner a
    * - sp
      - 4, and 4 for the circuit fault
      - 1.2
-     - 8.7
-     - 9.2
+     - 8.1
+     - 9.9
      - 20
    * - noise
      - 4
      - 0.9
      - 9.1
-     - 11.3
+     - 11.4
      - 10
    * - startup
      - 14 (4 corners, 10 samples)
      - 2.5
-     - 24.2
-     - 24.2
+     - 18.9
+     - 28.6
      - 30
    * - function
      - 14 (4 corners, 10 samples)
      - 28.5
-     - 79.0
-     - 90.0
+     - 96.8
+     - 99.8
      - 60
+   * - model
+     - 4, and 4 for the iip3 fault
+     - none
+     - 63.6
+     - 67.8
+     - 90
 
 The function bench first took 5 minutes a run on the extracted core with its 200-period tone
 windows, and 117 s with 60-period windows. Its windows are now 40 periods, with the DFT over the
-last 20, which gave the same gain to 0.001 dB at tt and takes 79 s, still above its 60 s budget.
-The slowest noise run took 11.3 s against 10 s. In the whole run of ``signoff/dewal.toml`` the spec check
-took 211 s of wall time and its fault 13 s, well inside the 30 minutes that CI aims at. Adding the run
-times above gives about 30 minutes of CPU time for that configuration, so a 2-core machine would need
-about a quarter of an hour for it; that figure is counted, not measured.
+last 20, which gave the same gain to 0.001 dB at tt and took 79 s in an earlier run; in the run of
+the table it took 96.8 s at tt. The budget is set on the schematic, where the function bench takes
+28.5 s, and is measured again on the extracted core: there the function bench is over its 60 s by
+about 60 %, and the slowest noise run (11.4 s) is over its 10 s. These two overruns are not fixed and stand in ``signoff/pending``.
+The model bench took at most 67.8 s against its 90 s, so the iip3 fault, which reruns it at every
+corner, costs about a minute of wall time. In the run of the table the spec check took 289 s of wall
+time and the faults 121 s, well inside the 30 minutes that CI aims at. Adding the run times above
+gives about 38 minutes of CPU time for that configuration, so a 2-core machine would need about
+20 minutes for it; that figure is counted, not measured.
 
-Run times vary from run to run. In a later ``.ci/run`` in a fresh clone, the same benches took 101 s
+Run times vary from run to run. In an earlier ``.ci/run`` in a fresh clone, before the model bench, the same benches took 101 s
 for function at tt (127 s at worst), 11.5 s for noise, 10.4 s for sp and 24.6 s for startup (35.7 s at
 worst), and ``make test`` took 454 s in all, PCells, pytest and both configurations included.

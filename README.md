@@ -57,18 +57,26 @@ corners unless a corner is named.
 | model against transistors, high-range S21 at 4 GHz | within 1 dB | 0.023 dB | ss_hot | model and extracted, run A |
 | model against transistors, low-range S21 at 4 GHz | within 1 dB | 0.008 dB | ff_cold | model and extracted, run A |
 
-Run A took 9.6 minutes of wall time for both configurations on this machine's 8 cores (`-j 6`).
+Run A took 9.6 minutes of wall time for both configurations on this machine's 8 cores (`-j 6`). A
+second whole run on commit df5ff36 (run B), whose changes since run A are in the docs only, ended in
+SIGNOFF PASS for both configurations and printed the same table to every digit; the datasheet's plots,
+the bench times in doc/design_review.rst and the checks on transistors below use run B.
 The thinnest margins are Mu (1.019 at ff_cold, at 0.1 GHz, where both AC-coupled ports are nearly
 reactive) and the step's upper limit (11.06 dB at ff_cold against 12 dB). The stretch rows are met as
 well: 2.55 dB noise figure at tt against 3.5 dB, and S11 at most -10.81 dB in both ranges at every
 corner. The model rows are close by construction at 4 GHz, and the model overstates S21 by up to
 2.2 dB at the band's edges; [doc/model.md](doc/model.md) says why and has the bench, its per-corner
-results and the iip3 fault. Two tones on the extracted transistors (`make two-tone`) gave -2.31 dBm at
-ss_cold and -1.32 dBm at ss_hot, 0.22 and 0.10 dB below the model; that run and the settled
-single-tone sweep on the extracted core are in
-[doc/low-range-linearity.md](doc/low-range-linearity.md).
+results and the iip3 fault. Two tones on the extracted transistors of run B (`make two-tone`) gave -2.31 dBm at
+ss_cold and -1.32 dBm at ss_hot, 0.22 and 0.10 dB below the model. The settled single-tone sweep on
+the same core (`make tone-corners`) gave an input P1dB of -11.56 dBm and a settled IIP3 of -1.37 dBm
+at ss_cold, its worst corner. Both are in [doc/low-range-linearity.md](doc/low-range-linearity.md).
 
 The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](doc/datasheet.md).
+
+Every row of the specification is built and met, so `signoff/pending` holds no row. It holds one
+open item: on the extracted core the function bench takes 96.8 s a corner at tt against its 60 s
+budget and the slowest noise run 11.4 s against 10 s (run B); the budgets are met on the schematic,
+and the whole CI run stays within its 30 minutes on 8 cores.
 
 ## Layout
 
@@ -161,7 +169,9 @@ The following need a whole sign-off run first, since they read its extracted cor
 
 - `make tone` runs the low range's settled 4 GHz single-tone sweep at tt on the extracted core, and
   `make tone-corners` at every corner (`make tone-corners-schematic` on the schematic); two ngspice
-  runs at once, about 13 minutes a corner.
+  runs at once, one corner after the other, about 13 minutes a corner on a quiet machine. The four
+  corners can also run as four commands at once (`python3 design/tone_sweep.py --corner CORNER
+  --core build/signoff/dewal/netlists/dewal_core.spice`), which took 17 to 23 minutes on 8 cores.
 - `make two-tone` runs two tones at -25 dBm each on the extracted transistors at ss_hot and ss_cold
   and compares the IIP3 with the model bench's at the same corner; about 14 minutes.
 - `make datasheet-plots` draws the datasheet's plots from the run folder, the sweeps and the

@@ -80,9 +80,11 @@ in the Crossings record, for the S-parameters, noise and start-up only. No row m
 
 ## Electrical characteristics
 
-Every figure in this section is from one run, `signoff run signoff/dewal.toml` on commit 33266fd
-(run A), which ended in SIGNOFF PASS. The transistor rows are on the extracted core (capacitance only)
-inside the macro's coils and pads. The last three rows are on the Verilog-A model, whose terms the
+The figures of the first table are from one run, `signoff run signoff/dewal.toml` on commit 33266fd
+(run A), which ended in SIGNOFF PASS. A second whole run on commit df5ff36 (run B), whose changes
+since run A are in the docs only, also ended in SIGNOFF PASS and printed the same table to every
+digit; the plots and the checks on transistors below use run B's folder and extracted core. The
+transistor rows are on the extracted core (capacitance only) inside the macro's coils and pads. The last three rows are on the Verilog-A model, whose terms the
 model bench fitted at the same corner from block simulations of the same extracted core
 (doc/model.md). Band figures are the worst over 3.1 to 5 GHz. The mismatch rows are the worst of ten
 fixed-seed samples at tt.
@@ -124,20 +126,25 @@ simulation across the band.
 
 ### Low-range linearity on the extracted transistors
 
-These are from runs outside `signoff`, on the extracted core of run A, recorded in the Low-range
-linearity record. The specification judges iip3_low on the model; these check it.
+These are from runs outside `signoff`, on the extracted core of run B, recorded in the Low-range
+linearity record. The specification judges iip3_low on the model; these check it on transistors.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | two tones at 3.995 and 4.005 GHz, -25 dBm each, after 200 ns (`make two-tone`), IIP3 (dBm) | | -2.31 | -1.32 | |
 | the model's IIP3 less the transistors' (dB) | | +0.22 | +0.10 | |
-| single tone at 4 GHz, settled (`make tone-corners`), input P1dB (dBm) | TONE_P1DB |
-| the same, IIP3 extrapolated from -29 to -19 dBm (dBm) | TONE_IIP3 |
-| the same, small-signal gain (dB) | TONE_GAIN |
+| single tone at 4 GHz, settled (design/tone_sweep.py, the sweep of `make tone-corners`), small-signal gain (dB) | 6.88 | 6.66 | 6.27 | 7.14 |
+| the same, input P1dB (dBm) | -9.30 | -11.56 | -10.98 | -7.90 |
+| the same, IIP3 from -29 to -19 dBm, settled (dBm) | 1.46 | -1.37 | -0.77 | 2.53 |
+| the same, IIP3 in the window 1 to 3 ns after the tone starts (dBm) | 0.37 | -2.21 | -1.25 | 1.34 |
+
+The gate bias settles with a time constant of 52 to 61 ns after a large tone starts, and the settled
+IIP3 is 0.5 to 1.2 dB higher than the early one. Two tones 10 MHz apart see mostly the early, lower
+figure, which is the one the model is fitted to.
 
 ### Other figures
 
-These come from the same run, from the S-parameter files and the benches' printed figures. The
+These come from run A, from the S-parameter files and the benches' printed figures. The
 specification sets no limit on them.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold |
@@ -162,36 +169,50 @@ figures.
 
 ## Plots
 
+The plots are drawn by `make datasheet-plots` (design/datasheet_plots.py) from run B. Each plot
+reads that run's folder: the S-parameter files, the noise tables, the start-up waveforms and the model bench's
+files. The settled sweeps and the transistor two tones in the last two plots come from
+`make tone-corners` and `make two-tone` on run B's extracted core.
+
 ![S21, S11 and S22 of both ranges at tt and ss_hot, extracted layout](datasheet-sparameters.png)
 
 S21, S11 and S22 from 0.1 to 10 GHz in both ranges, at tt and at ss_hot, the corner with the lowest
-high-range S21. Extracted layout, from the sign-off run on commit c144d83.
+high-range S21. Extracted layout, run B.
 
 ![High-range noise figure at every corner, extracted layout](datasheet-noise-figure.png)
 
 High-range noise figure over the band at every corner, with the source resistor at 290 K. Extracted
-layout, from the sign-off run on commit c144d83.
+layout, run B.
 
 ![Input-stage and supply current after the supply ramp at every corner, extracted layout](datasheet-startup.png)
 
 M1's current (top) and the supply current (bottom) during the first 1.5 us from the start of the
-0.1 us supply ramp, high range, at every corner. The sign-off run on commit c144d83 wrote no
-waveform, so this plot comes from the start-up bench as changed in commit b53fc72, which adds one
-`wrdata` and leaves every measure as it was. It ran on the extracted core through
-`signoff sim signoff/dewal.toml startup --corner CORNER --samples 0`, once per corner. Its start-up
-time, final M1 current and supply current match the sign-off run's to every printed digit.
+0.1 us supply ramp, high range, at every corner. Extracted layout, run B (the start-up bench's own
+waveform file of each corner).
 
-The plots are drawn by `make datasheet-plots` from a whole sign-off run. The low range's compression
-at 4 GHz and its two-tone IIP3 plot are not drawn yet, because they need the model bench's results.
+![Low-range gain against input power at 4 GHz, every corner, extracted layout and model](datasheet-compression.png)
+
+Low-range gain of a 4 GHz single tone against the available input power at every corner. The model
+bench's transistor levels (early windows, 1 to 3 ns after the tone starts, extracted layout) and the
+model fitted from them come from run B. The settled sweep (after 50 ns of tone, extracted layout) is
+from `make tone-corners`.
+
+![Low-range two-tone fundamental and IM3 at every corner, model and extracted layout](datasheet-iip3.png)
+
+Fundamental and IM3 output power of the model for two tones at 3.995 and 4.005 GHz at -35, -30 and
+-25 dBm a tone (run B), with lines of slope 1 and 3 through the levels at or below -20 dBm and the
+IIP3 where they cross, which each panel's title gives (0.57, -2.02, -1.14 and 1.41 dBm). The row
+iip3_low takes the -25 dBm level alone, 0.06 to 0.08 dB lower (table above). The open
+markers at ss_cold and ss_hot are the transistors of the extracted layout at -25 dBm a tone, from
+`make two-tone`. The dotted line is the specification's limit.
+
+The layout plot is in the README (doc/layout.png, drawn by `make layout-plot` from the built GDS).
 
 ## Not characterised
 
-- The low-range IIP3 and the model's agreement with the extracted core wait for the Verilog-A model
-  and its testbench, so those rows are not yet run. The low range's single tone on transistors is
-  recorded in the Low-range linearity record. It was run on the schematic before the re-centring for
-  the drawn core, and its two-tone check (section Two tones) gave an IIP3 of -1.57 dBm or more over
-  the four corners. No linearity figure is from the extracted core yet.
 - The high range's linearity (P1dB and IIP3) has no specification row and was not run.
+- The low range's IIP3 on transistors was run with two tones at ss_cold and ss_hot only; tt and
+  ff_cold have the model's figure and the single-tone sweep.
 - The extraction is capacitance only. Wire resistance inside the core is not extracted.
 - The coils and pads are models (Q of 10 at 4 GHz, 150 fF), not extracted or measured parts. Bond
   wires, the package and ESD protection are not included.
@@ -199,3 +220,5 @@ at 4 GHz and its two-tone IIP3 plot are not drawn yet, because they need the mod
 - The time the gain takes to settle after a LOWG edge was not measured. The transient gain bench
   reads the low range 0.5 us after the edge.
 - Supply rejection and the noise figure outside the band were not characterised.
+- The Verilog-A model is fitted at 4 GHz only and is unilateral; its S21 at the band's edges is off
+  by up to 2.17 dB. It has no S12 or S22, and its noise term is fitted at 4 GHz only.

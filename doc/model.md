@@ -62,20 +62,21 @@ macro's own S21 (design review, findings 13 and 10 of the second review).
 
 ## Results
 
-From `signoff run signoff/dewal.toml` on commit 3115990, all four corners run at once on 8 cores,
-extracted core and model. The model bench's code in that run differs from today's only in the
-follower line: it stopped where the sink left saturation, which it did at no corner.
+From `signoff run signoff/dewal.toml` on commit df5ff36 (run B of the datasheet), all four corners
+run at once on 8 cores with every other bench, extracted core and model. Run A (commit 33266fd) and
+an earlier run on commit 3115990 printed the same figures to every digit; the bench times below are
+run B's (the run on 3115990 took 41, 40, 29 and 49 s).
 
 | corner | iip3_lo_dbm (model) | transistors, single tone, 1 to 3 ns | s21_err_hi_db | s21_err_lo_db | follower swing / headroom | bench wall time |
 |---|---|---|---|---|---|---|
-| tt | 0.50 dBm | 0.50 dBm | 0.014 | 0.007 | 79 / 249 mV | 41 s |
-| ss_cold | -2.09 dBm | -2.06 dBm | 0.020 | 0.006 | 76 / 166 mV | 40 s |
-| ss_hot | -1.22 dBm | -1.19 dBm | 0.023 | 0.005 | 73 / 110 mV | 29 s |
-| ff_cold | 1.35 dBm | 1.33 dBm | 0.013 | 0.008 | 82 / 377 mV | 49 s |
+| tt | 0.50 dBm | 0.50 dBm | 0.014 | 0.007 | 79 / 249 mV | 64 s |
+| ss_cold | -2.09 dBm | -2.06 dBm | 0.020 | 0.006 | 76 / 166 mV | 66 s |
+| ss_hot | -1.22 dBm | -1.19 dBm | 0.023 | 0.005 | 73 / 110 mV | 56 s |
+| ff_cold | 1.35 dBm | 1.33 dBm | 0.013 | 0.008 | 82 / 377 mV | 68 s |
 
 Limits: iip3_low at least -5 dBm, worst 2.91 dB above it at ss_cold; model_s21_high and
-model_s21_low at most 1 dB, worst 0.023 dB. The bench's budget is 90 s per corner; the longest
-ngspice runs were the noise run (up to 8.6 s) and the three transistor tone levels (5.8 to 9.2 s
+model_s21_low at most 1 dB, worst 0.023 dB. The bench's budget is 90 s per corner; in the run on
+3115990 the longest ngspice runs were the noise run (up to 8.6 s) and the three transistor tone levels (5.8 to 9.2 s
 each).
 
 S21 of the transistors against the model at the band's edges and at 4 GHz (same run):
@@ -92,7 +93,7 @@ The model overstates S21 at the band's edges by up to 2.17 dB (high range, 5 GHz
 should use the macro's S-parameters. The high range's g3 is 0, since only the low range has a
 single-tone fit.
 
-Two tones on the extracted transistors (`make two-tone`, below) against the model at -25 dBm each:
+Two tones on the extracted transistors of run B (`make two-tone`, Low-range linearity record) against the model at -25 dBm each:
 
 | corner | model | transistors | model less transistors |
 |---|---|---|---|
