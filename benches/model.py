@@ -22,11 +22,19 @@ from dewal.simulate import (  # noqa: E402
     read_wrdata,
     run_ngspice,
     tone_deck,
+    tone_sources,
+    two_tone_sources,
     window_ratio,
     write_csv,
     write_spiceinit,
 )
-from dewal.tone import emf_amplitude, fit_single_tone, fundamental  # noqa: E402
+from dewal.tone import (  # noqa: E402
+    emf_amplitude,
+    fit_single_tone,
+    fundamental,
+    load_power_dbm,
+    two_tone_iip3_dbm,
+)
 
 # SETTINGS
 FREQUENCY = 4e9
@@ -302,46 +310,43 @@ def tone_levels(folder, env):
     return levels
 
 
-def two_tone(folder, env, pads, power):
-    emf = float(emf_amplitude(power))
-    sources = [
-        f"Vtone1 source mid dc 0 sin(0 {emf:.9g} {TWO_TONE_F1:.9g} 0)",
-        f"Vtone2 mid 0 dc 0 sin(0 {emf:.9g} {TWO_TONE_F2:.9g} 0)",
-    ]
-    stop_s = TWO_TONE_SETTLE_S + TWO_TONE_WINDOW_S
-    run = folder / f"two_tone_{power:+.0f}"
+def model_tone_run(folder, env, pads, name, label, sources, stop_s):
+    """One transient of the model alone in its own folder, with its record checked for length."""
+    run = folder / name
     run.mkdir(exist_ok=True)
     write_spiceinit(run, env["osdi"] + [MODEL_OSDI])
     (run / "model_card.spice").write_text((folder / "model_card.spice").read_text())
-    simulate(run, f"two tones {power:+g} dBm", model_tone_deck(env, pads, sources, stop_s), "tone.sp")
+    simulate(run, label, model_tone_deck(env, pads, sources, stop_s), "tone.sp")
     record = read_wrdata(run / "tone.dat", ("time", "v(source)", "v(rfin)", "v(rfout)"))
     check_run_length(record, stop_s, run)
+    return record, run
+
+
+def two_tone(folder, env, pads, power):
+    stop_s = TWO_TONE_SETTLE_S + TWO_TONE_WINDOW_S
+    sources = two_tone_sources(power, (TWO_TONE_F1, TWO_TONE_F2))
+    record, run = model_tone_run(folder, env, pads, f"two_tone_{power:+.0f}", f"two tones {power:+g} dBm",
+                                 sources, stop_s)
 
     def output_dbm(frequency):
         periods = round(TWO_TONE_WINDOW_S * frequency)
-        amplitude = abs(fundamental(record["time"], record["v(rfout)"], frequency,
-                                    start=TWO_TONE_SETTLE_S, periods=periods))
+        amplitude = fundamental(record["time"], record["v(rfout)"], frequency,
+                                start=TWO_TONE_SETTLE_S, periods=periods)
         if amplitude == 0:
             raise BenchError(f"{run}: no output at {frequency / 1e9:.3f} GHz")
-        return 10 * math.log10(amplitude ** 2 / (2 * LOAD_RESISTANCE) / 1e-3)
+        return load_power_dbm(amplitude, LOAD_RESISTANCE)
 
     fundamental_dbm = min(output_dbm(TWO_TONE_F1), output_dbm(TWO_TONE_F2))
     im3_dbm = max(output_dbm(2 * TWO_TONE_F1 - TWO_TONE_F2), output_dbm(2 * TWO_TONE_F2 - TWO_TONE_F1))
     return {"power_dbm": power, "fundamental_dbm": fundamental_dbm, "im3_dbm": im3_dbm,
-            "iip3_dbm": power + (fundamental_dbm - im3_dbm) / 2}
+            "iip3_dbm": two_tone_iip3_dbm(power, fundamental_dbm, im3_dbm)}
 
 
 def model_tone(folder, env, pads, power):
-    emf = float(emf_amplitude(power))
     stop_s = TONE_WINDOW_START_S + TONE_WINDOW_PERIODS / FREQUENCY
-    run = folder / f"model_tone_{power:+.0f}"
-    run.mkdir(exist_ok=True)
-    write_spiceinit(run, env["osdi"] + [MODEL_OSDI])
-    (run / "model_card.spice").write_text((folder / "model_card.spice").read_text())
-    sources = [f"Vtone source 0 dc 0 sin(0 {emf:.9g} {FREQUENCY:.9g} 0)"]
-    simulate(run, f"model tone {power:+g} dBm", model_tone_deck(env, pads, sources, stop_s), "tone.sp")
-    record = read_wrdata(run / "tone.dat", ("time", "v(source)", "v(rfin)", "v(rfout)"))
-    check_run_length(record, stop_s, run)
+    sources = tone_sources(power, FREQUENCY)
+    record, run = model_tone_run(folder, env, pads, f"model_tone_{power:+.0f}", f"model tone {power:+g} dBm",
+                                 sources, stop_s)
     ratio = window_ratio(record, "v(rfout)", "v(source)", FREQUENCY, TONE_WINDOW_START_S,
                          TONE_WINDOW_PERIODS, run)
     return {"power_dbm": power, "gain_db": 20 * math.log10(2 * abs(ratio)),

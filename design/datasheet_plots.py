@@ -84,44 +84,50 @@ def read_limits(path=LIMITS):
     return corners, rows
 
 
-def read_values(path, corners, rows):
-    """values.csv as {row: {where: value}}, with each place checked against the limits file."""
-    path = Path(path)
+# CSV FILES
+def csv_lines(path, columns):
+    """(line number, fields) of each non-empty data line of a CSV file with exactly these columns."""
     if not path.is_file():
         raise InputError(path, "no such file")
     with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None:
-            raise InputError(path, "the file is empty")
-        if tuple(field.strip() for field in header) != VALUE_COLUMNS:
-            raise InputError(path, f"columns {header}, expected {','.join(VALUE_COLUMNS)}")
+        lines = list(csv.reader(handle))
+    if not lines:
+        raise InputError(path, "the file is empty")
+    header = lines[0]
+    if tuple(field.strip() for field in header) != tuple(columns):
+        raise InputError(path, f"columns {','.join(header)}, expected {','.join(columns)}")
+    for number, fields in enumerate(lines[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(columns):
+            raise InputError(path, f"line {number}: {len(fields)} fields, expected {len(columns)}")
+        yield number, fields
 
-        values = {}
-        for number, fields in enumerate(reader, start=2):
-            if not fields:
-                continue
-            if len(fields) != len(VALUE_COLUMNS):
-                raise InputError(path, f"line {number}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
-            name, where, text, unit = (field.strip() for field in fields[:4])
-            if name not in rows:
-                raise InputError(path, f"line {number}: row {name} is not in the limits file")
-            corner, sample = split_place(where)
-            if corner not in corners:
-                raise InputError(path, f"line {number}: unknown corner in '{where}'")
-            if (sample is not None) != (rows[name]["samples"] > 0):
-                raise InputError(path, f"line {number}: '{where}' does not fit row {name}")
-            if unit != rows[name]["unit"]:
-                raise InputError(path, f"line {number}: unit '{unit}', the limits file has '{rows[name]['unit']}'")
-            try:
-                value = float(text)
-            except ValueError:
-                raise InputError(path, f"line {number}: '{text}' is not a number") from None
-            if not math.isfinite(value):
-                raise InputError(path, f"line {number}: value is not finite")
-            if where in values.setdefault(name, {}):
-                raise InputError(path, f"line {number}: a second value for {name} at {where}")
-            values[name][where] = value
+
+def read_values(path, corners, rows):
+    """values.csv as {row: {where: value}}, with each place checked against the limits file."""
+    path = Path(path)
+    values = {}
+    for number, fields in csv_lines(path, VALUE_COLUMNS):
+        name, where, text, unit = (field.strip() for field in fields[:4])
+        if name not in rows:
+            raise InputError(path, f"line {number}: row {name} is not in the limits file")
+        corner, sample = split_place(where)
+        if corner not in corners:
+            raise InputError(path, f"line {number}: unknown corner in '{where}'")
+        if (sample is not None) != (rows[name]["samples"] > 0):
+            raise InputError(path, f"line {number}: '{where}' does not fit row {name}")
+        if unit != rows[name]["unit"]:
+            raise InputError(path, f"line {number}: unit '{unit}', the limits file has '{rows[name]['unit']}'")
+        try:
+            value = float(text)
+        except ValueError:
+            raise InputError(path, f"line {number}: '{text}' is not a number") from None
+        if not math.isfinite(value):
+            raise InputError(path, f"line {number}: value is not finite")
+        if where in values.setdefault(name, {}):
+            raise InputError(path, f"line {number}: a second value for {name} at {where}")
+        values[name][where] = value
     if not values:
         raise InputError(path, "no data rows")
     return values
@@ -199,33 +205,19 @@ def read_columns(path, columns, minimum_rows=2, netlist=False):
     With netlist, a last column names the netlist, the same on every row, and comes back as text.
     """
     path = Path(path)
-    if not path.is_file():
-        raise InputError(path, "no such file")
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None:
-            raise InputError(path, "the file is empty")
-        expected = columns + ((NETLIST_COLUMN,) if netlist else ())
-        if tuple(field.strip() for field in header) != expected:
-            raise InputError(path, f"columns {','.join(header)}, expected {','.join(expected)}")
-        table, names = [], set()
-        for number, fields in enumerate(reader, start=2):
-            if not fields:
-                continue
-            if len(fields) != len(expected):
-                raise InputError(path, f"line {number}: {len(fields)} fields, expected {len(expected)}")
-            if netlist:
-                names.add(fields.pop().strip())
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise InputError(path, f"line {number}: '{','.join(fields)}' is not all numbers") from None
-            if not all(math.isfinite(value) for value in row):
-                raise InputError(path, f"line {number}: value is not finite")
-            if table and row[0] <= table[-1][0]:
-                raise InputError(path, f"line {number}: {columns[0]} {row[0]:g} does not increase")
-            table.append(row)
+    table, names = [], set()
+    for number, fields in csv_lines(path, columns + ((NETLIST_COLUMN,) if netlist else ())):
+        if netlist:
+            names.add(fields.pop().strip())
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(path, f"line {number}: '{','.join(fields)}' is not all numbers") from None
+        if not all(math.isfinite(value) for value in row):
+            raise InputError(path, f"line {number}: value is not finite")
+        if table and row[0] <= table[-1][0]:
+            raise InputError(path, f"line {number}: {columns[0]} {row[0]:g} does not increase")
+        table.append(row)
     if len(table) < minimum_rows:
         raise InputError(path, f"{len(table)} data rows, at least {minimum_rows} needed")
     if netlist and (len(names) != 1 or not names <= set(NETLISTS)):

@@ -28,7 +28,7 @@ from dewal.simulate import (  # noqa: E402
     write_csv,
     write_spiceinit,
 )
-from dewal.tone import emf_amplitude, fundamental  # noqa: E402
+from dewal.tone import emf_amplitude, fundamental, load_power_dbm, two_tone_iip3_dbm  # noqa: E402
 
 # RUN SETTINGS
 TONES = (3.995e9, 4.005e9)
@@ -79,10 +79,6 @@ def run_level(folder):
 
 
 # MEASUREMENT
-def output_dbm(amplitude):
-    return 10 * math.log10(abs(amplitude) ** 2 / (2 * LOAD_RESISTANCE) / 1e-3) if amplitude else -math.inf
-
-
 def measure(record, power_dbm, args, where):
     start = args.settle * 1e-9
     stop = (args.settle + WINDOW_NS) * 1e-9
@@ -103,9 +99,9 @@ def measure(record, power_dbm, args, where):
             raise SimulationError(f"{where}: source tone at {frequency / 1e9:.3f} GHz is {drive:.6g} V, "
                                   f"expected {emf:.6g} V")
 
-    tones = [output_dbm(tone("v(rfout)", frequency)) for frequency in TONES]
-    products = [output_dbm(tone("v(rfout)", frequency)) for frequency in PRODUCTS]
-    floor_dbm = output_dbm(tone("v(rfout)", EMPTY_BIN))
+    tones = [load_power_dbm(tone("v(rfout)", frequency), LOAD_RESISTANCE) for frequency in TONES]
+    products = [load_power_dbm(tone("v(rfout)", frequency), LOAD_RESISTANCE) for frequency in PRODUCTS]
+    floor_dbm = load_power_dbm(tone("v(rfout)", EMPTY_BIN), LOAD_RESISTANCE)
     if not all(math.isfinite(value) for value in tones + products):
         raise SimulationError(f"{where}: no output at a tone or an IM3 product")
     if max(products) - floor_dbm < FLOOR_MARGIN_DB:
@@ -132,8 +128,8 @@ def measure(record, power_dbm, args, where):
         "products_dbm": products,
         "fundamental_dbm": fundamental_dbm,
         "im3_dbm": im3_dbm,
-        "iip3_dbm": power_dbm + (fundamental_dbm - im3_dbm) / 2,
-        "sides_dbm": [power_dbm + (tone_dbm - product) / 2 for tone_dbm, product in zip(tones, products)],
+        "iip3_dbm": two_tone_iip3_dbm(power_dbm, fundamental_dbm, im3_dbm),
+        "sides_dbm": [two_tone_iip3_dbm(power_dbm, tone_dbm, product) for tone_dbm, product in zip(tones, products)],
         "floor_dbm": floor_dbm,
         "g1_drift_mv": g1_drift * 1e3,
         "id1_ma": id1 * 1e3,
@@ -165,7 +161,8 @@ def model_levels(run, name):
     if not path.is_file():
         return {}
     rows = read_csv(path, ("power_dbm", "fundamental_dbm", "im3_dbm"))
-    return {row["power_dbm"]: row["power_dbm"] + (row["fundamental_dbm"] - row["im3_dbm"]) / 2 for row in rows}
+    return {row["power_dbm"]: two_tone_iip3_dbm(row["power_dbm"], row["fundamental_dbm"], row["im3_dbm"])
+            for row in rows}
 
 
 # REPORT

@@ -195,25 +195,35 @@ def read_csv(path, columns, text=()):
 
 
 # TONE DECKS
+def tone_sources(power_dbm, frequency):
+    """The source lines of one tone at power_dbm available, from node source to ground."""
+    emf = float(emf_amplitude(power_dbm))
+    return [f"Vtone source 0 dc 0 sin(0 {emf:.9g} {frequency:.9g} 0)"]
+
+
+def two_tone_sources(power_dbm, frequencies):
+    """Two sources in series from node source to ground, each at power_dbm available."""
+    emf = float(emf_amplitude(power_dbm))
+    first, second = frequencies
+    return [
+        f"Vtone1 source mid dc 0 sin(0 {emf:.9g} {first:.9g} 0)",
+        f"Vtone2 mid 0 dc 0 sin(0 {emf:.9g} {second:.9g} 0)",
+    ]
+
+
 def tone_deck(title, includes, power_dbm, frequency, stop_s, max_step_s, signals, low_range=True):
     """A deck that drives the macro from 50 ohm with one tone from its operating point.
 
     The input-stage current is read in the VSS_RF return (Vid1). The record goes to
     level.dat, one column per signal after time.
     """
-    emf = float(emf_amplitude(power_dbm))
-    sources = [f"Vtone source 0 dc 0 sin(0 {emf:.9g} {frequency:.9g} 0)"]
+    sources = tone_sources(power_dbm, frequency)
     return drive_deck(title, includes, sources, stop_s, max_step_s, signals, low_range)
 
 
 def two_tone_deck(title, includes, power_dbm, frequencies, stop_s, max_step_s, signals, low_range=True):
     """As tone_deck, with two sources in series, each at power_dbm available from the 50 ohm."""
-    emf = float(emf_amplitude(power_dbm))
-    first, second = frequencies
-    sources = [
-        f"Vtone1 source mid dc 0 sin(0 {emf:.9g} {first:.9g} 0)",
-        f"Vtone2 mid 0 dc 0 sin(0 {emf:.9g} {second:.9g} 0)",
-    ]
+    sources = two_tone_sources(power_dbm, frequencies)
     return drive_deck(title, includes, sources, stop_s, max_step_s, signals, low_range)
 
 

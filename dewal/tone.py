@@ -17,6 +17,17 @@ def emf_amplitude(power_dbm, resistance=SOURCE_RESISTANCE):
     return np.sqrt(8 * resistance * watts)
 
 
+def load_power_dbm(amplitude, resistance):
+    """Power of a tone of peak amplitude (V) across a load resistance; -inf for no tone."""
+    amplitude = abs(amplitude)
+    return 10.0 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3) if amplitude else -math.inf
+
+
+def two_tone_iip3_dbm(power_dbm, tone_dbm, im3_dbm):
+    """Input IP3 from one two-tone level: the input power per tone plus half the tone's lead over IM3."""
+    return power_dbm + (tone_dbm - im3_dbm) / 2
+
+
 def fundamental(time, voltage, frequency, start=None, periods=None):
     """Complex amplitude c of the tone, with v(t) = |c| cos(2 pi f t + arg c), t in absolute time.
 

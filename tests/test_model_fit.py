@@ -31,6 +31,14 @@ def write_quiet_noise(path, excess=1e-24):
     return path
 
 
+def write_flat_block(folder, frequency):
+    """A block's Touchstone file and noise table on this frequency grid, the same at every point."""
+    y = np.array([[1, 0], [-40, 5]]) * 1e-3
+    write_touchstone(folder / "stage.s2p", frequency, skrf.network.y2s(np.array([y] * frequency.size)))
+    write_noise(folder / "noise.txt", frequency, np.full(frequency.size, 1e-9))
+    return folder / "stage.s2p", folder / "noise.txt"
+
+
 def stage_y(input_admittance, y21, output_admittance):
     return lambda omega: np.array([[input_admittance(omega), 0], [y21, output_admittance(omega)]])
 
@@ -269,25 +277,19 @@ def test_garbled_files_fail(tmp_path):
 def test_short_files_fail(tmp_path):
     with pytest.raises(InputError, match="2-port row holds 9"):
         fit_buffer(CASES / "short_row.s2p", 150e-15)
-    y = np.array([[1, 0], [-40, 5]]) * 1e-3
-    frequency = grid(3.1, 4.5, 0.1)
-    write_touchstone(tmp_path / "stage.s2p", frequency, skrf.network.y2s(np.array([y] * frequency.size)))
+    stage, noise = write_flat_block(tmp_path, grid(3.1, 4.5, 0.1))
     with pytest.raises(InputError, match="does not span"):
-        fit_buffer(tmp_path / "stage.s2p", 150e-15)
-    write_noise(tmp_path / "noise.txt", frequency, np.full(frequency.size, 1e-9))
+        fit_buffer(stage, 150e-15)
     with pytest.raises(InputError, match="does not span"):
-        excess_noise(tmp_path / "noise.txt")
+        excess_noise(noise)
 
 
 def test_frequencies_without_4_ghz_fail(tmp_path):
-    frequency = grid(3.05, 5.05, 0.1)
-    y = np.array([[1, 0], [-40, 5]]) * 1e-3
-    write_touchstone(tmp_path / "stage.s2p", frequency, skrf.network.y2s(np.array([y] * frequency.size)))
+    stage, noise = write_flat_block(tmp_path, grid(3.05, 5.05, 0.1))
     with pytest.raises(InputError, match="no sample at 4 GHz"):
-        fit_buffer(tmp_path / "stage.s2p", 150e-15)
-    write_noise(tmp_path / "noise.txt", frequency, np.full(frequency.size, 1e-9))
+        fit_buffer(stage, 150e-15)
     with pytest.raises(InputError, match="no sample at 4 GHz"):
-        excess_noise(tmp_path / "noise.txt")
+        excess_noise(noise)
 
 
 def test_zero_transconductance_fails(tmp_path):
