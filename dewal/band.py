@@ -29,8 +29,8 @@ def require_step(frequency, step):
             f"more than the {step / 1e9:g} GHz allowed")
 
 
-def band_samples(frequency, values, low, high):
-    """Values inside [low, high], with values at both edges interpolated linearly."""
+def band_points(frequency, values, low, high):
+    """Frequencies and values inside [low, high], with values at both edges interpolated linearly."""
     frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values, dtype=float)
     if frequency.shape != values.shape:
@@ -43,18 +43,26 @@ def band_samples(frequency, values, low, high):
 
     edges = np.interp([low, high], frequency, values)
     inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
     samples = np.concatenate(([edges[0]], values[inside], [edges[1]]))
     if not np.all(np.isfinite(samples)):
         raise ValueError(f"non-finite value in the band {low / 1e9:g} to {high / 1e9:g} GHz")
-    return samples
+    return points, samples
+
+
+def band_min_at(frequency, values, low, high):
+    """The lowest value inside [low, high] and the frequency where it lies."""
+    points, samples = band_points(frequency, values, low, high)
+    lowest = int(np.argmin(samples))
+    return float(samples[lowest]), float(points[lowest])
 
 
 def band_min(frequency, values, low, high):
-    return float(np.min(band_samples(frequency, values, low, high)))
+    return band_min_at(frequency, values, low, high)[0]
 
 
 def band_max(frequency, values, low, high):
-    return float(np.max(band_samples(frequency, values, low, high)))
+    return float(np.max(band_points(frequency, values, low, high)[1]))
 
 
 def value_at(frequency, values, at, max_step=None):

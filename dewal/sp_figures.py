@@ -1,6 +1,6 @@
 import sys
 
-from dewal.band import band_max, band_min, magnitude_db, require_step, value_at
+from dewal.band import band_max, band_min, band_min_at, magnitude_db, require_step, value_at
 from dewal.errors import InputError
 from dewal.figures import main
 from dewal.stability import mu_load, mu_source
@@ -12,20 +12,23 @@ SPOT = 4.0e9
 MAX_STEP = 0.25e9  # widest sweep step accepted, so that a dip in Mu is not stepped over
 
 
-def range_figures(path):
-    network = read_two_port(path, *STABILITY_BAND)
+def range_figures(path, span=STABILITY_BAND, max_step=MAX_STEP):
+    """Band figures of one range, with Mu and Mu' over the whole span, which the file must cover."""
+    network = read_two_port(path, *span)
     frequency = network.f
     s11, s21, s22 = (magnitude_db(network.s[:, row, column]) for row, column in ((0, 0), (1, 0), (1, 1)))
     try:
-        require_step(frequency, MAX_STEP)
+        require_step(frequency, max_step)
+        mu_min, mu_frequency = band_min_at(frequency, mu_load(network), *span)
         return {
             "s21_min": band_min(frequency, s21, *BAND),
             "s21_max": band_max(frequency, s21, *BAND),
-            "s21_spot": value_at(frequency, s21, SPOT, MAX_STEP),
+            "s21_spot": value_at(frequency, s21, SPOT, max_step),
             "s11_max": band_max(frequency, s11, *BAND),
             "s22_max": band_max(frequency, s22, *BAND),
-            "mu_min": band_min(frequency, mu_load(network), *STABILITY_BAND),
-            "mup_min": band_min(frequency, mu_source(network), *STABILITY_BAND),
+            "mu_min": mu_min,
+            "mu_frequency": mu_frequency,
+            "mup_min": band_min(frequency, mu_source(network), *span),
         }
     except ValueError as error:
         raise InputError(path, str(error)) from error

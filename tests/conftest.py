@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dewal.noise import BOLTZMANN, T0
+
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -88,3 +90,18 @@ def write_noise(path, frequency, density):
 def grid(start_ghz, stop_ghz, step_ghz=0.05):
     count = int(round((stop_ghz - start_ghz) / step_ghz)) + 1
     return np.linspace(start_ghz, stop_ghz, count) * 1e9
+
+
+def unilateral(frequency, s21_db, s11_db, s22_db):
+    """S12 = 0, so Mu = 1/|S22| and Mu' = 1/|S11| exactly."""
+    ghz = frequency / 1e9
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (s21_db(ghz) / 20) * np.exp(-2j * np.pi * frequency * 50e-12)
+    s[:, 0, 0] = -(10 ** (s11_db(ghz) / 20))
+    s[:, 1, 1] = 10 ** (s22_db(ghz) / 20) * np.exp(-1j * np.pi / 4)
+    return s
+
+
+def density_for(figure_db):
+    """Input-referred noise of a 50 ohm source at 290 K that gives figure_db."""
+    return np.sqrt(10 ** (np.asarray(figure_db) / 10) * 4 * BOLTZMANN * T0 * 50)

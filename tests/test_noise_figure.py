@@ -4,15 +4,11 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, grid, parse_figures, run_script, write_noise
+from conftest import CASES, density_for, grid, parse_figures, run_script, write_noise
 from dewal import InputError, noise_figure_db, read_noise_spectrum
-from dewal.noise import BOLTZMANN, T0
+from dewal.noise import BOLTZMANN
 
 LOSS_DB = 20 * math.log10(2)
-
-
-def density_for(figure_db):
-    return np.sqrt(10 ** (np.asarray(figure_db) / 10) * 4 * BOLTZMANN * T0 * 50)
 
 
 # MATCHED ATTENUATOR IN NGSPICE

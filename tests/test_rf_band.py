@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from dewal import band_max, band_min, value_at
+from dewal.band import band_min_at
 
 FREQUENCY = np.array([2.0, 3.1, 4.0, 5.0, 6.0]) * 1e9
 
@@ -59,3 +60,15 @@ def test_sparse_points_are_refused():
 def test_value_outside_data_fails():
     with pytest.raises(ValueError, match="does not span"):
         value_at(FREQUENCY, np.zeros(5), 7e9)
+
+
+# WHERE THE LOWEST LIES
+@pytest.mark.parametrize("values, expected", [([3.0, 1.0, 2.0], (1.0, 4e9)), ([1.0, 3.0, 2.0], (1.0, 3.1e9))])
+def test_lowest_value_and_its_frequency(values, expected):
+    frequency = np.array([3.1, 4.0, 5.0]) * 1e9
+    assert band_min_at(frequency, values, 3.1e9, 5e9) == expected
+
+
+def test_lowest_at_an_interpolated_edge():
+    frequency = np.array([3.0, 3.2, 5.1]) * 1e9
+    assert band_min_at(frequency, [0.0, 10.0, 20.0], 3.1e9, 5e9) == (pytest.approx(5.0), 3.1e9)

@@ -3,22 +3,12 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, grid, parse_figures, run_script, write_touchstone
+from conftest import CASES, grid, parse_figures, run_script, unilateral, write_touchstone
 
 NAMES = {
     "s21_hi_min_db", "s11_hi_max_db", "s11_lo_max_db", "drop_4g_db", "mu_hi_min", "mu_lo_min",
     "s21_lo_min_db", "s21_hi_max_db", "s22_hi_max_db", "mup_hi_min", "mup_lo_min",
 }
-
-
-def unilateral(frequency, s21_db, s11_db, s22_db):
-    """S12 = 0, so Mu = 1/|S22| and Mu' = 1/|S11| exactly."""
-    ghz = frequency / 1e9
-    s = np.zeros((len(frequency), 2, 2), dtype=complex)
-    s[:, 1, 0] = 10 ** (s21_db(ghz) / 20) * np.exp(-2j * np.pi * frequency * 50e-12)
-    s[:, 0, 0] = -(10 ** (s11_db(ghz) / 20))
-    s[:, 1, 1] = 10 ** (s22_db(ghz) / 20) * np.exp(-1j * np.pi / 4)
-    return s
 
 
 def write_pair(folder, swapped=False, step_ghz=0.05, stop_ghz=20.0):
