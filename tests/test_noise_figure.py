@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, density_for, grid, parse_figures, run_script, write_noise
-from dewal import InputError, noise_figure_db, read_noise_spectrum
+from dewal import InputError, noise_figure_db, read_noise_spectrum, read_two_port
 from dewal.noise import BOLTZMANN
 
 LOSS_DB = 20 * math.log10(2)
@@ -25,6 +25,16 @@ def test_hot_attenuator_with_source_at_290_k(run_deck):
     _, density = read_noise_spectrum(folder / "attenuator_noise_hot.txt")
     expected = 10 * math.log10(1 + 3 * 378.15 / 290)
     assert noise_figure_db(density) == pytest.approx(expected, abs=0.005)
+
+
+def test_port_sources_with_source_noise_in_series(run_deck):
+    # The package bench's ports: noiseless port resistances, the source's noise added in series
+    folder = run_deck("attenuator_ports_noise.sp", ["attenuator_ports_noise.txt", "attenuator_ports.s2p"])
+    _, density = read_noise_spectrum(folder / "attenuator_ports_noise.txt", 3.1e9, 5e9)
+    assert noise_figure_db(density) == pytest.approx(10 * math.log10(1 + 3 * 378.15 / 290), abs=0.005)
+    network = read_two_port(folder / "attenuator_ports.s2p", 3.1e9, 5e9)
+    assert np.abs(network.s[:, 1, 0]) == pytest.approx(0.5, abs=1e-6)
+    assert np.abs(network.s[:, 0, 0]) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_noisy_load_doubles_noise_factor(run_deck):
