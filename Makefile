@@ -1,7 +1,7 @@
 PYTHON ?= python3
 
 .PHONY: all gmid model pytest layout rules layout-plot signoff test tone tone-corners tone-corners-schematic \
-	two-tone crossings datasheet-plots clean
+	two-tone ground-split crossings datasheet-plots clean
 
 # The extracted core of the last whole sign-off run
 CORE ?= build/signoff/dewal/netlists/dewal_core.spice
@@ -51,6 +51,11 @@ tone-corners-schematic:
 
 two-tone:
 	$(PYTHON) design/two_tone.py --core $(CORE)
+
+# The extracted core in the package with its grounds split, ten cases, outside CI
+GROUND_SPLIT_CORNERS ?= --corner ss_hot --corner ff_cold
+ground-split:
+	$(PYTHON) design/ground_split.py $(GROUND_SPLIT_CORNERS) --core $(CORE)
 
 # Short benches at the crossings of the specification's ranges, on the extracted core, outside CI
 crossings: layout

@@ -174,6 +174,9 @@ The following need a whole sign-off run first, since they read its extracted cor
   --core build/signoff/dewal/netlists/dewal_core.spice`), which took 17 to 23 minutes on 8 cores.
 - `make two-tone` runs two tones at -25 dBm each on the extracted transistors at ss_hot and ss_cold
   and compares the IIP3 with the model bench's at the same corner; about 14 minutes.
+- `make ground-split` runs the extracted core in the package with its ground terminals split between
+  the substrate-tie ground and a buffer ground, ten fixed cases at ss_hot and ff_cold, and writes
+  build/ground_split/ground_split.csv in about 2 minutes with two ngspice runs at once.
 - `make datasheet-plots` draws the datasheet's plots from the run folder, the sweeps and the
   two-tone runs.
 - `make crossings` reruns the sp, noise and startup benches on the extracted core at the crossings
