@@ -1,7 +1,7 @@
 PYTHON ?= python3
 
 .PHONY: all gmid model pytest layout rules layout-plot signoff test tone tone-corners tone-corners-schematic \
-	two-tone crossings datasheet-plots clean
+	two-tone package-sweep crossings datasheet-plots clean
 
 # The extracted core of the last whole sign-off run
 CORE ?= build/signoff/dewal/netlists/dewal_core.spice
@@ -51,6 +51,11 @@ tone-corners-schematic:
 
 two-tone:
 	$(PYTHON) design/two_tone.py --core $(CORE)
+
+# Ground lead and Ls mutual sweeps in the package on the extracted core, outside CI
+PACKAGE_CORNER ?= ss_hot
+package-sweep:
+	$(PYTHON) design/package_sweep.py --corner $(PACKAGE_CORNER) --core $(CORE)
 
 # Short benches at the crossings of the specification's ranges, on the extracted core, outside CI
 crossings: layout

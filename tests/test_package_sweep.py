@@ -1,0 +1,133 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dewal.simulate import SimulationError, write_csv
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
+import package_sweep  # noqa: E402
+
+LIMITS = package_sweep.package_limits()
+GOOD = {"pkg_s21_hi_min_db": 12.0, "pkg_s11_hi_max_db": -11.0, "pkg_s11_lo_max_db": -12.0,
+        "pkg_nf_hi_max_db": 3.0, "pkg_drop_4g_db": 10.0, "pkg_mu_hi_min": 1.05, "pkg_mu_lo_min": 1.05,
+        "pkg_s21_hi_max_db": 15.0, "pkg_s21_lo_min_db": 3.0, "pkg_nf_lo_max_db": 6.0,
+        "pkg_mu_hi_min_ghz": 0.1, "pkg_mu_lo_min_ghz": 0.1}
+
+
+def point(lead_nh, k=0.0, **changes):
+    return {"lead_nh": lead_nh, "k": k, **GOOD, **changes, "corner": "ss_hot"}
+
+
+def sweep(s21_by_lead):
+    return [point(lead, pkg_s21_hi_min_db=s21) for lead, s21 in s21_by_lead]
+
+
+# ROWS
+def test_rows_are_the_package_rows_of_the_configuration():
+    rows = {row: (figure, low, high) for row, figure, low, high in LIMITS}
+    assert rows["pkg_s21_high"] == ("pkg_s21_hi_min_db", 9.0, None)
+    assert rows["pkg_drop"] == ("pkg_drop_4g_db", 8.0, 12.0)
+    assert rows["pkg_mu_low"] == ("pkg_mu_lo_min", 1.0, None)
+    assert len(rows) == 7
+
+
+def test_each_limit_misses_on_its_own_side():
+    assert package_sweep.missed_rows(point(0.3), LIMITS) == []
+    assert package_sweep.missed_rows(point(0.3, pkg_drop_4g_db=12.5), LIMITS) == ["pkg_drop"]
+    assert package_sweep.missed_rows(point(0.3, pkg_drop_4g_db=7.5), LIMITS) == ["pkg_drop"]
+    assert package_sweep.missed_rows(point(0.3, pkg_s11_lo_max_db=-7.9), LIMITS) == ["pkg_s11_low"]
+    assert package_sweep.missed_rows(point(0.3, pkg_mu_hi_min=-1.05), LIMITS) == ["pkg_mu_high"]
+
+
+# LARGEST LEAD THAT HOLDS
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_lead_in_both_orders(reverse):
+    points = sweep([(0.0, 13.0), (0.1, 11.0), (0.2, 9.5), (0.3, 8.9), (0.4, 7.0)])
+    points += [point(0.3, k=0.2, pkg_s21_hi_min_db=12.0)]
+    if reverse:
+        points.reverse()
+    assert package_sweep.largest_holding_lead(points, LIMITS) == 0.2
+
+
+def test_lead_beyond_a_failure_does_not_count():
+    points = sweep([(0.0, 13.0), (0.1, 8.0), (0.2, 9.5)])
+    assert package_sweep.largest_holding_lead(points, LIMITS) == 0.0
+
+
+def test_no_lead_holds():
+    points = [point(0.0, pkg_mu_lo_min=0.9), point(0.1)]
+    assert package_sweep.largest_holding_lead(points, LIMITS) is None
+
+
+def test_repeated_lead_fails():
+    with pytest.raises(SimulationError, match="twice"):
+        package_sweep.largest_holding_lead(sweep([(0.1, 12.0), (0.1, 11.0)]), LIMITS)
+
+
+# SWEEP FILE
+def test_sweep_file_round_trip(tmp_path):
+    path = tmp_path / "ss_hot.csv"
+    write_csv(path, package_sweep.CSV_COLUMNS, sweep([(0.0, 13.0), (0.05, 9.2), (0.1, 8.5)]))
+    assert package_sweep.largest_holding_lead(package_sweep.read_sweep(path), LIMITS) == 0.05
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    path = tmp_path / "ss_hot.csv"
+    write_csv(path, package_sweep.CSV_COLUMNS, sweep([(0.0, 13.0), (0.05, 9.2)]))
+    path.write_text(path.read_text().replace("9.2", "9.x2"))
+    with pytest.raises(SimulationError, match="garbled row"):
+        package_sweep.read_sweep(path)
+
+
+def test_sweep_file_with_other_columns_fails(tmp_path):
+    path = tmp_path / "ss_hot.csv"
+    path.write_text("lead_nh,k,pkg_s21_hi_min_db\n0,0,12\n")
+    with pytest.raises(SimulationError, match="unexpected columns"):
+        package_sweep.read_sweep(path)
+
+
+# DECK OF ONE POINT
+CORNER = {"process": "ss", "vdd": 1.08, "temp": 105.0, "res": "wcs", "cap": "wcs"}
+FILES = ["ind_q10.spice", "dewal_core.spice", "dewal.spice"]
+
+
+def deck(template, lead_nh, k):
+    return package_sweep.point_deck(template, "ss_hot", CORNER, Path("/kit"), Path("/snapshot"), FILES, lead_nh, k)
+
+
+def test_deck_scales_the_ground_lead_and_couples_ls():
+    text = deck(package_sweep.DECK.read_text(), 0.45, 0.3)
+    assert "\n.param ground_l=0.45n ground_r=0.075\n" in text
+    assert "\nKls l.xdut.xls.lcoil lpkg_vss 0.3\n" in text
+    assert "\n.include /snapshot/dewal_core.spice\n" in text and "include ip/" not in text
+    assert "\n.temp 105\n.param vdd=1.08\n" in text
+
+
+def test_deck_without_coupling_has_no_mutual():
+    text = deck(package_sweep.DECK.read_text(), 0.0, 0.0)
+    assert "\n.param ground_l=0n ground_r=0\n" in text
+    assert "Kls" not in text
+
+
+def test_deck_without_the_lead_parameters_fails():
+    template = package_sweep.DECK.read_text().replace(".param ground_l=", ".param lead_l=")
+    with pytest.raises(SimulationError, match="ground_l"):
+        deck(template, 0.3, 0.0)
+
+
+def test_deck_with_another_include_fails():
+    template = package_sweep.DECK.read_text().replace("ip/dewal.spice", "ip/other.spice")
+    with pytest.raises(SimulationError, match="includes"):
+        deck(template, 0.3, 0.0)
+
+
+# MUTUAL ACROSS SUBCIRCUITS IN NGSPICE
+def test_top_level_mutual_reaches_a_coil_inside_subcircuits(run_deck):
+    folder = run_deck("mutual_across_scopes.sp", ["mutual_aiding.txt", "mutual_opposing.txt"])
+    for name, sign in (("mutual_aiding.txt", 1), ("mutual_opposing.txt", -1)):
+        frequency, real, imaginary = np.loadtxt(folder / name)
+        assert frequency == 1e9
+        assert complex(real, imaginary) == pytest.approx(sign * 1j * math.pi, rel=1e-6, abs=1e-6), name

@@ -174,6 +174,8 @@ The following need a whole sign-off run first, since they read its extracted cor
   --core build/signoff/dewal/netlists/dewal_core.spice`), which took 17 to 23 minutes on 8 cores.
 - `make two-tone` runs two tones at -25 dBm each on the extracted transistors at ss_hot and ss_cold
   and compares the IIP3 with the model bench's at the same corner; about 14 minutes.
+- `make package-sweep` runs the package bench at ss_hot with the ground lead from 0 to 0.6 nH and with a
+  mutual of 0 to 0.5 to the Ls coil, and draws doc/datasheet-package.png; about 3 minutes.
 - `make datasheet-plots` draws the datasheet's plots from the run folder, the sweeps and the
   two-tone runs.
 - `make crossings` reruns the sp, noise and startup benches on the extracted core at the crossings
