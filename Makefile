@@ -1,7 +1,7 @@
 PYTHON ?= python3
 
 .PHONY: all gmid model pytest layout rules layout-plot signoff test tone tone-corners tone-corners-schematic \
-	two-tone ground-split crossings datasheet-plots clean
+	two-tone ground-split package-sweep crossings datasheet-plots clean
 
 # The extracted core of the last whole sign-off run
 CORE ?= build/signoff/dewal/netlists/dewal_core.spice
@@ -56,6 +56,11 @@ two-tone:
 GROUND_SPLIT_CORNERS ?= --corner ss_hot --corner ff_cold
 ground-split:
 	$(PYTHON) design/ground_split.py $(GROUND_SPLIT_CORNERS) --core $(CORE)
+
+# Ground lead and Ls mutual sweeps in the package on the extracted core, outside CI
+PACKAGE_CORNER ?= ss_hot
+package-sweep:
+	$(PYTHON) design/package_sweep.py --corner $(PACKAGE_CORNER) --core $(CORE)
 
 # Short benches at the crossings of the specification's ranges, on the extracted core, outside CI
 crossings: layout

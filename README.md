@@ -177,6 +177,8 @@ The following need a whole sign-off run first, since they read its extracted cor
 - `make ground-split` runs the extracted core in the package with its ground terminals split between
   the substrate-tie ground and a buffer ground, ten fixed cases at ss_hot and ff_cold, and writes
   build/ground_split/ground_split.csv in about 2 minutes with two ngspice runs at once.
+- `make package-sweep` runs the package bench at ss_hot with the ground lead from 0 to 0.6 nH and with a
+  mutual of 0 to 0.5 to the Ls coil, and draws doc/datasheet-package.png; about 3 minutes.
 - `make datasheet-plots` draws the datasheet's plots from the run folder, the sweeps and the
   two-tone runs.
 - `make crossings` reruns the sp, noise and startup benches on the extracted core at the crossings
