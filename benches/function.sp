@@ -22,7 +22,7 @@ Vtone_lo_on mid2 mid3 dc 0 sin(0 20m 4e9 1.8u)
 Vtone_lo_off mid3 0 dc 0 sin(0 -20m 4e9 1.81u)
 Rsource source RFIN 50
 
-Xdut RFIN RFOUT VDD 0 0 LOWG dewal
+Xdut RFIN RFOUT VDD 0 0 LOWG 0 dewal
 Rload RFOUT 0 50
 
 * The LOWG edge needs a tighter charge tolerance, as in the startup bench.

@@ -16,7 +16,7 @@ Rlowg lowg_drive LOWG 1k
 * integrated one, so each wrdata goes back to the spectrum first.
 Vsource source 0 dc 0 ac 1
 Rsource source RFIN 50
-Xdut RFIN RFOUT VDD 0 0 LOWG dewal
+Xdut RFIN RFOUT VDD 0 0 LOWG 0 dewal
 Rload RFOUT 0 50 noisy=0
 
 .control

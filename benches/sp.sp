@@ -11,7 +11,7 @@ Vlowg lowg_drive 0 {lowg_on*vdd}
 Rlowg lowg_drive LOWG 1k
 
 * DUT WITH 50 OHM PORTS
-Xdut RFIN RFOUT VDD 0 0 LOWG dewal
+Xdut RFIN RFOUT VDD 0 0 LOWG 0 dewal
 V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 

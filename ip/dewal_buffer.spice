@@ -1,5 +1,5 @@
 * Source-follower output buffer, AC-coupled at the gate and the output
-.subckt dewal_buffer d2 rfout vsf vbn vdd vss
+.subckt dewal_buffer d2 rfout vsf vbn vdd vss vss_buf
 
 * GATE COUPLING AND BIAS
 XCbg d2 g3 cap_cmim w=44.7u l=44.7u       ; 3.0 pF, 0.4 dB divider with the gate at 5 GHz
@@ -18,11 +18,12 @@ XM3_1 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 XM3_2 vdd g3s s3 vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 
 * SINK
-XM4 s3 vbn vss vss sg13_lv_nmos w=700u l=0.26u ng=70    ; 70 fingers of 10 um, the vbn unit at half its density, 10.5 mA with Vdsat low enough for 0.1 V of margin at ss_hot
+* The sink returns on vss_buf, apart from the input stage's ground, and its body stays on vss.
+XM4 s3 vbn vss_buf vss sg13_lv_nmos w=700u l=0.26u ng=70    ; 70 fingers of 10 um, the vbn unit at half its density, 10.5 mA with Vdsat low enough for 0.1 V of margin at ss_hot
 
 * The output swing reaches vbn through Cgd of M4 and modulates the sink, which
-* cost 0.7 dB of gain. Decouple vbn here to hold it still at RF.
-XCbn vbn vss cap_cmim w=36.5u l=36.5u     ; 2.0 pF against about 150 fF of Cgd
+* cost 0.7 dB of gain. Decouple vbn here, to M4's own source, to hold Vgs still at RF.
+XCbn vbn vss_buf cap_cmim w=36.5u l=36.5u     ; 2.0 pF against about 150 fF of Cgd
 
 * OUTPUT COUPLING
 * C_bo also sets |S22| at 0.1 GHz, which bounds the amplifier's Mu there. With

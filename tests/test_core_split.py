@@ -42,7 +42,15 @@ def test_missing_buffer_net_fails(tmp_path):
 
 def test_changed_ports_fail(tmp_path):
     path = tmp_path / "core.spice"
-    path.write_text(open(CASE).read().replace("rfout lowg\n", "lowg rfout\n", 1))
+    path.write_text(open(CASE).read().replace("rfout lowg vss_buf\n", "lowg rfout vss_buf\n", 1))
+    with pytest.raises(SplitError, match="ports"):
+        split_core(path)
+
+
+def test_core_without_vss_buf_fails(tmp_path):
+    # An extraction from before the buffer's own ground pin
+    path = tmp_path / "core.spice"
+    path.write_text(open(CASE).read().replace(" vss_buf\n", "\n", 1))
     with pytest.raises(SplitError, match="ports"):
         split_core(path)
 

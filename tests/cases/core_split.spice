@@ -1,5 +1,5 @@
 * dewal_core, a small stand-in for the extracted netlist
-.subckt dewal_core vdd vss rfin lg_in g1 s1 ld rfout lowg
+.subckt dewal_core vdd vss rfin lg_in g1 s1 ld rfout lowg vss_buf
 X0 d2 vcas xinput_d1 vss sg13_lv_nmos w=4u l=0.13u rfmode=1
 X1 d2 xbuffer_g3 cap_cmim l=44.7u w=44.7u
 X2 vsf xbuffer_g3 vss rppd l=30.8u w=1u
