@@ -4,10 +4,10 @@
 * STRAIGHT DECOUPLING
 * Four 7.5 pF plates make the 30 pF that holds S21 in a package. Each is a strip as wide as
 * the buffer above it, and stays under the kit's 8 pF and 5625 um2 for one MIM.
-XCm0 vdd vss_buf cap_cmim w=146u l=34.3u     ; 7.53 pF, the four are 1.1 ohm at 5 GHz
-XCm1 vdd vss_buf cap_cmim w=146u l=34.3u
-XCm2 vdd vss_buf cap_cmim w=146u l=34.3u
-XCm3 vdd vss_buf cap_cmim w=146u l=34.3u
+XCm0 vdd vss_buf cap_cmim w=142u l=35.3u     ; 7.53 pF, the four are 1.1 ohm at 5 GHz
+XCm1 vdd vss_buf cap_cmim w=142u l=35.3u
+XCm2 vdd vss_buf cap_cmim w=142u l=35.3u
+XCm3 vdd vss_buf cap_cmim w=142u l=35.3u
 
 * DAMPING
 * The 30 pF and the 1.3 nH of supply and ground leads resonate near 0.8 GHz with a Q near 25

@@ -4,7 +4,8 @@ from devices import ROOT, Block, kit_cell, label, rect, rf_plan, rf_size, schema
 from kit_wiring import (PLATE, capacitor, centre_x, centre_y, contact_up, device_shapes, place, resistor, rf_gate,
                         rf_guard, rf_strap, rf_transistor, stack)
 
-RAIL = 3.0      # vss rail along the bottom edge
+TAP = 3.0       # vss rail and its ptap row along the bottom edge
+RAIL = 6.8      # top of the vss_buf rail above it, which carries no ptap
 PIN = 2.0       # depth of a pin box
 
 
@@ -30,8 +31,8 @@ def draw(library, plan):
     d2 = stack(cell, "Metal4", "TopMetal1", (0, centre_y(cbg.mim) - 1.5, PIN, centre_y(cbg.mim) + 1.5))
     rect(cell, "TopMetal1", 0, d2[1], cbg.topmetal1[0] + 3, d2[3])
 
-    # C_bn plate into the rail
-    stack(cell, "Metal3", "Metal5", (cbn.metal5[0], RAIL - 1.0, cbn.metal5[2], cbn.metal5[1] + 0.4))
+    # C_bn plate into the vss_buf rail
+    stack(cell, "Metal2", "Metal5", (cbn.metal5[0], RAIL - 2.0, cbn.metal5[2], cbn.metal5[1] + 0.4))
 
     # GATE NODE
     g3_x = cbg.metal5[2] + PLATE
@@ -87,9 +88,9 @@ def draw(library, plan):
     for metal in ("Metal4", "Metal5"):
         rect(cell, metal, source[0], source[1], cbo_x + 1.0, source[3])
 
-    # guard rings to vss
+    # guard rings to vss, over the vss_buf rail
     guard = rf_guard(cell, follower[0])
-    rect(cell, "Metal3", guard[0], RAIL - 1.0, guard[0] + 2.0, guard[3])
+    rect(cell, "Metal3", guard[0], TAP - 1.0, guard[0] + 2.0, guard[3])
 
     # OUTPUT COUPLING
     cbo = capacitor(library, cell, sizes["XCbo"], cbo_x + PLATE, top - side["XCbo"] + PLATE)
@@ -135,13 +136,18 @@ def draw(library, plan):
     rect(cell, "TopMetal1", cbn.topmetal1[2] - 3, island[1], island[2], island[3])
     rect(cell, "Metal4", island[0], left_end[1], left_end[2], left_end[3])
 
-    # VSS RAIL
-    rail = stack(cell, "Metal1", "Metal3", (0, 0, right, RAIL))
+    # RAILS
+    # M4's sources and C_bn return on vss_buf, which Magic would join to vss through any substrate
+    # tie, so the ptap row stays on the vss rail below it.
+    rail = stack(cell, "Metal1", "Metal3", (0, 0, right, TAP))
     place(cell, kit_cell(library, "ptap1", w=um((right - 2.0) * 1e-6), l="1u"), 1.0, 1.0)
+    stack(cell, "Metal1", "Metal2", (0, RAIL - 3.0, right, RAIL))
+    # Metal4 of the pin keeps 0.6 um from M4's drain sheet (M4.f)
+    vss_buf = stack(cell, "Metal2", "Metal4", (sink.box[0], RAIL - 3.0, right - PIN, RAIL - 0.6))
 
     # PINS
     pins = {"d2": ("Metal4", d2), "rfout": ("Metal4", rfout), "vsf": ("Metal4", vsf), "vbn": ("Metal4", vbn),
-            "vdd": ("Metal4", vdd), "vss": ("Metal3", rail)}
+            "vdd": ("Metal4", vdd), "vss": ("Metal3", rail), "vss_buf": ("Metal4", vss_buf)}
     for name, (layer, box) in pins.items():
         label(cell, layer, name, centre_x(box), centre_y(box))
     return Block(cell, pins)

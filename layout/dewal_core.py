@@ -22,7 +22,8 @@ RF_PLAN = {
 
 # FLOORPLAN
 # The input stage sits at the origin with the range switch below, the bias generator above and the
-# buffer to the right. The gaps between blocks carry the top cell's straight wires.
+# buffer to the right. The decoupling block hangs below the range switch and the buffer, in two
+# sections either side of the ld wire. The gaps between blocks carry the top cell's straight wires.
 GAP_BELOW = 6.0                 # input to range switch: d2 and g1
 GAP_RIGHT = 6.0                 # input to buffer: d2, and ld on its way down
 GAP_ABOVE = 10.0                # input and buffer to bias generator: vb1, vcas, vbn, vsf
@@ -32,6 +33,8 @@ LEFT = -30.0
 VSS_TRUNK = (-29.0, -25.0)      # Metal3 down the left side
 VDD_TRUNK = (-24.0, -21.0)      # Metal5 down the left side
 LD_WIRE = (2.7, 4.34)           # TopMetal1 down the gap right of the input, from its edge
+TRUNK = 5.0                     # vdd trunk right of the buffer, on to the decoupling
+SLOT = (2.0, 6.0)               # damping and straight decoupling sheets to the ld wire
 
 
 def place(top, block, x, y, mirror=False):
@@ -72,6 +75,7 @@ def spur(cell, layer, trunk_layer, trunk, box, end=None):
 def draw(library):
     import bias
     import buffer
+    import decap
     import input_stage
     import range_switch
 
@@ -98,9 +102,21 @@ def draw(library):
     lod, _ = place(top, blocks["load"], LOAD_X, load_top + blocks["load"].pins["d2"][1][1], mirror=True)
     bar = lod["d2"][1]
     rect(top, "TopMetal1", bar[0], bar[1], bar[2], cf_plate[1] + 2.0)
-    bottom = box_rng[1]
     right = box_buf[2] + 2.0
-    trunk = (right, right + 3.0)        # Metal4 vdd to the buffer, right of everything
+    trunk = (right, right + TRUNK)      # Metal4 vdd to the buffer, right of everything
+    ld_wire = (box_in[2] + LD_WIRE[0], box_in[2] + LD_WIRE[1])
+
+    # Straight section under the buffer, damping section under the range switch
+    # The ld wire runs down between them to the bottom edge. Its capacitance costs about 0.15 dB
+    # of S21 at 5 GHz for every 10 fF (ss_hot), so the straight section, which has height to
+    # spare, keeps further away.
+    damping_width, straight_width = decap.widths()
+    straight_x = ld_wire[1] + SLOT[1]
+    if LEFT + damping_width > ld_wire[0] - SLOT[0] or straight_x + straight_width > trunk[0] - 1.0:
+        raise RuntimeError("layout: the decoupling sections do not fit beside the ld wire")
+    blocks["decap"] = decap.draw(library, LEFT, straight_x, box_buf[1] - box_rng[1])
+    cap, box_cap = place(top, blocks["decap"], 0.0, box_buf[1] - 1.0)
+    bottom = box_cap[1]
 
     # INPUT TO RANGE SWITCH
     # Every pin of a block already carries its stack up to TopMetal1 or down to the metal named here,
@@ -123,7 +139,6 @@ def draw(library):
     rect(top, "TopMetal1", cf_plate[2] - 1.0, min(d2_in[1], d2_buf[1]), middle, max(d2_in[3], d2_buf[3]))
     rect(top, "TopMetal1", middle - 1.0, d2_buf[1], d2_buf[2], d2_buf[3])
     ld = lod["ld"][1]
-    ld_wire = (box_in[2] + LD_WIRE[0], box_in[2] + LD_WIRE[1])
     rect(top, "TopMetal1", ld[0], ld[1], ld_wire[1], ld[3])
     rect(top, "TopMetal1", ld_wire[0], bottom, ld_wire[1], ld[3])
     label(top, "TopMetal1", "ld", sum(ld_wire) / 2, bottom + 1.0)
@@ -146,10 +161,10 @@ def draw(library):
     rect(top, "Metal3", target[0], target[1], target[2], source[3])
 
     # VDD
-    # Left trunk on Metal5 feeds the bias block and the range switch; the buffer takes its
-    # supply from the bias block's top strap through a Metal4 trunk on the right.
+    # Left trunk on Metal5 feeds the bias block, the range switch and the damping resistor; the
+    # buffer takes its supply from the bias block's top strap through a Metal4 trunk on the right.
     strap = bia["vdd"][1]
-    rect(top, "Metal5", VDD_TRUNK[0], rng["vdd"][1][1], VDD_TRUNK[1], strap[3])
+    rect(top, "Metal5", VDD_TRUNK[0], cap["vdd@damping"][1][1], VDD_TRUNK[1], strap[3])
     spur(top, "Metal4", "Metal5", VDD_TRUNK, strap, trunk[1])
     spur(top, "Metal4", "Metal5", VDD_TRUNK, rng["vdd"][1])
     pin = buf["vdd"][1]
@@ -158,6 +173,14 @@ def draw(library):
     rect(top, "Metal4", pin[0], level - 1.0, trunk[1], level + 1.0)
     rect(top, "Metal4", pin[0], pin[1], pin[2], level + 1.0)
     label(top, "Metal5", "vdd", sum(VDD_TRUNK) / 2, strap[1] - 5.0)
+
+    # The trunk goes on down past the buffer, on Metal4 and Metal5, to the straight plates' lead.
+    lead = cap["vdd"][1]
+    for metal in ("Metal4", "Metal5"):
+        rect(top, metal, trunk[0], lead[1], trunk[1], level - 1.0)
+    via(top, "Metal4", "Metal5", trunk[0], level - 4.0, trunk[1], level - 1.0)
+    via(top, "Metal4", "TopMetal1", trunk[0], lead[1], trunk[1], lead[3])
+    rect(top, "TopMetal1", lead[2] - 1.0, lead[1], trunk[1], lead[3])
 
     # VSS
     # Left trunk on Metal3; the buffer's rail reaches the range switch's rail down the gap.
@@ -171,6 +194,15 @@ def draw(library):
     rect(top, "Metal3", drop[0], rail[1], drop[1], buffer_rail[3])
     rect(top, "Metal3", rail[2], rail[1], drop[1], rail[3])
     label(top, "Metal3", "vss", sum(VSS_TRUNK) / 2, rail[3] + 5.0)
+
+    # VSS_BUF
+    # The buffer's rail drops on Metal4 across its vss rail into the straight section's collar.
+    # The port is a Metal5 tab out of the sheet at the core's right edge.
+    source, collar = buf["vss_buf"][1], cap["vss_buf"][1]
+    rect(top, "Metal4", source[0], collar[1], source[2], source[3])
+    tab = cap["vss_buf@edge"][1]
+    rect(top, "Metal5", tab[0], tab[1], trunk[1], tab[3])
+    label(top, "Metal5", "vss_buf", trunk[1] - 1.0, (tab[1] + tab[3]) / 2)
 
     # PORTS
     # RF ports run out to the core's edges on their own metal.
