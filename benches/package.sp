@@ -13,14 +13,16 @@ Rlowg lowg_drive LOWG 1k
 * PACKAGE
 * QFN with an exposed paddle. VDD comes by one bond wire from the decoupled board supply.
 * Every core ground pin but VSS_RF goes by downbonds to the paddle, which is node 0, with
-* ground_l and ground_r the effective lead of one pin, mutuals included. A new ground pin
-* gets its own pair of lines below and its node on Xdut. VSS_RF's downbonds are part of Ls.
+* ground_l and ground_r the effective lead of one pin, mutuals included. VSS carries the
+* substrate ties and VSS_BUF the buffer's return. VSS_RF's downbonds are part of Ls.
 .param ground_l=0.3n ground_r=0.05
 Lpkg_vdd vdd_board vdd_wire 1n
 Rpkg_vdd vdd_wire VDD 0.2
 Lpkg_vss VSS vss_wire {ground_l}
 Rpkg_vss vss_wire 0 {ground_r}
-Xdut RFIN RFOUT VDD VSS 0 LOWG dewal
+Lpkg_vss_buf VSS_BUF vss_buf_wire {ground_l}
+Rpkg_vss_buf vss_buf_wire 0 {ground_r}
+Xdut RFIN RFOUT VDD VSS 0 LOWG VSS_BUF dewal
 
 * PORTS AT THE BOARD'S GROUND
 * A port source holds a noiseless 50 ohm in every analysis, so .noise takes the source

@@ -1,4 +1,4 @@
-* Supply decoupling from vdd to the buffer's return, with its lead resonance damped
+* Supply decoupling from vdd to the buffer's return, damped through the tie ground
 .subckt dewal_decap vdd vss_buf vss
 
 * STRAIGHT DECOUPLING
@@ -10,12 +10,14 @@ XCm2 vdd vss_buf cap_cmim w=142u l=35.3u
 XCm3 vdd vss_buf cap_cmim w=142u l=35.3u
 
 * DAMPING
-* The 30 pF and the 1.3 nH of supply and ground leads resonate near 0.8 GHz with a Q near 25
-* (164 ohm at tt). A second section of three quarters of the straight capacitance behind a
-* resistor near twice sqrt(L/C) holds the peak to 17 to 19 ohm at every corner, under three
-* times sqrt(L/C). The resistor's body sits on the substrate, so it needs vss.
-XCd0 mid vss_buf cap_cmim w=110u l=45.5u     ; 7.52 pF, the three make 22.6 pF
-XCd1 mid vss_buf cap_cmim w=110u l=45.5u
-XCd2 mid vss_buf cap_cmim w=110u l=45.5u
-XRd vdd mid vss rppd w=50u l=2u              ; 11.8 ohm; rppd, because rsil moves 45% between -40 and 105 C and the peak with it
+* The 30 pF and the 1.3 nH of supply and ground leads resonate near 0.8 GHz with a Q near 25.
+* The second section returns to vss, the ground of the substrate ties, and not to vss_buf. In the
+* package its 6 ohm then also damps the tie ground's own lead, which resonates with the substrate's
+* junction and wire capacitance inside the band and, left alone, turns S11 positive and S21 below
+* 6 dB at ss_hot. Its path from vss_buf to vss crosses 30 and 22.6 pF in series and 6 ohm, a Q near 1
+* at the 1.8 GHz loop resonance.
+XCd0 mid vss cap_cmim w=110u l=45.5u         ; 7.52 pF, the three make 22.6 pF
+XCd1 mid vss cap_cmim w=110u l=45.5u
+XCd2 mid vss cap_cmim w=110u l=45.5u
+XRd vdd mid vss rppd w=100u l=2u             ; 5.9 ohm, near sqrt(L/C) of the leads and the 30 pF; rppd keeps it within 3% over temperature
 .ends dewal_decap

@@ -6,7 +6,8 @@ from kit_wiring import PLATE, capacitor, contact_up, resistor, stack
 COLLAR = 3.0    # Metal5 above the straight plates, where vss_buf lands from Metal4
 GAP = 1.8       # between stacked MIMs, so that the TopMetal1 plates keep 1.64 um apart
 PAD = 2.3       # resistor head pads
-BRIDGE = 10.0   # Metal5 joining the two sheets under the ld wire, and the edge tab
+TAB = 10.0      # Metal5 tab at the edge
+TRUNK_ROOM = 7.0   # left of the damping resistor, where the core's vss trunk comes down
 LINK = 12.0     # TopMetal1 links between stacked plates, under the 30 um slit width
 LEAD = 10.0     # vdd lead out of the top straight plate
 
@@ -64,7 +65,7 @@ def draw(library, left_x, right_x, drop):
     # vdd on the upper head, the damping plates on the lower one
     size = devices["XRd"]
     probe = resistor(library, None, "rppd", size, 0, 0)
-    x = left[0] + 1.0
+    x = left[0] + TRUNK_ROOM
     y = -drop - probe.heads[1][1] - PAD
     damper = resistor(library, cell, "rppd", size, x, y)
     lower, upper = damper.heads
@@ -80,11 +81,10 @@ def draw(library, left_x, right_x, drop):
     plate = damping[0].topmetal1
     rect(cell, "TopMetal1", middle[0], plate[3] - 3.0, middle[2], middle[3])
 
-    # VSS_BUF
-    # The bridge crosses under the ld wire, on Metal5 and as low as both sheets reach.
-    bridge_bottom = max(straight_sheet[1], damping_bottom - PLATE)
-    rect(cell, "Metal5", left[1] - 1.0, bridge_bottom, right[0] + 1.0, bridge_bottom + BRIDGE)
-    edge = (right[1] - BRIDGE, straight_sheet[1], right[1], straight_sheet[1] + BRIDGE)
+    # VSS AND VSS_BUF
+    # The damping sheet returns to vss, where the core's trunk lands on it left of the resistor.
+    landing = stack(cell, "Metal3", "Metal5", (left[0] + 1.0, damping_bottom - PLATE, left[0] + 5.0, sheet_top))
+    edge = (right[1] - TAB, straight_sheet[1], right[1], straight_sheet[1] + TAB)
 
     # PINS
     pins = {"vdd": ("TopMetal1", vdd), "vss_buf": ("Metal4", collar)}
@@ -92,4 +92,5 @@ def draw(library, left_x, right_x, drop):
         label(cell, layer, name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     pins["vdd@damping"] = ("Metal5", supply)
     pins["vss_buf@edge"] = ("Metal5", edge)
+    pins["vss@damping"] = ("Metal3", landing)
     return Block(cell, pins)

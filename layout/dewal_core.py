@@ -183,9 +183,11 @@ def draw(library):
     rect(top, "TopMetal1", lead[2] - 1.0, lead[1], trunk[1], lead[3])
 
     # VSS
-    # Left trunk on Metal3; the buffer's rail reaches the range switch's rail down the gap.
+    # Left trunk on Metal3, down to the damping sheet; the buffer's rail reaches the range switch's
+    # rail down the gap.
     rail = rng["vss"][1]
-    rect(top, "Metal3", VSS_TRUNK[0], rail[1], VSS_TRUNK[1], bia["vss"][1][3])
+    landing = cap["vss@damping"][1]
+    rect(top, "Metal3", VSS_TRUNK[0], landing[1], VSS_TRUNK[1], bia["vss"][1][3])
     rect(top, "Metal3", VSS_TRUNK[0], rail[1], rail[2], rail[3])
     spur(top, "Metal2", "Metal3", VSS_TRUNK, inp["vss"][1], inp["vss"][1][0])
     spur(top, "Metal4", "Metal3", VSS_TRUNK, bia["vss"][1], bia["vss"][1][0])
