@@ -4,7 +4,7 @@ Design review record
 The plan was reviewed before any design work, and a second reading of the plan and the
 specification added two cases on linearity. Each finding below is one failing case, what it
 would break, what was changed and which bench, test or run now covers it. Every part that carries
-a fix is built, so no finding is pending.
+a fix is built, except the 2.4 GHz band of the last review's findings 16 and 21.
 
 Findings
 --------
@@ -188,6 +188,66 @@ Its findings keep their own numbers here.
      - fault lowg_inverter_bypassed in ``signoff/dewal.toml``, with its pre-run and results in
        ``doc/model.md``
 
+Review before the package
+-------------------------
+
+Before the package work the extracted core was run with supply and ground leads, and the plan for
+the package was read against the specification, the netlists and the benches. Findings 16 and 21
+concern the 2.4 GHz band and are not built yet; the band stands in ``signoff/pending``. The
+findings keep that review's numbers, so 14 and 15 here are not the linearity cases above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The core had no supply decoupling. With VDD through 1 nH and 0.3 ohm, S21 at ss_hot fell
+       from 12.51 to 9.81 dB.
+     - Fails s21_high in any package
+     - dewal_decap: 30 pF straight from VDD to VSS_BUF and a damping section of 22.6 pF behind
+       5.9 ohm, drawn in the core.
+     - package bench rows at every corner; ``make ground-split`` cases 2 and 3
+   * - 15
+     - One ground carried the follower's return, the input stage's references and the pads, so
+       a ground lead fed the output back to the input. With 0.3 nH Mu went below 1.
+     - The amplifier can oscillate in a package
+     - M4 and C_bn return on a pin of their own, VSS_BUF, with the straight decoupling. The tie
+       ground keeps everything that taps the substrate. Its own lead still resonates with the
+       substrate in the band, and the damping section on VSS holds every package row but
+       pkg_mu_high (``doc/package.md``).
+     - package bench; ``make ground-split``; pkg_mu_high in ``signoff/pending``
+   * - 17
+     - Decoupling to each of two grounds joins them through two capacitors and resonates near
+       2.4 GHz with a high Q; bodies and pads cannot leave the tie ground.
+     - Fails package S11, S21 and Mu
+     - The split was repeated with bodies, wires and pads on the tie ground (cases 5 to 10 of
+       ``make ground-split``). The path from VSS_BUF to VSS crosses 30 and 22.6 pF in series and
+       5.9 ohm, a Q near 1 at its 1.8 GHz resonance. The package bench sweeps 5 MHz steps across
+       the band and 50 MHz from 0.1 to 20 GHz.
+     - package bench rows at every corner
+   * - 18
+     - 0.3 nH per pin ignored the wires' mutual, and nothing coupled the Ls lead to its neighbour.
+     - Package rows optimistic
+     - The package is named, each pin's 0.3 nH is its effective lead, and ``make package-sweep``
+       sweeps the ground lead and a mutual of 0 to 0.5 between the VSS lead and Ls.
+     - ``make package-sweep``, recorded in the datasheet
+   * - 19
+     - The package was measured with S-parameters only.
+     - NF unmeasured in a package
+     - The package bench runs .noise in both ranges with the source at 290 K.
+     - pkg_nf_high at every corner
+   * - 20
+     - A fault that leaves the decoupling out can pass every package row.
+     - Fault not caught
+     - The fault draws the damping plates on VSS_BUF, chosen by a pre-run that failed
+       pkg_s11_high at every corner (+2.1 to +4.0 dB).
+     - fault damping_on_vss_buf in ``signoff/dewal.toml``
+
 Bench run times
 ---------------
 
@@ -239,6 +299,12 @@ bench runs on the extracted core only.
      - 63.6
      - 67.8
      - 90
+   * - package
+     - 4, and 4 for the package fault
+     - none
+     - 23.9
+     - 23.9
+     - none set
 
 The function bench first took 5 minutes a run on the extracted core with its 200-period tone
 windows, and 117 s with 60-period windows. Its windows are now 40 periods, with the DFT over the
@@ -251,6 +317,12 @@ corner, costs about a minute of wall time. In the run of the table the spec chec
 time and the faults 121 s, well inside the 30 minutes that CI aims at. Adding the run times above
 gives about 38 minutes of CPU time for that configuration, so a 2-core machine would need about
 20 minutes for it; that figure is counted, not measured.
+
+The package bench was added later. Its row is from ``make signoff`` on commit da84562 (run C), in
+which the other benches took 98.4 s for function at tt (106.8 s at worst), 8.2 s for noise (9.1 s),
+7.9 s for sp (9.3 s), 23.3 s for startup (33.1 s at worst, over its 30 s) and 65.7 s for the model;
+the spec check took 294 s of wall time and the faults, now three, 254 s. The architecture sets no
+budget for the package bench.
 
 Run times vary from run to run. In an earlier ``.ci/run`` in a fresh clone, before the model bench, the same benches took 101 s
 for function at tt (127 s at worst), 11.5 s for noise, 10.4 s for sp and 24.6 s for startup (35.7 s at

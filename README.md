@@ -20,83 +20,105 @@ the drain, so the gain drops by about 10 dB and the match holds. A source follow
   beta multiplier, start-up            dewal_load  R_L                 M3 follower
   vb1  vcas  vbn  vsf                        │ d2 ── C_bg ── M3 ── C_bo ── pad ── RFOUT
    │    │                         M2 ────────┤                       │
-   R_G  └──────── gate of M2      M1         ├── Cf ── Rf ──┐        M4 sink (vbn)
+   R_G  └──────── gate of M2      M1         ├── Cf ── Rf ──┐        M4 sink (vbn) ── VSS_BUF
    │                               │         │              │
  RFIN ─ pad ─ C_in ─ Lg (2.46 nH) ─┴── g1 ───┼──────────────┘
                           M1 source s1 ── Ls (0.33 nH) ── VSS_RF
  LOWG ── inverter pair ── switch gates       ├── C_s1 ── Rf_lo ── Msw1 ── C_s2 ── g1   (dewal_range)
                                              └── C_s3 ── R_sh ── Msw2 ── VSS
+ VDD ── 30 pF ── VSS_BUF      VDD ── 5.9 ohm ── 22.6 pF ── VSS              (dewal_decap)
 ```
 
 ## Results
 
-Both configurations end in SIGNOFF PASS. The core is drawn (layout/dewal_core.py), and every
-transistor row below is judged on its extracted netlist (Magic, capacitance only) inside the macro's
-coils and pads. The three model rows are judged on the Verilog-A model, whose terms the model bench
-fits at the same corner from block simulations of that extracted core. Every figure comes from one
-run, `signoff run signoff/dewal.toml` on commit 33266fd (run A below), at the four locked corners,
-and the mismatch rows from its ten fixed-seed samples at tt. Each figure is the worst over the four
-corners unless a corner is named.
+The core is drawn (layout/dewal_core.py), and every transistor row below is judged on its extracted
+netlist (Magic, capacitance only) inside the macro's coils and pads. The three model rows are judged on
+the Verilog-A model, whose terms the model bench fits at the same corner from block simulations of
+that extracted core. Every figure comes from one run, `make signoff` on commit da84562 (run C below),
+at the four locked corners, and the mismatch rows from its ten fixed-seed samples at tt. Each figure is
+the worst over the four corners unless a corner is named. The benches of the locked rows feed VDD from
+an ideal source and tie every ground pin to their ground; the package rows are the package bench's.
 
 | row | limit | result | worst corner | source |
 |---|---|---|---|---|
-| high-range S21, 3.1 to 5 GHz | at least 9 dB | 12.55 dB (14.66 dB at tt) | ss_hot | extracted, run A |
-| S11, high range | at most -8 dB | -10.81 dB | ff_cold | extracted, run A |
-| S11, low range | at most -8 dB | -12.40 dB | ss_hot | extracted, run A |
-| high-range noise figure | at most 4.5 dB | 3.34 dB (2.55 dB at tt) | ss_hot | extracted, run A |
-| low-range step at 4 GHz | 8 to 12 dB | 9.27 to 11.06 dB | ss_hot, ff_cold | extracted, run A |
-| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.019 | ff_cold | extracted, run A |
-| start-up to 3% of final drain current | at most 1 us | 0.57 us | ss_cold | extracted, run A |
-| start-up under mismatch (10 samples, tt) | at most 1 us | 0.41 us | tt | extracted, run A |
-| final input-stage current of the start-up run | at least 1 mA | 5.15 mA | ss_cold | extracted, run A |
-| supply current | under 20 mA at tt | 17.45 mA | tt | extracted, run A |
-| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 15.42 dB (17.13 dB at tt) | ss_hot | extracted, run A |
-| the same under mismatch (10 samples, tt) | at least 9 dB | 16.74 dB | tt | extracted, run A |
-| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 12.55 dB | ss_hot | extracted, `signoff run signoff/dewal_core.toml` on commit 33266fd |
-| low-range IIP3, two tones at 3.995 and 4.005 GHz | at least -5 dBm | -2.09 dBm (0.50 dBm at tt) | ss_cold | model, run A |
-| model against transistors, high-range S21 at 4 GHz | within 1 dB | 0.023 dB | ss_hot | model and extracted, run A |
-| model against transistors, low-range S21 at 4 GHz | within 1 dB | 0.008 dB | ff_cold | model and extracted, run A |
+| high-range S21, 3.1 to 5 GHz | at least 9 dB | 12.33 dB (14.44 dB at tt) | ss_hot | extracted, run C |
+| S11, high range | at most -8 dB | -10.48 dB | ff_cold | extracted, run C |
+| S11, low range | at most -8 dB | -12.48 dB | ss_hot | extracted, run C |
+| high-range noise figure | at most 4.5 dB | 3.34 dB (2.55 dB at tt) | ss_hot | extracted, run C |
+| low-range step at 4 GHz | 8 to 12 dB | 9.28 to 11.14 dB | ss_hot, ff_cold | extracted, run C |
+| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.019 | ff_cold | extracted, run C |
+| start-up to 3% of final drain current | at most 1 us | 0.57 us | ss_cold | extracted, run C |
+| start-up under mismatch (10 samples, tt) | at most 1 us | 0.41 us | tt | extracted, run C |
+| final input-stage current of the start-up run | at least 1 mA | 5.15 mA | ss_cold | extracted, run C |
+| supply current | under 20 mA at tt | 17.45 mA | tt | extracted, run C |
+| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 15.53 dB (17.27 dB at tt) | ss_hot | extracted, run C |
+| the same under mismatch (10 samples, tt) | at least 9 dB | 17.04 dB | tt | extracted, run C |
+| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 12.33 dB | ss_hot | extracted, run C |
+| low-range IIP3, two tones at 3.995 and 4.005 GHz | at least -5 dBm | -2.19 dBm (0.41 dBm at tt) | ss_cold | model, run C |
+| model against transistors, high-range S21 at 4 GHz | within 1 dB | 0.026 dB | ss_hot | model and extracted, run C |
+| model against transistors, low-range S21 at 4 GHz | within 1 dB | 0.008 dB | ff_cold | model and extracted, run C |
 
-Run A took 9.6 minutes of wall time for both configurations on this machine's 8 cores (`-j 6`). A
-second whole run on commit df5ff36 (run B), whose changes since run A are in the docs only, ended in
-SIGNOFF PASS for both configurations and printed the same table to every digit; the datasheet's plots,
-the bench times in doc/design_review.rst and the checks on transistors below use run B.
-The thinnest margins are Mu (1.019 at ff_cold, at 0.1 GHz, where both AC-coupled ports are nearly
-reactive) and the step's upper limit (11.06 dB at ff_cold against 12 dB). The stretch rows are met as
-well: 2.55 dB noise figure at tt against 3.5 dB, and S11 at most -10.81 dB in both ranges at every
-corner. The model rows are close by construction at 4 GHz, and the model overstates S21 by up to
-2.2 dB at the band's edges; [doc/model.md](doc/model.md) says why and has the bench, its per-corner
-results and the iip3 fault. Two tones on the extracted transistors of run B (`make two-tone`) gave -2.31 dBm at
-ss_cold and -1.32 dBm at ss_hot, 0.22 and 0.10 dB below the model. The settled single-tone sweep on
-the same core (`make tone-corners`) gave an input P1dB of -11.56 dBm and a settled IIP3 of -1.37 dBm
-at ss_cold, its worst corner. Both are in [doc/low-range-linearity.md](doc/low-range-linearity.md).
+In the package (our own rows, package bench, extracted, run C):
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| pkg_s21_high, high-range S21, lowest (dB) | at least 9 | 13.29 | 11.97 | 10.89 | 14.91 |
+| pkg_s11_high, high-range S11, highest (dB) | at most -8 | -11.34 | -10.19 | -9.25 | -13.02 |
+| pkg_s11_low, low-range S11, highest (dB) | at most -8 | -12.00 | -11.27 | -10.55 | -13.40 |
+| pkg_nf_high, high-range NF, highest (dB) | at most 4.5 | 2.84 | 2.52 | 3.76 | 2.18 |
+| pkg_drop, step at 4 GHz (dB) | 8 to 12 | 10.39 | 9.93 | 9.17 | 11.30 |
+| pkg_mu_high, high-range Mu, lowest | above 1 | 0.768 (missed) | 0.880 (missed) | 0.923 (missed) | 0.655 (missed) |
+| pkg_mu_low, low-range Mu, lowest | above 1 | 1.028 | 1.041 | 1.042 | 1.020 |
+
+The package assumed is a QFN with an exposed paddle: VDD by one bond wire (1 nH and 0.2 ohm), VSS and
+VSS_BUF each by downbonds worth 0.3 nH and 0.05 ohm, VSS_RF's downbonds in Ls, both RF ports at the
+board's ground. The core decouples VDD with 30 pF straight to VSS_BUF and 22.6 pF behind 5.9 ohm to
+VSS. pkg_mu_high is missed at every corner and stands in `signoff/pending`: the tie ground's own lead
+resonates with the substrate inside the band, and Mu falls lowest near 4.9 GHz. The experiment, the
+return plan and every attempt are in [doc/package.md](doc/package.md).
+
+Run C ended in SIGNOFF PASS for signoff/dewal_core.toml and SIGNOFF OPEN for signoff/dewal.toml, whose
+one open item is pkg_mu_high. The thinnest margins of the locked rows are Mu (1.019 at ff_cold, at
+0.1 GHz, where both AC-coupled ports are nearly reactive) and the step's upper limit (11.14 dB at
+ff_cold against 12 dB). The stretch rows are met as well: 2.55 dB noise figure at tt against 3.5 dB,
+and S11 at most -10.48 dB in both ranges at every corner. The model rows are close by construction at
+4 GHz, and the model overstates S21 by up to 2.2 dB at the band's edges;
+[doc/model.md](doc/model.md) says why and has the bench and the iip3 fault. Two tones on the extracted
+transistors of the earlier core of run B (commit df5ff36, before the decoupling and VSS_BUF;
+`make two-tone`) gave -2.31 dBm at ss_cold and -1.32 dBm at ss_hot, 0.22 and 0.10 dB below the model,
+and the settled single-tone sweep on that core (`make tone-corners`) gave an input P1dB of -11.56 dBm
+and a settled IIP3 of -1.37 dBm at ss_cold. Both are in
+[doc/low-range-linearity.md](doc/low-range-linearity.md) and were not rerun on run C's core.
 
 The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
-Every row of the specification is built and met, so `signoff/pending` holds no row. It holds one
-open item: on the extracted core the function bench takes 96.8 s a corner at tt against its 60 s
-budget and the slowest noise run 11.4 s against 10 s (run B); the budgets are met on the schematic,
-and the whole CI run stays within its 30 minutes on 8 cores.
+`signoff/pending` holds pkg_mu_high with its best figures, the 2.4 GHz band (the specification's later
+work, not built) and the bench run times: on the extracted core the function bench takes about 97 s a
+corner at tt against its 60 s budget and the slowest noise run about 11 s against 10 s; the budgets
+are met on the schematic, and the whole CI run stays within its 30 minutes on 8 cores.
 
 ## Layout
 
 ![Dewal core layout](doc/layout.png)
 
-The core measures 282 by 246 um (0.069 mm2). The input stage sits in the middle with its ten M1 cells in
+The core measures 271 by 396 um (0.107 mm2). The input stage sits in the middle with its ten M1 cells in
 two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above. The range
-switch is below it, the bias generator above and the buffer to the right. The coils and pads are outside
-the core. The bias block's PMOS mirror units and the beta multiplier's pair are interdigitated with
+switch is below it, the bias generator above and the buffer to the right. The supply decoupling fills
+the bottom: its damping section (three plates and the 5.9 ohm resistor on the vss trunk) under the
+range switch, and its four straight plates on VSS_BUF under the buffer, either side of the ld wire. The
+buffer's vss_buf rail carries M4's sources and C_bn and no substrate tie. The coils and pads are
+outside the core. The bias block's PMOS mirror units and the beta multiplier's pair are interdigitated with
 dummies at both ends. The vb1 replica (M1r with its cascode M2r) is drawn in the input stage, right of
 M1's upper row, with its gate running the same way as M1's fingers, so that it sees M1's gradients and
 temperature.
 
 `signoff run signoff/dewal_core.toml` gives zero DRC errors in the kit's deck and an LVS match, and the
-extracted wiring adds 1239 fF over the whole core. Our own measurement of two rules on the built GDS
+extracted wiring adds 1769 fF over the whole core (run C). Our own measurement of two rules on the built GDS
 (`make rules`, layout/rules.py) reads:
 
 | rule | limit | measured |
 |---|---|---|
-| N+ active outside a well to a substrate tie, largest (LU.b) | at most 20 um | 14.4 um |
+| N+ active outside a well to a substrate tie, largest (LU.b) | at most 20 um | 15.2 um |
 | space beside Metal1 wider than 0.3 um | at least 0.22 um | 0.30 um |
 | space beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um | at least 0.24 um | 0.24 um (Metal3) |
 | space beside Metal2 to Metal5 with width and run above 10 um | at least 0.6 um | 0.6 um (Metal5) |
@@ -104,7 +126,8 @@ extracted wiring adds 1239 fF over the whole core. Our own measurement of two ru
 
 The re-centring for the extracted netlist, with the node sensitivities and every attempt, is in
 [doc/recentring.md](doc/recentring.md). The crossings of the specification's ranges, rerun on the
-extracted core, are in [doc/crossings.md](doc/crossings.md).
+extracted core before the decoupling and VSS_BUF were added, are in [doc/crossings.md](doc/crossings.md);
+they were not rerun on run C's core.
 
 ## Behavioural model
 
@@ -162,7 +185,7 @@ limits. Its last line decides: only SIGNOFF PASS is signed off. `signoff/pending
 part of the specification that is open, with its reason, and `.ci/run` prints it.
 
 While designing, one bench runs at one corner with
-`signoff sim signoff/dewal.toml BENCH --corner tt` (BENCH is sp, noise, startup, function or model).
+`signoff sim signoff/dewal.toml BENCH --corner tt` (BENCH is sp, noise, startup, function, package or model).
 `make model` (also part of `make all`) compiles the Verilog-A model into build/dewal_lna.osdi.
 The following need a whole sign-off run first, since they read its extracted core
 (build/signoff/dewal/netlists/dewal_core.spice) or its run folders, and none of them runs in CI:
@@ -189,8 +212,8 @@ The following need a whole sign-off run first, since they read its extracted cor
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
-| benches/ | ngspice decks: sp, noise, startup, function; the model bench model.py |
+| ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
+| benches/ | ngspice decks: sp, noise, startup, function, package; the model bench model.py |
 | model/ | the Verilog-A model dewal_lna.va |
 | dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the model's fit, the split of the extracted core, the shared simulation helpers |
 | layout/ | the core's layout script (dewal_core.py) with one module a block, the kit PCell and wiring helpers, the rule measurement and the plot |
