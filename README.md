@@ -29,6 +29,18 @@ the drain, so the gain drops by about 10 dB and the match holds. A source follow
  VDD ── 30 pF ── VSS_BUF      VDD ── 5.9 ohm ── 22.6 pF ── VSS              (dewal_decap)
 ```
 
+## Pins
+
+| pin | function |
+|---|---|
+| RFIN | 50 ohm RF input pad |
+| RFOUT | 50 ohm RF output pad from the follower |
+| VDD | supply, 1.08 to 1.32 V |
+| VSS | ground of the substrate ties, NMOS bodies, bias, input-stage references, range switch and pads |
+| VSS_BUF | return of the follower's sink M4 and of the straight 30 pF decoupling, without substrate ties |
+| VSS_RF | return of M1's source through Ls |
+| LOWG | CMOS input, high selects the low range |
+
 ## Results
 
 The core is drawn (layout/dewal_core.py), and every transistor row below is judged on its extracted
