@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, grid, write_touchstone
+from conftest import CASES, ROOT, grid, unilateral, write_touchstone
 from dewal.errors import InputError
 
 sys.path.insert(0, str(ROOT / "design"))
@@ -171,16 +171,6 @@ def test_missing_core_fails(tmp_path):
 
 
 # FIGURES
-def unilateral(frequency, s21_db, s11_db, s22_db):
-    """S12 = 0, so Mu = 1/|S22| and Mu' = 1/|S11| exactly."""
-    ghz = frequency / 1e9
-    s = np.zeros((len(frequency), 2, 2), dtype=complex)
-    s[:, 1, 0] = 10 ** (s21_db(ghz) / 20) * np.exp(-2j * np.pi * frequency * 50e-12)
-    s[:, 0, 0] = -(10 ** (s11_db(ghz) / 20))
-    s[:, 1, 1] = 10 ** (s22_db(ghz) / 20) * np.exp(-1j * np.pi / 4)
-    return s
-
-
 def peak(centre_ghz, top_db):
     # 10 MHz wide, so a 50 MHz grid that misses the centre misses the peak
     return lambda f: -10 + (top_db + 10) * np.exp(-(((f - centre_ghz) / 0.01) ** 2))
