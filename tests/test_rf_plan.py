@@ -2,6 +2,7 @@ import re
 import sys
 
 from conftest import ROOT
+from dewal.simulate import LEAF_CELLS
 
 sys.path.insert(0, str(ROOT / "layout"))
 import dewal_core  # noqa: E402
@@ -29,7 +30,7 @@ def test_layout_plan_matches_schematic():
 
 def test_every_rfmode_device_is_planned():
     planned = set(FILES)
-    for block in ("dewal_input", "dewal_buffer", "dewal_range", "dewal_bias", "dewal_load", "dewal_decap"):
+    for block in LEAF_CELLS:
         for name, values in devices.schematic(ROOT / "ip" / f"{block}.spice").items():
             if values.get("rfmode") == 1:
                 assert re.sub(r"_\d+$", "", name)[1:] in planned, f"{block}: {name} is an RF device missing from the plan"
