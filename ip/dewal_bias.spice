@@ -43,7 +43,7 @@ XM4r vbn vbn vss vss sg13_lv_nmos w=10u l=0.26u ng=1  ; one M4 finger at 150 uA
 * The sinks hang on vbn and never on vgn. vgn can rise to VDD, and a sink on it would then
 * pull vcas down, starve Ma and hold the generator in that state.
 XMcs vcas vbn vss vss sg13_lv_nmos w=1u l=0.26u ng=1   ; 29 uA at tt, M4 finger density
-XRcs vdd vcas vss rppd w=1u l=14.5u                    ; 3.8 kohm, 0.11 V at tt
+XRcs vdd vcas vss rppd w=1u l=4u                       ; 1.1 kohm, 30 mV at tt, so M1 keeps 0.1 V beyond Vdsat at ss_hot
 XMfs vsf vbn vss vss sg13_lv_nmos w=1u l=0.26u ng=1
 XRfs vdd vsf vss rppd w=1u l=4u                       ; 1.1 kohm, 30 mV at tt, keeps M3 high for M4 headroom
 

@@ -28,5 +28,11 @@ XCbn vbn vss_buf cap_cmim w=36.5u l=36.5u     ; 2.0 pF against about 150 fF of C
 * OUTPUT COUPLING
 * C_bo also sets |S22| at 0.1 GHz, which bounds the amplifier's Mu there. With
 * 5 pF Mu fell to 1.01, so C_bo is larger than the band alone needs.
-XCbo rfout s3 cap_cmim w=72.9u l=72.9u    ; 8.0 pF, 6 ohm at 3.1 GHz
+XCbo bo s3 cap_cmim w=72.9u l=72.9u       ; 8.0 pF, 6 ohm at 3.1 GHz
+
+* BACK TERMINATION
+* The follower alone shows 9 to 17 ohm, and in a package the high range's loop through the tie
+* ground then closes near 4.9 GHz. rppd, not rsil: rsil spans 14 to 28 ohm over the corners, low
+* at ff_cold where Mu needs the resistance and high at ss_hot where the gain is scarce.
+XRbt bo rfout vss rppd w=20u l=1.1u      ; 17.8 ohm (16.5 to 19.3), S22 under -9 dB at ff_cold and Mu above 1 in the package
 .ends dewal_buffer

@@ -33,5 +33,5 @@ XM2r vb1 vcas r1 vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a quarter M2 finger at 50
 
 * SHUNT FEEDBACK
 XCf d2 fb cap_cmim w=34.5u l=34.5u              ; 1.79 pF, blocks the d2 level from the gate
-XRf fb g1 vss rppd w=1u l=4.3u                  ; 1.18 kohm, Miller resistance flattens the input Q across the band and holds S11 where the gain is highest
+XRf fb g1 vss rppd w=1u l=4.9u                  ; 1.34 kohm, Miller resistance flattens the input Q across the band and holds S11 where the gain is highest
 .ends dewal_input
