@@ -332,8 +332,9 @@ def draw(library, plan):
 
     # TRUNKS
     y_rfs = centre(pads["Rfs"])[1]
+    y_rcs = centre(pads["Rcs"])[1]
     trunks = [
-        (X_VCAS, 0.0, y_vcas, PIN, [Y_BOTTOM["vcas"], y_vcas]),
+        (X_VCAS, 0.0, max(y_vcas, y_rcs), PIN, [Y_BOTTOM["vcas"], y_vcas]),
         (X_VB1, 0.0, y_vb1, PIN, [y_vb1]),
         (x_vss, STRAP / 2, y_ss, TRUNK, [y_ss]),
         (x_vgn, y_gate, y_vgn, TRUNK, [y_gate, y_gn, y_vgn]),
