@@ -19,5 +19,7 @@ XCm3 vdd vss_buf cap_cmim w=142u l=35.3u
 XCd0 mid vss cap_cmim w=110u l=45.5u         ; 7.52 pF, the three make 22.6 pF
 XCd1 mid vss cap_cmim w=110u l=45.5u
 XCd2 mid vss cap_cmim w=110u l=45.5u
-XRd vdd mid vss rppd w=170u l=2u             ; 3.5 ohm, the tie ground's lead costs 1.3 dB less of S21 at ss_hot than with 5.9 ohm; rppd keeps it within 3% over temperature
+* The damping resistor is two 85 um strips in parallel, drawn one under the other, because 170 um is wider than the section.
+XRd0 vdd mid vss rppd w=85u l=2u             ; 3.5 ohm with XRd1, the tie ground's lead costs 1.3 dB less of S21 at ss_hot than with 5.9 ohm; rppd keeps it within 3% over temperature
+XRd1 vdd mid vss rppd w=85u l=2u
 .ends dewal_decap

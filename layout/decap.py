@@ -8,6 +8,7 @@ GAP = 1.8       # between stacked MIMs, so that the TopMetal1 plates keep 1.64 u
 PAD = 2.3       # resistor head pads
 TAB = 10.0      # Metal5 tab at the edge
 TRUNK_ROOM = 7.0   # left of the damping resistor, where the core's vss trunk comes down
+TRUNK_LANDING = 3.0   # left end of the damping heads, under the core's vdd trunk
 LINK = 12.0     # TopMetal1 links between stacked plates, under the 30 um slit width
 LEAD = 10.0     # vdd lead out of the top straight plate
 
@@ -61,21 +62,35 @@ def draw(library, left_x, right_x, drop):
     plate = straight[0].topmetal1
     vdd = rect(cell, "TopMetal1", plate[2] - 3.0, plate[3] - LEAD, right[1], plate[3])
 
-    # DAMPING RESISTOR
-    # vdd on the upper head, the damping plates on the lower one
-    size = devices["XRd"]
-    probe = resistor(library, None, "rppd", size, 0, 0)
+    # DAMPING RESISTORS
+    # The XRd instances lie one under another, and neighbours share a strap over heads of one net,
+    # so the straps run vdd, mid, vdd down the stack. The core's vdd trunk comes down on Metal5
+    # over the heads' left end, where the mid straps stay on Metal2.
+    dampers = sizes_of(devices, "XRd")
+    probe = resistor(library, None, "rppd", dampers[0], 0, 0)
     x = left[0] + TRUNK_ROOM
+    if x + probe.box[2] > left[1]:
+        raise RuntimeError("dewal_decap: XRd is wider than the damping section")
+    pitch = probe.heads[1][1] - probe.heads[0][3] + PAD
     y = -drop - probe.heads[1][1] - PAD
-    damper = resistor(library, cell, "rppd", size, x, y)
-    lower, upper = damper.heads
-    contact_up(cell, upper, "Metal2")
-    supply = stack(cell, "Metal2", "Metal5", (upper[0], upper[1], upper[2], upper[1] + PAD))
-    contact_up(cell, lower, "Metal2")
-    middle = stack(cell, "Metal2", "TopMetal1", (lower[0], lower[3] - PAD, lower[2], lower[3]))
+    straps = {"vdd": [], "mid": []}
+    for index, size in enumerate(dampers):
+        lower, upper = resistor(library, cell, "rppd", size, x, y - index * pitch).heads
+        contact_up(cell, upper, "Metal2")
+        contact_up(cell, lower, "Metal2")
+        if index == 0:
+            straps["vdd"].append(stack(cell, "Metal2", "Metal5", (upper[0], upper[1], upper[2], upper[1] + PAD)))
+        box = (lower[0], lower[3] - PAD, lower[2], lower[3])
+        if index % 2:
+            straps["vdd"].append(stack(cell, "Metal2", "Metal5", box))
+        else:
+            rect(cell, "Metal2", *box)
+            straps["mid"].append(stack(cell, "Metal2", "TopMetal1", (box[0] + TRUNK_LANDING, *box[1:])))
+    supply = min(straps["vdd"], key=lambda box: box[1])
+    middle = straps["mid"][0]
 
     # DAMPING SECTION
-    sheet_top = middle[1] - 1.0
+    sheet_top = min(box[1] for box in straps["vdd"] + straps["mid"]) - 1.0
     damping, damping_bottom = column(library, cell, sizes_of(devices, "XCd"), left[0] + PLATE, sheet_top - PLATE)
     rect(cell, "Metal5", left[0], damping_bottom - PLATE, left[1], sheet_top)
     plate = damping[0].topmetal1
