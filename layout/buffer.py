@@ -1,12 +1,14 @@
 import gdstk
 
-from devices import ROOT, Block, kit_cell, label, rect, rf_plan, rf_size, schematic, um, via
+from devices import CUT, ROOT, Block, kit_cell, label, rect, rf_plan, rf_size, schematic, um, via
 from kit_wiring import (PLATE, capacitor, centre_x, centre_y, contact_up, device_shapes, place, resistor, rf_gate,
                         rf_guard, rf_strap, rf_transistor, stack)
 
 TAP = 3.0       # vss rail and its ptap row along the bottom edge
 RAIL = 6.8      # top of the vss_buf rail above it, which carries no ptap
 PIN = 2.0       # depth of a pin box
+STRAP = 1.0     # Metal2 to Metal5 over each head of R_bt
+TOP_SPACE = 1.64   # between TopMetal1 shapes (TM1.b)
 
 
 def draw(library, plan):
@@ -94,9 +96,36 @@ def draw(library, plan):
 
     # OUTPUT COUPLING
     cbo = capacitor(library, cell, sizes["XCbo"], cbo_x + PLATE, top - side["XCbo"] + PLATE)
-    right = cbo.metal5[2] + PLATE + PIN
-    rfout = stack(cell, "Metal4", "TopMetal1", (right - PIN, centre_y(cbo.mim) - 1.5, right, centre_y(cbo.mim) + 1.5))
-    rect(cell, "TopMetal1", cbo.topmetal1[2] - 3, rfout[1], right, rfout[3])
+
+    # BACK TERMINATION
+    # R_bt stands upright beside C_bo, with its bo head next to the plate and its rfout head beyond.
+    # Each head is strapped to Metal5 over its whole length, because its 0.3 um of Metal1, fed from
+    # one end, would add about 2 ohm. The two nets' TopMetal1 must keep 1.64 um apart, which is more
+    # than the body's length, so rfout reaches TopMetal1 on a Metal5 tab over the vbn riser.
+    probe = resistor(library, None, "rppd", sizes["XRbt"], 0, 0, rotation=90)
+    near = min(probe.heads)
+    bo_middle = cbo.metal5[2] + PLATE + STRAP / 2
+    rbt = resistor(library, cell, "rppd", sizes["XRbt"], bo_middle - centre_x(near),
+                   centre_y(cbo.mim) - centre_y(probe.box), rotation=90)
+    bo_head, out_head = sorted(rbt.heads)
+    bo_strap, out_strap = [(centre_x(head) - STRAP / 2, head[1], centre_x(head) + STRAP / 2, head[3])
+                           for head in (bo_head, out_head)]
+    if out_strap[0] - bo_strap[2] < 0.24:
+        raise RuntimeError("dewal_buffer: R_bt is too short for a strap on each head")
+    for head, strap in ((bo_head, bo_strap), (out_head, out_strap)):
+        contact_up(cell, head, "Metal2")
+        via(cell, "Metal2", "Metal5", *strap)
+
+    _, _, top_below, top_above = CUT["TopVia1"]
+    via(cell, "Metal5", "TopMetal1", *bo_strap, margin=(top_below, top_above), metals=False)
+    bo_end = centre_x(bo_strap) + CUT["TopVia1"][0] / 2 + top_above
+    rect(cell, "TopMetal1", cbo.topmetal1[2] - 3, bo_strap[1], bo_end, bo_strap[3])
+
+    riser = (out_strap[2] + 0.3, out_strap[2] + 1.3)
+    right = riser[0] + PIN
+    rfout = rect(cell, "TopMetal1", bo_end + TOP_SPACE, out_strap[1], right, out_strap[3])
+    rect(cell, "Metal5", out_strap[0], out_strap[1], right, out_strap[3])
+    via(cell, "Metal5", "TopMetal1", *rfout, margin=(top_above, top_above), metals=False)
 
     # SINK
     # Drain strips are widened to 0.26 um, the narrowest Metal1 that encloses a Via1.
@@ -123,7 +152,6 @@ def draw(library, plan):
 
     # VBN
     # The gate bus runs from C_bn on the left to a riser up the right edge.
-    riser = (cbo.metal5[2] + PLATE, right - PIN + 1.0)
     vbn_bus = rect(cell, "Metal2", sink.box[0] - 1.5, gate_bus[1], riser[1], gate_bus[1] + 0.5)
     via(cell, "Metal2", "Metal3", riser[0], vbn_bus[1], riser[1], vbn_bus[3])
     rect(cell, "Metal3", riser[0], vbn_bus[1], riser[1], top)
@@ -146,7 +174,7 @@ def draw(library, plan):
     vss_buf = stack(cell, "Metal2", "Metal4", (sink.box[0], RAIL - 3.0, right - PIN, RAIL - 0.6))
 
     # PINS
-    pins = {"d2": ("Metal4", d2), "rfout": ("Metal4", rfout), "vsf": ("Metal4", vsf), "vbn": ("Metal4", vbn),
+    pins = {"d2": ("Metal4", d2), "rfout": ("TopMetal1", rfout), "vsf": ("Metal4", vsf), "vbn": ("Metal4", vbn),
             "vdd": ("Metal4", vdd), "vss": ("Metal3", rail), "vss_buf": ("Metal4", vss_buf)}
     for name, (layer, box) in pins.items():
         label(cell, layer, name, centre_x(box), centre_y(box))

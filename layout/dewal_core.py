@@ -216,10 +216,9 @@ def draw(library):
     rect(top, layer, LEFT, y0, x1, y1)
     label(top, layer, "lowg", LEFT + 1.0, (y0 + y1) / 2)
     layer, (x0, y0, x1, y1) = buf["rfout"]
-    rfout_plate = plate(blocks["buffer"], "rfout")
-    y0 = max(y0, rfout_plate[1] + box_buf[1])
-    rect(top, "TopMetal1", x0, y0, trunk[1], y0 + 2.0)
-    label(top, "TopMetal1", "rfout", trunk[1] - 1.0, y0 + 1.0)
+    centre = (y0 + y1) / 2
+    rect(top, layer, x0, centre - 1.0, trunk[1], centre + 1.0)
+    label(top, layer, "rfout", trunk[1] - 1.0, centre)
     return top
 
 

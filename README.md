@@ -113,16 +113,17 @@ are met on the schematic, and the whole CI run stays within its 30 minutes on 8 
 
 ![Dewal core layout](doc/layout.png)
 
-The core measures 271 by 396 um (0.107 mm2). The input stage sits in the middle with its ten M1 cells in
+The core measures 274 by 401 um (0.110 mm2). The input stage sits in the middle with its ten M1 cells in
 two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above. The range
-switch is below it, the bias generator above and the buffer to the right. The supply decoupling fills
-the bottom: its damping section (three plates and the 5.9 ohm resistor on the vss trunk) under the
-range switch, and its four straight plates on VSS_BUF under the buffer, either side of the ld wire. The
-buffer's vss_buf rail carries M4's sources and C_bn and no substrate tie. The coils and pads are
-outside the core. The bias block's PMOS mirror units and the beta multiplier's pair are interdigitated with
-dummies at both ends. The vb1 replica (M1r with its cascode M2r) is drawn in the input stage, right of
-M1's upper row, with its gate running the same way as M1's fingers, so that it sees M1's gradients and
-temperature.
+switch is below it, the bias generator above and the buffer to the right. The back termination R_bt
+stands upright between C_bo and the rfout port, with each head strapped to Metal5 along its length.
+The supply decoupling fills the bottom: its damping section (three plates and the 3.5 ohm resistor,
+drawn as two 85 um strips, on the vss trunk) under the range switch, and its four straight plates on
+VSS_BUF under the buffer, either side of the ld wire. The buffer's vss_buf rail carries M4's sources
+and C_bn and no substrate tie. The coils and pads are outside the core. The bias block's PMOS mirror
+units and the beta multiplier's pair are interdigitated with dummies at both ends. The vb1 replica
+(M1r with its cascode M2r) is drawn in the input stage, right of M1's upper row, with its gate running
+the same way as M1's fingers, so that it sees M1's gradients and temperature.
 
 `signoff run signoff/dewal_core.toml` gives zero DRC errors in the kit's deck and an LVS match, and the
 extracted wiring adds 1769 fF over the whole core (run C). Our own measurement of two rules on the built GDS
