@@ -47,6 +47,7 @@ def measure(folder):
         "s21_lo_min_db": low["s21_min"],
         "s21_hi_max_db": high["s21_max"],
         "s22_hi_max_db": high["s22_max"],
+        "s22_lo_max_db": low["s22_max"],
         "mup_hi_min": high["mup_min"],
         "mup_lo_min": low["mup_min"],
     }

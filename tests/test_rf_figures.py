@@ -7,7 +7,7 @@ from conftest import CASES, grid, parse_figures, run_script, unilateral, write_t
 
 NAMES = {
     "s21_hi_min_db", "s11_hi_max_db", "s11_lo_max_db", "drop_4g_db", "mu_hi_min", "mu_lo_min",
-    "s21_lo_min_db", "s21_hi_max_db", "s22_hi_max_db", "mup_hi_min", "mup_lo_min",
+    "s21_lo_min_db", "s21_hi_max_db", "s22_hi_max_db", "s22_lo_max_db", "mup_hi_min", "mup_lo_min",
 }
 
 
@@ -39,7 +39,8 @@ def expected(high, low):
         "s11_lo_max_db": low["s11_max"], "drop_4g_db": high["s21_max"] - low["s21_max"],
         "mu_hi_min": high["mu_min"], "mu_lo_min": low["mu_min"],
         "s21_lo_min_db": low["s21_min"], "s21_hi_max_db": high["s21_max"],
-        "s22_hi_max_db": high["s22_max"], "mup_hi_min": high["mup_min"], "mup_lo_min": low["mup_min"],
+        "s22_hi_max_db": high["s22_max"], "s22_lo_max_db": low["s22_max"],
+        "mup_hi_min": high["mup_min"], "mup_lo_min": low["mup_min"],
     }
 
 
@@ -54,6 +55,32 @@ def test_figures_follow_their_ranges(tmp_path, swapped):
     answers = expected(LOW, HIGH) if swapped else expected(HIGH, LOW)
     for name, value in answers.items():
         assert figures[name] == pytest.approx(value, rel=2e-5, abs=2e-5), name
+
+
+# S22 IN EACH RANGE
+# The worse range has a bump to -7.5 dB at 3.6 GHz and the better one its highest, -10.5 dB, at
+# 3.1 GHz. Both rise far higher outside the band, at 12 and 1 GHz, which must not count.
+def worse_s22(f):
+    return -12 + 4.5 * np.exp(-(((f - 3.6) / 0.2) ** 2)) + 10 * np.exp(-(((f - 12) / 0.5) ** 2))
+
+
+def better_s22(f):
+    return -10.5 - 0.5 * (f - 3.1) + 9 * np.exp(-(((f - 1) / 0.3) ** 2))
+
+
+@pytest.mark.parametrize("worse", ["hi", "lo"])
+def test_s22_is_read_from_its_own_range(tmp_path, worse):
+    frequency = grid(0.1, 20.0)
+    for name in ("hi", "lo"):
+        s22 = worse_s22 if name == worse else better_s22
+        s = unilateral(frequency, lambda f: 10 - 0.2 * (f - 4) ** 2, lambda f: -12 + 0 * f, s22)
+        write_touchstone(tmp_path / f"sp_{name}.s2p", frequency, s)
+    result = run_script("dewal.sp_figures", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    better = "lo" if worse == "hi" else "hi"
+    assert figures[f"s22_{worse}_max_db"] == pytest.approx(-7.5, abs=2e-5)
+    assert figures[f"s22_{better}_max_db"] == pytest.approx(-10.5, abs=2e-5)
 
 
 def test_figures_print_six_digits(tmp_path):
