@@ -112,8 +112,10 @@ def test_macro_keeps_coils_and_moves_the_output_pad():
                                         "gnd_tie", "dewal_core_grounds"]
     assert nodes_of(lines, "XCpad_in") == ["RFIN", "gnd_tie", "cparasitic", "c=150f"]
     assert nodes_of(lines, "XCpad_out") == ["RFOUT", "gnd_buffer", "cparasitic", "c=150f"]
-    assert nodes_of(lines, "XLs") == ["s1", "VSS_RF", "ind_q10", "l=0.33n"]
-    assert nodes_of(lines, "XLload") == ["ld", "VDD", "ind_q10", "l=5n"]
+    macro = [line.split(";")[0] for line in (ROOT / "ip" / "dewal.spice").read_text().splitlines() if line.strip()]
+    for coil in ("XLg", "XLs", "XLload"):
+        assert nodes_of(lines, coil) == nodes_of(macro, coil), coil
+    assert nodes_of(lines, "XLs")[:3] == ["s1", "VSS_RF", "ind_q10"]
 
 
 # A CORE WITH THE BUFFER'S OWN PIN
