@@ -57,10 +57,11 @@ GROUND_SPLIT_CORNERS ?= --corner ss_hot --corner ff_cold
 ground-split:
 	$(PYTHON) design/ground_split.py $(GROUND_SPLIT_CORNERS) --core $(CORE)
 
-# Ground lead and Ls mutual sweeps in the package on the extracted core, outside CI
-PACKAGE_CORNER ?= ss_hot
+# Ground lead and Ls mutual sweeps in the package on the extracted core, one corner after the
+# other, outside CI
+PACKAGE_CORNER ?= ff_cold ss_hot
 package-sweep:
-	$(PYTHON) design/package_sweep.py --corner $(PACKAGE_CORNER) --core $(CORE)
+	$(PYTHON) design/package_sweep.py $(addprefix --corner ,$(PACKAGE_CORNER)) --core $(CORE)
 
 # Short benches at the crossings of the specification's ranges, on the extracted core, outside CI
 crossings: layout

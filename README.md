@@ -212,8 +212,11 @@ The following need a whole sign-off run first, since they read its extracted cor
 - `make ground-split` runs the extracted core in the package with its ground terminals split between
   the substrate-tie ground and a buffer ground, ten fixed cases at ss_hot and ff_cold, and writes
   build/ground_split/ground_split.csv in about 2 minutes with two ngspice runs at once.
-- `make package-sweep` runs the package bench at ss_hot with the ground lead from 0 to 0.6 nH and with a
-  mutual of 0 to 0.5 to the Ls coil, and draws doc/datasheet-package.png; about 3 minutes.
+- `make package-sweep` runs the package bench at ff_cold and then at ss_hot (`PACKAGE_CORNER` names
+  others) with the ground lead from 0 to 0.5 nH in 0.05 nH steps, and at 0.3 nH with a mutual of -0.5
+  to 0.5 between the VSS lead and the Ls coil. It writes one CSV per corner in build/package_sweep,
+  prints the largest lead up to which every package row holds at each corner and draws both corners
+  in doc/datasheet-package.png; about 9 minutes with two ngspice runs at once on a shared machine.
 - `make datasheet-plots` draws the datasheet's plots from the run folder, the sweeps and the
   two-tone runs.
 - `make crossings` reruns the sp, noise and startup benches on the extracted core at the crossings
@@ -229,7 +232,7 @@ The following need a whole sign-off run first, since they read its extracted cor
 | model/ | the Verilog-A model dewal_lna.va |
 | dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the model's fit, the split of the extracted core, the shared simulation helpers |
 | layout/ | the core's layout script (dewal_core.py) with one module a block, the kit PCell and wiring helpers, the rule measurement and the plot |
-| design/ | gm/ID tables, the single-tone sweep, the two-tone run, the crossings run and its corners, bench run times, the datasheet plots |
+| design/ | gm/ID tables, the single-tone sweep, the two-tone run, the crossings run and its corners, the package sweep, bench run times, the datasheet plots |
 | signoff/ | dewal.toml and dewal_core.toml, the locked limits and the pending list |
 | tests/ | pytest cases; inputs we wrote are in tests/cases, planted faults in tests/faults |
 | doc/ | the datasheet and its plots, the model record, the design review record, the re-centring and crossings records, the linearity record, the layout plot and one note per design failure |
