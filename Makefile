@@ -1,7 +1,7 @@
 PYTHON ?= python3
 
 .PHONY: all gmid model pytest layout rules layout-plot signoff test tone tone-corners tone-corners-schematic \
-	two-tone ground-split package-sweep crossings datasheet-plots clean
+	two-tone ground-split package-sweep package-kick crossings datasheet-plots clean
 
 # The extracted core of the last whole sign-off run
 CORE ?= build/signoff/dewal/netlists/dewal_core.spice
@@ -57,11 +57,14 @@ GROUND_SPLIT_CORNERS ?= --corner ss_hot --corner ff_cold
 ground-split:
 	$(PYTHON) design/ground_split.py $(GROUND_SPLIT_CORNERS) --core $(CORE)
 
-# Ground lead and Ls mutual sweeps in the package on the extracted core, one corner after the
-# other, outside CI
+# Ground lead and Ls mutual sweeps and the kicked transient in the package, on the extracted core
+# with at most two ngspice runs at once, outside CI
 PACKAGE_CORNER ?= ff_cold ss_hot
 package-sweep:
 	$(PYTHON) design/package_sweep.py $(addprefix --corner ,$(PACKAGE_CORNER)) --core $(CORE)
+
+package-kick:
+	$(PYTHON) design/package_kick.py $(addprefix --corner ,$(PACKAGE_CORNER)) --core $(CORE)
 
 # Short benches at the crossings of the specification's ranges, on the extracted core, outside CI
 crossings: layout

@@ -217,6 +217,13 @@ The following need a whole sign-off run first, since they read its extracted cor
   to 0.5 between the VSS lead and the Ls coil. It writes one CSV per corner in build/package_sweep,
   prints the largest lead up to which every package row holds at each corner and draws both corners
   in doc/datasheet-package.png; about 9 minutes with two ngspice runs at once on a shared machine.
+- `make package-kick` runs a 4 ns transient of the extracted macro in the same package at ff_cold and
+  ss_hot, in both ranges, with RFIN in 50 ohm and RFOUT loaded by 50 ohm or by 0.2 nH and 0.5 ohm. A
+  2 mA, 20 ps current kick into RFOUT starts the ringing, whose frequency, decay time (or growth
+  rate) and last peak over first peak are printed and written to build/package_kick. A case fails
+  when it grows or keeps more than half of its first peak. A response that rings for less than two
+  periods has no frequency and is judged by its departure from the operating point. About 80 s with
+  two ngspice runs at once.
 - `make datasheet-plots` draws the datasheet's plots from the run folder, the sweeps and the
   two-tone runs.
 - `make crossings` reruns the sp, noise and startup benches on the extracted core at the crossings
@@ -230,9 +237,9 @@ The following need a whole sign-off run first, since they read its extracted cor
 | ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
 | benches/ | ngspice decks: sp, noise, startup, function, package; the model bench model.py |
 | model/ | the Verilog-A model dewal_lna.va |
-| dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the model's fit, the split of the extracted core, the shared simulation helpers |
+| dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the ringing after a kick, the model's fit, the split of the extracted core, the shared simulation helpers |
 | layout/ | the core's layout script (dewal_core.py) with one module a block, the kit PCell and wiring helpers, the rule measurement and the plot |
-| design/ | gm/ID tables, the single-tone sweep, the two-tone run, the crossings run and its corners, the package sweep, bench run times, the datasheet plots |
+| design/ | gm/ID tables, the single-tone sweep, the two-tone run, the crossings run and its corners, the package sweep and the kicked transient in the package, bench run times, the datasheet plots |
 | signoff/ | dewal.toml and dewal_core.toml, the locked limits and the pending list |
 | tests/ | pytest cases; inputs we wrote are in tests/cases, planted faults in tests/faults |
 | doc/ | the datasheet and its plots, the model record, the design review record, the re-centring and crossings records, the linearity record, the layout plot and one note per design failure |
