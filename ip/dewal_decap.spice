@@ -19,5 +19,5 @@ XCm3 vdd vss_buf cap_cmim w=142u l=35.3u
 XCd0 mid vss cap_cmim w=110u l=45.5u         ; 7.52 pF, the three make 22.6 pF
 XCd1 mid vss cap_cmim w=110u l=45.5u
 XCd2 mid vss cap_cmim w=110u l=45.5u
-XRd vdd mid vss rppd w=170u l=2u             ; 3.5 ohm, the tie ground's lead costs 1.3 dB less of S21 at ss_hot than with 5.9 ohm; rppd keeps it within 3% over temperature
+XRd vdd mid vss rppd w=150u l=2u             ; 3.9 ohm, Mu at ff_cold on a 0.3 nH lead against S21 at ss_hot; rppd keeps it within 3% over temperature
 .ends dewal_decap
