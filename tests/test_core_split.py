@@ -15,6 +15,7 @@ def test_buffer_side_of_d2_moves_to_d2b():
     assert lines[0].split()[-2:] == ["d2s", "d2b"]
     assert nodes_of(lines, "X1")[:2] == ["d2b", "xbuffer_g3"]
     assert nodes_of(lines, "Cw1")[:2] == ["xbuffer_g3", "d2b"]
+    assert nodes_of(lines, "Cw2")[:2] == ["d2b", "xbuffer_bo"]
 
 
 def test_stage_side_of_d2_stays_on_d2s():
@@ -29,7 +30,7 @@ def test_parameters_and_other_nets_kept():
     assert nodes_of(lines, "X4") == ["vdd", "xbuffer_g3s", "xbuffer_s3", "vss", "sg13_lv_nmos", "w=5u",
                                      "l=0.13u", "rfmode=1"]
     assert nodes_of(lines, "Rfloat0") == ["net_1", "0", "1e15"]
-    assert sum(line.split()[0][0] in "XCR" for line in lines) == 10
+    assert sum(line.split()[0][0] in "XCR" for line in lines) == 12
 
 
 def test_missing_buffer_net_fails(tmp_path):
