@@ -107,5 +107,6 @@ def draw(library, left_x, right_x, drop):
         label(cell, layer, name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     pins["vdd@damping"] = ("Metal5", supply)
     pins["vss_buf@edge"] = ("Metal5", edge)
+    pins["vss_buf@sheet"] = ("Metal5", straight_sheet)
     pins["vss@damping"] = ("Metal3", landing)
     return Block(cell, pins)

@@ -119,8 +119,8 @@ def cuts(cell, cut, x0, y0, x1, y1):
     if columns > 3 and rows > 3 and cut in ARRAY_SPACE:
         row_space = ARRAY_SPACE[cut]
         rows = max(1, int((y1 - y0 + row_space) // (size + row_space)))
-    left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
-    bottom = (y0 + y1 - rows * size - (rows - 1) * row_space) / 2
+    left = snap((x0 + x1 - columns * size - (columns - 1) * space) / 2)
+    bottom = snap((y0 + y1 - rows * size - (rows - 1) * row_space) / 2)
     for i in range(columns):
         for j in range(rows):
             x = left + i * (size + space)

@@ -206,6 +206,13 @@ def draw(library):
     rect(top, "Metal5", tab[0], tab[1], trunk[1], tab[3])
     label(top, "Metal5", "vss_buf", trunk[1] - 1.0, (tab[1] + tab[3]) / 2)
 
+    # The range switch's shunt return runs on Metal5 from its pin into the straight sheet's left edge,
+    # under the ld wire and over the vss drop, which are TopMetal1 and Metal3.
+    pin, sheet = rng["vss_buf"][1], cap["vss_buf@sheet"][1]
+    if pin[1] < sheet[1] or pin[3] > sheet[3]:
+        raise RuntimeError("layout: the range switch's vss_buf pin is beside the straight sheet's end")
+    rect(top, "Metal5", pin[0], pin[1], sheet[0] + 1.0, pin[3])
+
     # PORTS
     # RF ports run out to the core's edges on their own metal.
     for name in ("rfin", "lg_in", "g1", "s1"):

@@ -7,6 +7,8 @@ from kit_wiring import (PLATE, capacitor, centre_x, centre_y, contact_up, device
 RAIL = 3.0      # vss rail along the bottom edge
 PIN = 2.0       # depth of a pin box
 GAP = 1.2       # between the inverters' nmos and pmos rows
+CLEAR = 1.0     # above Msw1's cell, below R_f_lo and the fc tab
+RETURN = (0.5, 5.3)     # vss_buf strap over the rail, under Msw2
 
 
 def inverter(library, cell, sizes, pmos_name, nmos_name, left, middle):
@@ -40,7 +42,6 @@ def draw(library, plan):
     library.add(cell)
 
     # ROWS
-    # Caps hang from one top line, C_s2 | C_s1 | C_s3, so one short TopMetal1 bridge carries d2.
     msw1_size = rf_size(sizes, plan, "Msw1")
     msw2_size = rf_size(sizes, plan, "Msw2")
     rsw3_y = RAIL + 1.0
@@ -48,26 +49,6 @@ def draw(library, plan):
     rsh_y = msw2_y + 1.5
     rsh_top = rsh_y + resistor(library, None, "rppd", sizes["XRsh"], 0, 0).heads[1][3]
     width = {name: sizes[name]["w"] * 1e6 for name in ("XCs1", "XCs2", "XCs3")}
-    top = rsh_top + 0.7 + width["XCs3"] + 2 * PLATE
-
-    # CAPACITORS
-    # C_s2 stands 3 um off C_s1, because their top plates are g1 and d2. At 0.6 um the facing
-    # edges put 1.1 fF from d2 back to g1, and at 3 um 0.6 fF.
-    caps = {}
-    x = 1.0
-    for name in ("XCs2", "XCs1", "XCs3"):
-        caps[name] = capacitor(library, cell, sizes[name], x + PLATE, top - PLATE - width[name])
-        x += width[name] + 2 * PLATE + (3.0 if name == "XCs2" else PLATE)
-    cs1, cs2, cs3 = caps["XCs1"], caps["XCs2"], caps["XCs3"]
-    right = cs3.metal5[2]
-
-    # top plates to the pins
-    middle = (cs1.metal5[2] + cs3.metal5[0]) / 2
-    d2 = stack(cell, "Metal4", "TopMetal1", (middle - 1.5, top + PLATE, middle + 1.5, top + PLATE + PIN))
-    rect(cell, "TopMetal1", cs1.topmetal1[2] - 4, cs1.topmetal1[3] - 3, cs3.topmetal1[0] + 4, d2[3])
-    middle = centre_x(cs2.metal5)
-    g1 = stack(cell, "Metal4", "TopMetal1", (middle - 1.5, top + PLATE, middle + 1.5, d2[3]))
-    rect(cell, "TopMetal1", g1[0], cs2.topmetal1[3] - 3, g1[2], g1[3])
 
     # LOWG BUFFER
     # The left edge keeps 4 um for the vss spine and the lowg landing.
@@ -99,6 +80,34 @@ def draw(library, plan):
     rsw2_y = vdd[3] + 2.0
     rsw1_y = rsw2_y + 2.0
     probe = rf_transistor(library, None, msw1_size, int(msw1_size["ng"]), 0, 0)
+    msw1_top = rsw1_y + 2.5 + probe.box[3]
+    rflo_probe = resistor(library, None, "rppd", sizes["XRflo"], 0, 0)
+
+    # CAPACITORS
+    # C_s2 and C_s1 hang from one top line above Msw1, C_s1 with R_f_lo under it and C_s2 with the
+    # fc tab. C_s3 sits on R_sh, so that fd stays short, and d2's bridge reaches down to it.
+    # C_s2 stands 3 um off C_s1, because their top plates are g1 and d2. At 0.6 um the facing
+    # edges put 1.1 fF from d2 back to g1, and at 3 um 0.6 fF.
+    rflo_height = rflo_probe.heads[1][3] - rflo_probe.box[1]
+    top = max(rsh_top + 0.7 + width["XCs3"] + 2 * PLATE,
+              msw1_top + CLEAR + rflo_height + 1.0 + width["XCs1"] + 2 * PLATE,
+              msw1_top + CLEAR + 1.3 + width["XCs2"] + 2 * PLATE)
+    caps = {}
+    x = 1.0
+    for name in ("XCs2", "XCs1", "XCs3"):
+        y = rsh_top + 0.7 + PLATE if name == "XCs3" else top - PLATE - width[name]
+        caps[name] = capacitor(library, cell, sizes[name], x + PLATE, y)
+        x += width[name] + 2 * PLATE + (3.0 if name == "XCs2" else PLATE)
+    cs1, cs2, cs3 = caps["XCs1"], caps["XCs2"], caps["XCs3"]
+
+    # top plates to the pins
+    middle = (cs1.metal5[2] + cs3.metal5[0]) / 2
+    d2 = stack(cell, "Metal4", "TopMetal1", (middle - 1.5, top + PLATE, middle + 1.5, top + PLATE + PIN))
+    rect(cell, "TopMetal1", cs1.topmetal1[2] - 4, cs3.topmetal1[3] - 3, cs3.topmetal1[0] + 4, d2[3])
+    middle = centre_x(cs2.metal5)
+    g1 = stack(cell, "Metal4", "TopMetal1", (middle - 1.5, top + PLATE, middle + 1.5, d2[3]))
+    rect(cell, "TopMetal1", g1[0], cs2.topmetal1[3] - 3, g1[2], g1[3])
+
     msw1 = rf_transistor(library, cell, msw1_size, int(msw1_size["ng"]), cs3.metal5[0] - 1.0 - probe.box[2],
                          rsw1_y + 2.5)
     drop = msw1.box[0] - 2.0     # guard ring to vss, clear of the gate run
@@ -137,8 +146,6 @@ def draw(library, plan):
     msw2 = rf_transistor(library, cell, msw2_size, int(msw2_size["ng"]), cs3.metal5[0] + 0.5, msw2_y)
     left, _, end, _ = msw2.strips[0]
     split = (left + end) / 2
-    rf_guard(cell, msw2, side="top")
-    rf_strap(cell, msw2, 0, left, split - 0.12, bottom=1.0, top=msw2.guard[3])     # source and guard to vss
 
     # fe strap down to R_sw3, whose far head drops into the rail
     probe = resistor(library, None, "rppd", sizes["XRsw3"], 0, 0, rotation=90)
@@ -148,6 +155,21 @@ def draw(library, plan):
     contact_up(cell, rsw3.heads[1], "Metal3")
     head = rsw3.heads[0]
     rect(cell, "Metal1", head[0], 1.0, head[2], head[3])
+    # The rail runs on to R_sw3's far head, which lies past C_s3 once C_s3 is narrower than R_sw3 is long
+    right = max(cs3.metal5[2], rsw3.box[2])
+
+    # VSS_BUF
+    # Msw2's sources return on vss_buf through a Metal4 and Metal5 strap over the rail to the block's
+    # right edge, where the core carries it on to the straight decoupling. Its guard ring stays on vss
+    # and drops to the rail on Metal1, because Magic joins any two grounds that both tap the substrate.
+    x0, y0, _, _, ring = msw2.guard
+    rect(cell, "Metal1", x0, 1.0, rsw3.box[0] - 0.3, y0 + ring)
+    source = rf_strap(cell, msw2, 0, left, split - 0.12)
+    via(cell, "Metal3", "Metal5", *source)
+    strap = stack(cell, "Metal4", "Metal5", (source[0], RETURN[0], right, RETURN[1]))
+    for metal in ("Metal4", "Metal5"):
+        rect(cell, metal, source[0], strap[1], source[2], source[3])
+    vss_buf = (right - PIN, strap[1], right, strap[3])
 
     # R_sh from fe into C_s3
     rsh = resistor(library, cell, "rppd", sizes["XRsh"], msw2.box[2] + 1.2, rsh_y)
@@ -185,7 +207,7 @@ def draw(library, plan):
 
     # PINS
     pins = {"d2": ("Metal4", d2), "g1": ("Metal4", g1), "lowg": ("Metal4", lowg), "vdd": ("Metal4", vdd),
-            "vss": ("Metal3", rail)}
+            "vss": ("Metal3", rail), "vss_buf": ("Metal5", vss_buf)}
     for name, (layer, box) in pins.items():
         label(cell, layer, name, centre_x(box), centre_y(box))
     return Block(cell, pins)
