@@ -113,20 +113,24 @@ are met on the schematic, and the whole CI run stays within its 30 minutes on 8 
 
 ![Dewal core layout](doc/layout.png)
 
-The core measures 274 by 401 um (0.110 mm2). The input stage sits in the middle with its ten M1 cells in
+The core measures 274 by 398 um (0.109 mm2). The input stage sits in the middle with its ten M1 cells in
 two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above. The range
 switch is below it, the bias generator above and the buffer to the right. The back termination R_bt
 stands upright between C_bo and the rfout port, with each head strapped to Metal5 along its length.
-The supply decoupling fills the bottom: its damping section (three plates and the 3.5 ohm resistor,
-drawn as two 85 um strips, on the vss trunk) under the range switch, and its four straight plates on
+The supply decoupling fills the bottom: its damping section (three plates and the 3.9 ohm resistor,
+drawn as two 75 um strips, on the vss trunk) under the range switch, and its four straight plates on
 VSS_BUF under the buffer, either side of the ld wire. The buffer's vss_buf rail carries M4's sources
-and C_bn and no substrate tie. The coils and pads are outside the core. The bias block's PMOS mirror
-units and the beta multiplier's pair are interdigitated with dummies at both ends. The vb1 replica
-(M1r with its cascode M2r) is drawn in the input stage, right of M1's upper row, with its gate running
-the same way as M1's fingers, so that it sees M1's gradients and temperature.
+and C_bn and no substrate tie. Msw2's sources return on a Metal4 and Metal5 strap along the range
+switch's bottom edge, over its vss rail, and a 4.8 um Metal5 strap carries vss_buf on from the
+switch's right edge, under the ld wire and over the vss drop, into the straight plates' sheet. Msw2's
+guard ring stays on vss, like every substrate tie. The coils and pads are outside the core. The bias
+block's PMOS mirror units and the beta multiplier's pair are interdigitated with dummies at both ends.
+The vb1 replica (M1r with its cascode M2r) is drawn in the input stage, right of M1's upper row, with
+its gate running the same way as M1's fingers, so that it sees M1's gradients and temperature.
 
 `signoff run signoff/dewal_core.toml` gives zero DRC errors in the kit's deck and an LVS match, and the
-extracted wiring adds 1769 fF over the whole core (run C). Our own measurement of two rules on the built GDS
+extracted wiring adds 1835 fF over the whole core (1769 fF in run C, before the back termination and
+the range switch's vss_buf return were drawn). Our own measurement of two rules on the built GDS
 (`make rules`, layout/rules.py) reads:
 
 | rule | limit | measured |
