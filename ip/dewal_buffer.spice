@@ -34,5 +34,5 @@ XCbo bo s3 cap_cmim w=72.9u l=72.9u       ; 8.0 pF, 6 ohm at 3.1 GHz
 * The follower alone shows 9 to 17 ohm, and in a package the high range's loop through the tie
 * ground then closes near 4.9 GHz. rppd, not rsil: rsil spans 14 to 28 ohm over the corners, low
 * at ff_cold where Mu needs the resistance and high at ss_hot where the gain is scarce.
-XRbt bo rfout vss rppd w=20u l=1.1u      ; 17.8 ohm (16.5 to 19.3), S22 under -9 dB at ff_cold and Mu above 1 in the package
+XRbt bo rfout vss rppd w=20u l=1.3u      ; 20.4 ohm (18.8 to 22.1), S22 near -10 dB at ff_cold and Mu 1.05 in the package
 .ends dewal_buffer
