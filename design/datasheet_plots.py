@@ -17,6 +17,7 @@ from dewal.noise import noise_figure_db, read_noise_spectrum  # noqa: E402
 from dewal.touchstone import read_two_port  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "dewal.limits.toml"
+CONFIG = ROOT / "signoff" / "dewal.toml"
 BAND = (3.1e9, 5.0e9)
 SPAN = (0.1e9, 10e9)  # S-parameter plot
 STARTUP_SPAN_US = 1.5
@@ -45,15 +46,21 @@ NETLISTS = ("schematic", "extracted")
 
 
 # LIMITS AND VALUES
-def read_limits(path=LIMITS):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise InputError(path, "no such file")
     try:
         with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
+            return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise InputError(path, f"not valid TOML ({error})") from error
+
+
+def read_limits(path=LIMITS, config=CONFIG):
+    """Corners of the limits file, and the rows of both the limits file and our own configuration."""
+    limits = read_toml(path)
+    own = read_toml(config).get("spec", []) if config is not None else []
 
     corners = {}
     for entry in limits.get("corner", []):
@@ -68,7 +75,9 @@ def read_limits(path=LIMITS):
     # Mismatch samples run at the typical corner unless the row names its corners.
     typical = [name for name, corner in corners.items() if corner["process"] == "tt"]
     rows = {}
-    for entry in limits.get("spec", []):
+    for entry in [*limits.get("spec", []), *own]:
+        if entry.get("name") in rows:
+            raise InputError(path, f"row {entry['name']} is given twice")
         if "name" not in entry or ("min" not in entry and "max" not in entry):
             raise InputError(path, f"spec row without a name or a limit: {entry}")
         rows[entry["name"]] = {
@@ -502,6 +511,7 @@ def main(argv=None):
                         help="run folder of signoff/dewal.toml")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="folder for the PNG files")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file of the run")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="configuration with our own rows")
     parser.add_argument("--startup", type=Path, help="folder with CORNER/startup.txt (default: RUN/spec/startup)")
     parser.add_argument("--tone", type=Path, default=ROOT / "build" / "tone" / "extracted",
                         help="folder with the settled sweeps CORNER.csv of design/tone_sweep.py")
@@ -517,7 +527,7 @@ def main(argv=None):
     try:
         if not options.run.is_dir():
             raise InputError(options.run, "no such run folder")
-        corners, rows = read_limits(options.limits)
+        corners, rows = read_limits(options.limits, options.config)
         values = read_values(options.run / "spec" / "values.csv", corners, rows)
         table = figure_table(values, corners, rows)
 

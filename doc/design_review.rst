@@ -4,7 +4,7 @@ Design review record
 The plan was reviewed before any design work, and a second reading of the plan and the
 specification added two cases on linearity. Each finding below is one failing case, what it
 would break, what was changed and which bench, test or run now covers it. Every part that carries
-a fix is built, except the 2.4 GHz band of the last review's findings 16 and 21.
+a fix is built, except the 2.4 GHz band of findings 16 and 21.
 
 Findings
 --------
@@ -248,6 +248,71 @@ findings keep that review's numbers, so 14 and 15 here are not the linearity cas
        pkg_s11_high at every corner (+2.1 to +4.0 dB).
      - fault damping_on_vss_buf in ``signoff/dewal.toml``
 
+Review before the back-terminated output
+----------------------------------------
+
+In the package the high range's Mu was 0.655 to 0.923, lowest near 4.9 GHz, and S22 was -3 to -5 dB
+with the ideal supply. The plan for a back-terminated output was read against the specification, the
+netlists, the package bench and its records. Findings 22 to 24 keep that review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A series resistor at the output costs 2 to 2.7 dB of S21 at ss_hot, and M1's current alone,
+       limited by the M1 and M2 stack, recovers about 0.3 dB of it. The package's S21 would end
+       near 8.2 dB, under the 9.8 dB that leaves room for the band's 25 fF at d2.
+     - Fails pkg_s21_high and the band's margins at ss_hot
+     - The termination is rppd (20.4 ohm), not rsil, whose 14 to 28 ohm over the corners puts the
+       most resistance where the gain is scarcest. The gain comes from the load and the input, not
+       from M1's current: R_L 28.9 ohm, Ls 0.25 nH, Rf 1.34 kohm, and vcas 30 mV below VDD, which
+       gives M1 0.11 V beyond Vdsat at ss_hot (it had 0.08 V). The package's own loss falls with the
+       damping resistor at 3.9 ohm. At ss_hot, run E gives S21 11.00 dB, the step 9.83 dB and the
+       package's S21 10.19 dB. The trials are in ``doc/package.md``.
+     - s21_high, low_range_drop and pkg_s21_high at ss_hot; s22_high and s22_low at every corner
+       (run E)
+   * - 23
+     - A smaller follower matched by its own 1/gm puts iip3_low near -5.5 dBm at ss_cold (7 mA)
+       or -9.7 dBm (4.4 mA).
+     - Fails iip3_low at ss_cold
+     - The follower keeps its size and bias, 10.0 mA at tt, and the match comes from the series
+       resistor. The follower's source swing at the fit's top level is 86 mV against 113 mV of
+       sink headroom at ss_hot.
+     - iip3_low at every corner (-2.61 dBm at ss_cold, model, run E); ``make two-tone`` on run E's
+       core (-2.68 dBm at ss_cold, transistors)
+   * - 24
+     - The step reached 12.21 dB at ff_cold with 0.05 nH on both ground pins, so a better package
+       failed pkg_drop. With the termination it reached 12.78 dB: the tie ground's lead lifts the
+       high range near 4 GHz while the low range's shunt returned through the same lead.
+     - Fails pkg_drop with a short lead
+     - Msw2 returns R_sh on VSS_BUF, C_s3 is 1.0 pF, R_sh 58 ohm and Rf_lo 712 ohm, so the low range
+       rises with the high range and more of the step is taken by the shunt, which tracks R_L
+       (``doc/notes/package-step-short-lead.md``).
+     - ``make package-sweep`` at ff_cold and ss_hot on run E's core: every package row holds from
+       0 to 0.3 nH at ff_cold (step 9.81 to 11.47 dB) and from 0 to 0.5 nH at ss_hot
+
+Lesser findings, each taken into the work:
+
+- The termination makes the follower's load more capacitive. On the extracted core the follower's
+  input branch at d2 has a negative real part at three corners, and had before the termination; the
+  stopper is left at 20 ohm because 35 ohm costs 0.37 dB at ss_hot, and the whole amplifier's
+  stability is shown instead (``doc/notes/buffer-stopper-extracted.md``).
+- Mu from .sp cannot show a pole of the packaged amplifier's own in the right half plane.
+  ``make package-kick`` kicks RFOUT inside the package in both ranges at ff_cold and ss_hot, with
+  50 ohm and with a 0.2 nH load; on run E's core every case decays (``doc/package.md``).
+- S22 over the 2.4 GHz band has no row and is reported once the band exists.
+- The resistor of the priced table sat outside the output pad. It is drawn on the core, between C_bo
+  and the rfout pin, and sized there (``doc/notes/output-termination-drawn-mu.md``).
+- The planted fault for this work shorts the termination in the schematic and the layout script. Its
+  pre-run on commit 7b02cd8 missed s22_high at every corner (-3.13 to -5.01 dB) and pkg_mu_high at
+  every corner (0.567 to 0.854); it is listed on s22_high.
+
 Bench run times
 ---------------
 
@@ -323,6 +388,12 @@ which the other benches took 98.4 s for function at tt (106.8 s at worst), 8.2 s
 7.9 s for sp (9.3 s), 23.3 s for startup (33.1 s at worst, over its 30 s) and 65.7 s for the model;
 the spec check took 294 s of wall time and the faults, now three, 254 s. The architecture sets no
 budget for the package bench.
+
+The back-terminated output's run E (``make signoff`` on commit 7b02cd8) took 97.0 s for function at tt
+(108.7 s at worst), 11.0 s for noise, 12.3 s for sp, 23.6 s for startup (25.1 s at worst), 76.6 s for
+the model and 14.7 s for the package bench (21.1 s at worst), which the architecture now budgets at
+30 s a corner. The spec check took 295 s of wall time and the faults, now four, 276 s. Function and
+noise stay over their budgets and stand in ``signoff/pending``; startup is back within its 30 s.
 
 Run times vary from run to run. In an earlier ``.ci/run`` in a fresh clone, before the model bench, the same benches took 101 s
 for function at tt (127 s at worst), 11.5 s for noise, 10.4 s for sp and 24.6 s for startup (35.7 s at

@@ -154,3 +154,18 @@ def test_missing_model_file_is_named_unless_left_out(run, capsys):
     assert "left out: iip3" in capsys.readouterr().out
     assert sorted(path.name for path in doc.iterdir()) == sorted(
         name for plot, name in datasheet_plots.PLOTS.items() if plot != "iip3")
+
+
+# OWN ROWS
+def test_own_rows_join_the_locked_ones():
+    assert ROWS["s21_high"]["min"] == 9.0
+    assert ROWS["pkg_s21_high"]["min"] == 9.0
+    assert ROWS["s22_low"]["max"] == -8.0
+    assert ROWS["s22_low_stretch"]["stretch"]
+
+
+def test_row_given_twice_fails(tmp_path):
+    config = tmp_path / "own.toml"
+    config.write_text('[[spec]]\nname = "s21_high"\nfigure = "sp.s21_hi_min_db"\nmin = 8.0\nunit = "dB"\n')
+    with pytest.raises(InputError, match="twice"):
+        datasheet_plots.read_limits(config=config)

@@ -9,24 +9,22 @@ coupling capacitor Cf from the cascode drain to the input gate. The Miller equiv
 the Q of the series-resonant input enough to cover the band, while omega_T*Ls still sets the real
 part of the match. LOWG brings in a smaller feedback resistor Rf_lo and an AC-coupled shunt R_sh at
 the drain, so the gain drops by about 10 dB and the match holds. A source follower drives the
-50 ohm output. Lg, Ls and Lload are off-core coils with a Q of 10, and both pads are 150 fF.
-
-## Block diagram
+50 ohm output through a 20 ohm back termination. Lg, Ls and Lload are off-core coils with a Q ## Block diagram
 
 ```
- VDD ─────────┬──────────────────────────────┬──────────────────────────┐
-              │                          Lload (5 nH)                   │
-        dewal_bias                           │ ld                  dewal_buffer
-  beta multiplier, start-up            dewal_load  R_L                 M3 follower
-  vb1  vcas  vbn  vsf                        │ d2 ── C_bg ── M3 ── C_bo ── pad ── RFOUT
+ VDD ─────────┬──────────────────────────────┬───────────────────────────────┐
+              │                          Lload (5 nH)                        │
+        dewal_bias                           │ ld                       dewal_buffer
+  beta multiplier, start-up            dewal_load  R_L                      M3 follower
+  vb1  vcas  vbn  vsf                        │ d2 ── C_bg ── M3 ── C_bo ── R_bt ── pad ── RFOUT
    │    │                         M2 ────────┤                       │
    R_G  └──────── gate of M2      M1         ├── Cf ── Rf ──┐        M4 sink (vbn) ── VSS_BUF
    │                               │         │              │
  RFIN ─ pad ─ C_in ─ Lg (2.46 nH) ─┴── g1 ───┼──────────────┘
-                          M1 source s1 ── Ls (0.33 nH) ── VSS_RF
+                          M1 source s1 ── Ls (0.25 nH) ── VSS_RF
  LOWG ── inverter pair ── switch gates       ├── C_s1 ── Rf_lo ── Msw1 ── C_s2 ── g1   (dewal_range)
-                                             └── C_s3 ── R_sh ── Msw2 ── VSS
- VDD ── 30 pF ── VSS_BUF      VDD ── 5.9 ohm ── 22.6 pF ── VSS              (dewal_decap)
+                                             └── C_s3 ── R_sh ── Msw2 ── VSS_BUF
+ VDD ── 30 pF ── VSS_BUF      VDD ── 3.9 ohm ── 22.6 pF ── VSS              (dewal_decap)
 ```
 
 ## Pins
@@ -34,10 +32,10 @@ the drain, so the gain drops by about 10 dB and the match holds. A source follow
 | pin | function |
 |---|---|
 | RFIN | 50 ohm RF input pad |
-| RFOUT | 50 ohm RF output pad from the follower |
+| RFOUT | 50 ohm RF output pad from the follower, back-terminated on the core |
 | VDD | supply, 1.08 to 1.32 V |
-| VSS | ground of the substrate ties, NMOS bodies, bias, input-stage references, range switch and pads |
-| VSS_BUF | return of the follower's sink M4 and of the straight 30 pF decoupling, without substrate ties |
+| VSS | ground of the substrate ties, NMOS bodies, bias, input-stage references, the range switch's logic and bias, and the pads |
+| VSS_BUF | return of the follower's sink M4, of the low range's shunt switch Msw2 and of the straight 30 pF decoupling, without substrate ties |
 | VSS_RF | return of M1's source through Ls |
 | LOWG | CMOS input, high selects the low range |
 
@@ -46,68 +44,76 @@ the drain, so the gain drops by about 10 dB and the match holds. A source follow
 The core is drawn (layout/dewal_core.py), and every transistor row below is judged on its extracted
 netlist (Magic, capacitance only) inside the macro's coils and pads. The three model rows are judged on
 the Verilog-A model, whose terms the model bench fits at the same corner from block simulations of
-that extracted core. Every figure comes from one run, `make signoff` on commit da84562 (run C below),
+that extracted core. Every figure comes from one run, `make signoff` on commit 7b02cd8 (run E below),
 at the four locked corners, and the mismatch rows from its ten fixed-seed samples at tt. Each figure is
 the worst over the four corners unless a corner is named. The benches of the locked rows feed VDD from
 an ideal source and tie every ground pin to their ground; the package rows are the package bench's.
 
 | row | limit | result | worst corner | source |
 |---|---|---|---|---|
-| high-range S21, 3.1 to 5 GHz | at least 9 dB | 12.33 dB (14.44 dB at tt) | ss_hot | extracted, run C |
-| S11, high range | at most -8 dB | -10.48 dB | ff_cold | extracted, run C |
-| S11, low range | at most -8 dB | -12.48 dB | ss_hot | extracted, run C |
-| high-range noise figure | at most 4.5 dB | 3.34 dB (2.55 dB at tt) | ss_hot | extracted, run C |
-| low-range step at 4 GHz | 8 to 12 dB | 9.28 to 11.14 dB | ss_hot, ff_cold | extracted, run C |
-| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.019 | ff_cold | extracted, run C |
-| start-up to 3% of final drain current | at most 1 us | 0.57 us | ss_cold | extracted, run C |
-| start-up under mismatch (10 samples, tt) | at most 1 us | 0.41 us | tt | extracted, run C |
-| final input-stage current of the start-up run | at least 1 mA | 5.15 mA | ss_cold | extracted, run C |
-| supply current | under 20 mA at tt | 17.45 mA | tt | extracted, run C |
-| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 15.53 dB (17.27 dB at tt) | ss_hot | extracted, run C |
-| the same under mismatch (10 samples, tt) | at least 9 dB | 17.04 dB | tt | extracted, run C |
-| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 12.33 dB | ss_hot | extracted, run C |
-| low-range IIP3, two tones at 3.995 and 4.005 GHz | at least -5 dBm | -2.19 dBm (0.41 dBm at tt) | ss_cold | model, run C |
-| model against transistors, high-range S21 at 4 GHz | within 1 dB | 0.026 dB | ss_hot | model and extracted, run C |
-| model against transistors, low-range S21 at 4 GHz | within 1 dB | 0.008 dB | ff_cold | model and extracted, run C |
+| high-range S21, 3.1 to 5 GHz | at least 9 dB | 11.00 dB (13.17 dB at tt) | ss_hot | extracted, run E |
+| S11, high range | at most -8 dB | -10.82 dB | ss_hot | extracted, run E |
+| S11, low range | at most -8 dB | -10.79 dB | ss_hot | extracted, run E |
+| high-range noise figure | at most 4.5 dB | 3.31 dB (2.52 dB at tt) | ss_hot | extracted, run E |
+| low-range step at 4 GHz | 8 to 12 dB | 9.83 to 10.70 dB | ss_hot, ff_cold | extracted, run E |
+| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.056 | ff_cold | extracted, run E |
+| start-up to 3% of final drain current | at most 1 us | 0.56 us | ss_cold | extracted, run E |
+| start-up under mismatch (10 samples, tt) | at most 1 us | 0.40 us | tt | extracted, run E |
+| final input-stage current of the start-up run | at least 1 mA | 5.14 mA | ss_cold | extracted, run E |
+| supply current | under 20 mA at tt | 17.37 mA | tt | extracted, run E |
+| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 14.31 dB (16.02 dB at tt) | ss_hot | extracted, run E |
+| the same under mismatch (10 samples, tt) | at least 9 dB | 15.57 dB | tt | extracted, run E |
+| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 11.00 dB | ss_hot | extracted, run E |
+| low-range IIP3, two tones at 3.995 and 4.005 GHz | at least -5 dBm | -2.61 dBm (-0.46 dBm at tt) | ss_cold | model, run E |
+| model against transistors, high-range S21 at 4 GHz | within 1 dB | 0.022 dB | ss_hot | model and extracted, run E |
+| model against transistors, low-range S21 at 4 GHz | within 1 dB | 0.010 dB | ff_cold | model and extracted, run E |
 
-In the package (our own rows, package bench, extracted, run C):
+Our own rows, every corner, extracted, run E (the S22 rows with the ideal supply of the sp bench, the
+package rows in the package bench):
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| pkg_s21_high, high-range S21, lowest (dB) | at least 9 | 13.29 | 11.97 | 10.89 | 14.91 |
-| pkg_s11_high, high-range S11, highest (dB) | at most -8 | -11.34 | -10.19 | -9.25 | -13.02 |
-| pkg_s11_low, low-range S11, highest (dB) | at most -8 | -12.00 | -11.27 | -10.55 | -13.40 |
-| pkg_nf_high, high-range NF, highest (dB) | at most 4.5 | 2.84 | 2.52 | 3.76 | 2.18 |
-| pkg_drop, step at 4 GHz (dB) | 8 to 12 | 10.39 | 9.93 | 9.17 | 11.30 |
-| pkg_mu_high, high-range Mu, lowest | above 1 | 0.768 (missed) | 0.880 (missed) | 0.923 (missed) | 0.655 (missed) |
-| pkg_mu_low, low-range Mu, lowest | above 1 | 1.028 | 1.041 | 1.042 | 1.020 |
+| s22_high, high-range S22, highest (dB) | at most -8 | -11.68 | -12.31 | -12.15 | -10.02 |
+| s22_low, low-range S22, highest (dB) | at most -8 | -11.23 | -11.95 | -12.01 | -9.99 |
+| pkg_s21_high, high-range S21, lowest (dB) | at least 9 | 12.68 | 11.29 | 10.19 | 14.44 |
+| pkg_s11_high, high-range S11, highest (dB) | at most -8 | -10.17 | -9.44 | -8.72 | -11.55 |
+| pkg_s11_low, low-range S11, highest (dB) | at most -8 | -10.38 | -9.58 | -9.09 | -11.99 |
+| pkg_nf_high, high-range NF, highest (dB) | at most 4.5 | 2.75 | 2.43 | 3.65 | 2.10 |
+| pkg_drop, step at 4 GHz (dB) | 8 to 12 | 10.05 | 10.11 | 9.43 | 10.18 |
+| pkg_mu_high, high-range Mu, lowest | above 1 | 1.078 | 1.105 | 1.106 | 1.057 |
+| pkg_mu_low, low-range Mu, lowest | above 1 | 1.078 | 1.105 | 1.106 | 1.057 |
 
 The package assumed is a QFN with an exposed paddle: VDD by one bond wire (1 nH and 0.2 ohm), VSS and
 VSS_BUF each by downbonds worth 0.3 nH and 0.05 ohm, VSS_RF's downbonds in Ls, both RF ports at the
-board's ground. The core decouples VDD with 30 pF straight to VSS_BUF and 22.6 pF behind 5.9 ohm to
-VSS. pkg_mu_high is missed at every corner and stands in `signoff/pending`: the tie ground's own lead
-resonates with the substrate inside the band, and Mu falls lowest near 4.9 GHz. The experiment, the
-return plan and every attempt are in [doc/package.md](doc/package.md).
+board's ground. The core decouples VDD with 30 pF straight to VSS_BUF and 22.6 pF behind 3.9 ohm to
+VSS. The output's back termination (R_bt, 20.4 ohm of rppd) damps the loop through the tie ground's lead
+that made the high range's Mu fall below 1 near 4.9 GHz before it was placed. `make package-sweep` holds
+every package row at every ground lead from 0 to 0.3 nH at ff_cold and from 0 to 0.5 nH at ss_hot, and
+`make package-kick` shows a kick at RFOUT decaying in both ranges at ff_cold and ss_hot, also into a
+0.2 nH load. The return plan, the trials and these records are in [doc/package.md](doc/package.md).
 
-Run C ended in SIGNOFF PASS for signoff/dewal_core.toml and SIGNOFF OPEN for signoff/dewal.toml, whose
-one open item is pkg_mu_high. The thinnest margins of the locked rows are Mu (1.019 at ff_cold, at
-0.1 GHz, where both AC-coupled ports are nearly reactive) and the step's upper limit (11.14 dB at
-ff_cold against 12 dB). The stretch rows are met as well: 2.55 dB noise figure at tt against 3.5 dB,
-and S11 at most -10.48 dB in both ranges at every corner. The model rows are close by construction at
-4 GHz, and the model overstates S21 by up to 2.2 dB at the band's edges;
+Run E ended in SIGNOFF PASS for both signoff/dewal_core.toml and signoff/dewal.toml, with all four planted
+faults caught. At ss_hot, where the gain is lowest, S21 is 11.00 dB and the step 9.83 dB with the ideal
+supply, and the package's S21 is 10.19 dB; these leave room for the 2.4 GHz band's switch capacitance
+at d2 (about 0.72 dB of S21 and 0.41 dB of step). The thinnest margins are the package's S11 at ss_hot
+(-8.72 dB), S22 at ff_cold (-9.99 dB) and Mu at ff_cold (1.056). The stretch rows for noise figure
+(2.52 dB at tt against 3.5 dB) and S11 (at most -10.79 dB) are met; the stretch S22 of -10 dB is met in
+the high range (-10.02 dB) and missed in the low range at ff_cold (-9.99 dB). The model rows are close by
+construction at 4 GHz, and the model overstates S21 at the band's edges;
 [doc/model.md](doc/model.md) says why and has the bench and the iip3 fault. Two tones on the extracted
-transistors of the earlier core of run B (commit df5ff36, before the decoupling and VSS_BUF;
-`make two-tone`) gave -2.31 dBm at ss_cold and -1.32 dBm at ss_hot, 0.22 and 0.10 dB below the model,
-and the settled single-tone sweep on that core (`make tone-corners`) gave an input P1dB of -11.56 dBm
-and a settled IIP3 of -1.37 dBm at ss_cold. Both are in
-[doc/low-range-linearity.md](doc/low-range-linearity.md) and were not rerun on run C's core.
+transistors of run E's core (`make two-tone`) gave -2.68 dBm at ss_cold and -1.66 dBm at ss_hot, 0.07
+and 0.01 dB below the model, and the settled single-tone sweep on that core (`make tone-corners`)
+gave an input P1dB of -11.64 dBm and a settled IIP3 of -1.42 dBm at ss_cold.
+Both are in [doc/low-range-linearity.md](doc/low-range-linearity.md).
 
 The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
-`signoff/pending` holds pkg_mu_high with its best figures, the 2.4 GHz band (the specification's later
-work, not built) and the bench run times: on the extracted core the function bench takes about 97 s a
-corner at tt against its 60 s budget and the slowest noise run about 11 s against 10 s; the budgets
-are met on the schematic, and the whole CI run stays within its 30 minutes on 8 cores.
+`signoff/pending` holds the 2.4 GHz band (the specification's later work, not built) and the bench run
+times: on the extracted core the function bench takes about 97 s a corner at tt against its 60 s
+budget and the noise bench about 11 s against 10 s; the budgets are met on the schematic, and the whole
+CI run stays within its 30 minutes on 8 cores.
+
+ithin its 30 minutes on 8 cores.
 
 ## Layout
 
@@ -129,7 +135,7 @@ The vb1 replica (M1r with its cascode M2r) is drawn in the input stage, right of
 its gate running the same way as M1's fingers, so that it sees M1's gradients and temperature.
 
 `signoff run signoff/dewal_core.toml` gives zero DRC errors in the kit's deck and an LVS match, and the
-extracted wiring adds 1835 fF over the whole core (1769 fF in run C, before the back termination and
+extracted wiring adds 1834 fF over the whole core in run E (1769 fF in run C, before the back termination and
 the range switch's vss_buf return were drawn). Our own measurement of two rules on the built GDS
 (`make rules`, layout/rules.py) reads:
 
@@ -142,9 +148,9 @@ the range switch's vss_buf return were drawn). Our own measurement of two rules 
 | space beside TopMetal2 wider than 5 um over a run above 50 um | at least 5 um | no such neighbour |
 
 The re-centring for the extracted netlist, with the node sensitivities and every attempt, is in
-[doc/recentring.md](doc/recentring.md). The crossings of the specification's ranges, rerun on the
-extracted core before the decoupling and VSS_BUF were added, are in [doc/crossings.md](doc/crossings.md);
-they were not rerun on run C's core.
+[doc/recentring.md](doc/recentring.md). The crossings of the specification's ranges, run once more with
+`make crossings` on the circuit of run E (commit 7b02cd8), are in [doc/crossings.md](doc/crossings.md);
+no row missed there.
 
 ## Behavioural model
 

@@ -16,10 +16,10 @@ These move a locked corner's supply or temperature, for example
 
 | crossing | S21 high, lowest (dB) | S11 high / low (dB) | step at 4 GHz (dB) | Mu lowest | NF high (dB) | settle (us) | idd (mA) |
 |---|---|---|---|---|---|---|---|
-| slow, cold, 1.32 V | 14.68 | -13.8 / -13.8 | 10.39 | 1.037 | 2.12 | 0.498 | 14.1 |
-| slow, hot, 1.32 V | 13.73 | -13.3 / -13.1 | 9.63 | 1.039 | 3.16 | 0.432 | 17.7 |
-| fast, hot, 1.08 V | 13.67 | -14.0 / -14.2 | 9.87 | 1.022 | 3.12 | 0.287 | 21.7 |
-| fast, hot, 1.32 V | 14.70 | -11.7 / -15.0 | 10.03 | 1.020 | 2.95 | 0.245 | 25.6 |
+| slow, cold, 1.32 V | 13.12 | -12.5 / -11.8 | 10.92 | 1.101 | 2.10 | 0.482 | 14.0 |
+| slow, hot, 1.32 V | 12.19 | -11.7 / -11.4 | 10.15 | 1.102 | 3.12 | 0.422 | 17.6 |
+| fast, hot, 1.08 V | 12.34 | -12.0 / -13.2 | 9.73 | 1.058 | 3.08 | 0.290 | 21.6 |
+| fast, hot, 1.32 V | 13.36 | -13.2 / -14.6 | 9.73 | 1.057 | 2.90 | 0.255 | 25.8 |
 
 The supply current is bounded at tt only.
 
@@ -31,7 +31,7 @@ design/crossings.toml, where slow MOS meets low-value passives and fast MOS high
 
 | crossing | S21 high, lowest (dB) | S11 high / low (dB) | step at 4 GHz (dB) | Mu lowest | NF high (dB) | settle (us) | idd (mA) |
 |---|---|---|---|---|---|---|---|
-| slow MOS, low-value passives, -40 C, 1.08 V | 14.87 | -12.3 / -14.6 | 10.95 | 1.024 | 2.13 | 0.441 | 15.5 |
-| slow MOS, low-value passives, 105 C, 1.08 V | 13.27 | -13.2 / -13.2 | 10.18 | 1.024 | 3.28 | 0.356 | 19.1 |
-| fast MOS, high-value passives, -40 C, 1.32 V | 14.92 | -14.3 / -14.5 | 10.11 | 1.032 | 2.08 | 0.437 | 16.6 |
-| fast MOS, high-value passives, 105 C, 1.08 V | 12.87 | -12.8 / -13.0 | 9.00 | 1.036 | 3.23 | 0.377 | 17.4 |
+| slow MOS, low-value passives, -40 C, 1.08 V | 13.59 | -12.7 / -13.5 | 10.80 | 1.061 | 2.09 | 0.435 | 15.4 |
+| slow MOS, low-value passives, 105 C, 1.08 V | 12.09 | -11.6 / -12.4 | 10.13 | 1.062 | 3.21 | 0.350 | 18.9 |
+| fast MOS, high-value passives, -40 C, 1.32 V | 13.31 | -12.9 / -12.5 | 10.56 | 1.096 | 2.05 | 0.423 | 16.7 |
+| fast MOS, high-value passives, 105 C, 1.08 V | 11.24 | -11.3 / -11.3 | 9.48 | 1.100 | 3.22 | 0.384 | 17.4 |

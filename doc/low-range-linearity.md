@@ -16,6 +16,34 @@ copy the macro files and that core into their run folder and print the digest of
 42de602cbcd7; the circuit is that of run A (commit 33266fd). None of these figures is from the
 model except where a column says so. The last section keeps the earlier record on the schematic.
 
+## On the back-terminated output (run E)
+
+The back-terminated output (commit 7b02cd8) kept the follower's size and bias but put 20.4 ohm between
+it and the output pad, and moved R_L, Ls, Rf, the range switch and the damping resistor. Both scripts
+were run again on run E's extracted core (`make signoff` on commit 7b02cd8,
+build/signoff/dewal/netlists/dewal_core.spice, macro files a1cde29ea882), with the testbenches
+described below. The four corners of the single-tone sweep ran as four commands at once, two ngspice
+runs each, and took 1352 to 1836 s of wall time (2621 to 3544 s of CPU a corner); the two tones at
+-25 dBm a tone took 1098 and 1126 s a corner, 18.8 minutes in all.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| single tone, small-signal gain (dB) | 5.59 | 4.97 | 4.59 | 6.46 |
+| single tone, input P1dB (dBm) | -9.92 | -11.64 | -11.17 | -9.48 |
+| single tone, IIP3 settled (dBm) | 0.99 | -1.42 | -0.86 | 1.30 |
+| single tone, IIP3 in the window 1 to 3 ns (dBm) | -0.40 | -2.57 | -1.60 | 0.01 |
+| gate bias settling time constant (ns) | 45 | 58 | 58 | 54 |
+| two tones, IIP3 (dBm) | | -2.68 | -1.66 | |
+| the model bench's iip3_low, same run (dBm) | -0.46 | -2.61 | -1.65 | -0.02 |
+
+Every figure reaches -5 dBm, the lowest being the two tones at ss_cold, -2.68 dBm, 0.07 dB below the model.
+Against run B the small-signal gain is 0.7 to 1.7 dB lower, mostly the termination's divider, and the
+IIP3 at ss_cold is 0.05 dB lower settled and 0.36 to 0.37 dB lower early and with two tones. At ss_hot the follower's source swings 86 mV at the fit's top
+level (-19 dBm) against 113 mV of sink headroom (the model bench's line). The stage figures of the sweep
+(IIP3 of each stage alone, ss_cold) are 1.68 dBm for M1 and M2 to d2 and 0.42 dBm for the buffer to RFOUT.
+
+The sections below describe the testbenches and keep run B's record.
+
 ## Single-tone testbench
 
 `design/tone_sweep.py` writes one ngspice deck per drive level under `build/tone/extracted/<corner>/`:

@@ -12,20 +12,23 @@ noise bench does. Its rows are our own, in signoff/dewal.toml, at every corner.
 | pin | carries |
 |---|---|
 | VDD | supply, with 30 pF on chip to VSS_BUF and a damped 22.6 pF to VSS |
-| VSS | the substrate ties, every NMOS body, the bias generator, the input stage's references, the range switch, both pads' substrate capacitance |
-| VSS_BUF | the sink M4 of the output follower, its vbn capacitor C_bn, the straight 30 pF |
+| VSS | the substrate ties, every NMOS body, the bias generator, the input stage's references, the range switch's logic and bias resistors, both pads' substrate capacitance |
+| VSS_BUF | the sink M4 of the output follower, its vbn capacitor C_bn, the straight 30 pF, and the low range's shunt switch Msw2 |
 | VSS_RF | M1's source through Ls, as before |
 
 The decoupling block dewal_decap holds four 7.5 pF plates straight from VDD to VSS_BUF, and a damping
-section of three 7.5 pF plates behind a 5.9 ohm rppd from VDD to VSS. The straight plates close the
-output follower's and the load coil's RF loop on VSS_BUF, away from the substrate. The damping section
-damps the lead resonance of the supply (30 pF against 1.3 nH of leads, near 0.8 GHz, Q near 25) and,
-because it returns to VSS, also the tie ground's own lead. Both sections are drawn below the range
-switch and the buffer (layout/decap.py). The core grew from 0.066 to 0.107 mm2.
+section of three 7.5 pF plates behind a 3.9 ohm rppd (two strips in parallel) from VDD to VSS. The
+straight plates close the output follower's and the load coil's RF loop on VSS_BUF, away from the
+substrate. The damping section damps the lead resonance of the supply (30 pF against 1.3 nH of leads,
+near 0.8 GHz) and, because it returns to VSS, also the tie ground's own lead. Both sections are drawn
+below the range switch and the buffer (layout/decap.py). Msw2's sources reach VSS_BUF by a Metal5 strap
+under the ld wire into the straight plates' sheet.
 
-Magic joins two grounds that both tap the substrate, so only VSS carries ties. M4's source strips and
-C_bn's plate sit on a vss_buf rail without a ptap, and the ptap row of the buffer stays on the vss rail
-below it.
+Magic joins two grounds that both tap the substrate, so only VSS carries ties. M4's source strips, C_bn's
+plate and Msw2's sources sit on vss_buf metal without a ptap.
+
+The output is back-terminated: R_bt, 20.4 ohm of rppd, sits on the core between C_bo's top plate and
+the rfout pin, inside the output pad. The follower alone shows 9 to 17 ohm.
 
 ## The split experiment
 
@@ -78,32 +81,114 @@ resistors added, and are not committed.
    ff_cold with 10 ohm and above 1 everywhere with 20 ohm, but then S21 in the package fell to 8.3 dB at
    ss_hot and the locked S21 margin by more than 2 dB. Not taken.
 
-pkg_mu_high stays in signoff/pending with its best figures. Mu under 1 here means that some passive
-source or load, not the 50 ohm of the bench, can make the amplifier oscillate near 5 GHz in this
-package. Every other figure of the package bench holds with 50 ohm at both ports.
+These attempts left pkg_mu_high open at commit 8d4997e. The back-terminated output below closes it.
+
+## The back-terminated output
+
+With no damping at the output, the loop through the tie ground's lead closed near 4.9 GHz, where S22 of
+the high range reached +0.52 dB at ff_cold in the package. The landed core's follower had S22 of -3.2 to
+-5.0 dB with the ideal supply. A series resistor damps that loop and matches the output, and the gain it
+costs was recovered elsewhere. Every trial below was a scratch run of the sp, package, noise and
+operating-point decks on the extracted core of commit 8d4997e with netlist edits, at ss_hot and ff_cold
+unless named; those harness runs are not committed.
+
+| trial | sp S21 / S22 at ss_hot (dB) | sp S22 at ff_cold (dB) | package S21 at ss_hot (dB) | package Mu high at ff_cold |
+|---|---|---|---|---|
+| landed core | 12.33 / -5.04 | -3.17 | 10.89 | 0.655 |
+| rsil, 14.7 ohm at tt (about 10 to 21 ohm over the corners) | 10.04 / -12.01 | -6.94 | 8.18 | 0.943 |
+| rsil, 20 ohm at tt (13.9 to 28.0 ohm) | 9.42 / -12.98 | -8.14 | 7.46 | 1.047 |
+| rppd, 19.7 ohm at tt (18.2 to 21.4 ohm) | 10.03 / -12.01 | -9.83 | 8.16 | 1.055 |
+| rppd, about 25 ohm at tt | 9.49 / -12.89 | -11.75 | 7.53 | 1.064 |
+
+rsil's temperature coefficient puts its lowest value at ff_cold, where Mu needs the resistance, and its
+highest at ss_hot, where the gain is scarce, so the termination is rppd. At equal Mu at ff_cold, rppd
+leaves 0.7 dB more of the package's S21 at ss_hot.
+
+The package cost 1.9 dB of S21 at ss_hot with the termination in place (10.03 against 8.16 dB). With
+VSS on its lead alone it cost 5.4 dB, with VSS_BUF alone 0.4 dB, and with VDD's lead alone nothing. No
+single path into the tie ground (M1's, M3's or M4's bodies, either pad, the wires) carried more than
+about 0.4 dB of it, and a capacitive bridge from VSS to VSS_BUF recovered the gain but dropped Mu at ff_cold to
+0.64 to 0.87. The damping resistor was the lever: 10, 5.9, 4, 3, 2 and 1 ohm gave the package's S21 at
+ss_hot 6.69, 8.16, 9.02, 9.48, 9.98 and 10.50 dB, with Mu at ff_cold above 1.05 down to 3 ohm and
+0.989 at 2 ohm.
+
+For the rest of the gain, one change at a time (rppd termination, ss_hot, sp and package S21):
+
+| change | sp S21 (dB) | package S21 (dB) | note |
+|---|---|---|---|
+| none | 10.03 | 8.16 | |
+| M1's current up 20 % (replica 2.5 um) | 10.34 | 8.41 | S11 at ff_cold -9.40 dB; M1 under 0.1 V beyond Vdsat at ss_hot |
+| Ls 0.25 nH | 10.37 | 8.55 | package S11 at ss_hot -8.50 dB |
+| R_L 28.9 ohm | 10.37 | 8.51 | step at ff_cold 11.51 dB |
+| Lload 4.5 nH | 10.24 | 8.25 | package S11 at ss_hot -8.24 dB |
+| one M3 cell less | 9.98 | 7.89 | d2 loses 27 fF, but 1/gm rises with it |
+
+M1's current runs into the stack: M2's gate-source voltage is 0.79 V at ss_hot, so raising vcas to
+VDD gives M1 only 30 mV more. M1 therefore keeps its current, and the gain comes from the load, Ls and the
+package's own loss. The first cut (commit 05cca1b) took a 17.8 ohm termination, the damping resistor at
+3.5 ohm, R_L 28.9 ohm, Ls 0.25 nH, Rf 1.34 kohm (for S11 at ff_cold) and vcas 30 mV below VDD. At ss_hot and ff_cold it held
+every row with the ideal supply and at 0.3 nH, but the step reached 12.78 dB at ff_cold on a 0.05 nH
+lead; the range switch's shunt now returns on VSS_BUF for that (doc/notes/package-step-short-lead.md).
+On the drawn core the termination went to 20.4 ohm (doc/notes/output-termination-drawn-mu.md).
 
 ## Results
 
-Package bench on the extracted core of commit 6d6d7d4 (`signoff sim signoff/dewal.toml package`):
+Package bench on the extracted core of run E, `make signoff` on commit 7b02cd8, which ended in SIGNOFF
+PASS for both configurations:
 
 | figure | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21 high, lowest (dB) | at least 9 | 13.29 | 11.97 | 10.89 | 14.91 |
-| S11 high, highest (dB) | at most -8 | -11.34 | -10.19 | -9.25 | -13.02 |
-| S11 low, highest (dB) | at most -8 | -12.00 | -11.27 | -10.55 | -13.40 |
-| NF high, highest (dB) | at most 4.5 | 2.84 | 2.52 | 3.76 | 2.18 |
-| step at 4 GHz (dB) | 8 to 12 | 10.39 | 9.93 | 9.17 | 11.30 |
-| Mu high, lowest | above 1 | 0.768 | 0.880 | 0.923 | 0.655 |
-| Mu low, lowest | above 1 | 1.028 | 1.041 | 1.042 | 1.020 |
+| S21 high, lowest (dB) | at least 9 | 12.68 | 11.29 | 10.19 | 14.44 |
+| S11 high, highest (dB) | at most -8 | -10.17 | -9.44 | -8.72 | -11.55 |
+| S11 low, highest (dB) | at most -8 | -10.38 | -9.58 | -9.09 | -11.99 |
+| NF high, highest (dB) | at most 4.5 | 2.75 | 2.43 | 3.65 | 2.10 |
+| step at 4 GHz (dB) | 8 to 12 | 10.05 | 10.11 | 9.43 | 10.18 |
+| Mu high, lowest | above 1 | 1.078 | 1.105 | 1.106 | 1.057 |
+| Mu low, lowest | above 1 | 1.078 | 1.105 | 1.106 | 1.057 |
 
-With the ideal supply of the sp bench the return plan changes nothing that the locked rows see: the sp,
-noise, startup, function and model rows are judged on the same extracted core (see the README).
+With the ideal supply the same run gives S21 11.00 dB, the step 9.83 dB and S22 -12.15 and -12.01 dB at
+ss_hot, and S22 -10.02 dB (high range) and -9.99 dB (low range) at ff_cold, the worst corner.
 
 ## Tolerance
 
-`make package-sweep` ran the package bench on run C's extracted core with the lead of both ground pins
-from 0 to 0.6 nH, and with a mutual k from 0 to 0.5 between the VSS lead and Ls. At ss_hot every package
-row holds up to 0.25 nH, and Mu falls to 0.923 at 0.3 nH. At ff_cold Mu holds up to 0.15 nH (1.013) and
-falls to 0.655 at 0.3 nH, and the step touches 12.21 dB at 0.05 nH, so the script's largest lead below
-which every point holds is 0 nH there. The datasheet has the table and the plot. The mutual, with both
-currents toward the paddle, raised Mu a little at both corners; the opposite sign was not run.
+`make package-sweep` ran the package bench on run E's extracted core at ff_cold and ss_hot, with the lead
+of both ground pins from 0 to 0.5 nH, and with a mutual k from -0.5 to 0.5 between the VSS lead and the
+Ls coil at 0.3 nH (positive when both currents flow toward the paddle). It took 348 s of wall time with
+two ngspice runs at once.
+
+| lead (nH) | 0 | 0.05 | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.50 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_cold, step (dB) | 10.76 | 11.47 | 10.17 | 9.81 | 9.89 | 10.03 | 10.18 | 10.33 | 10.47 | 10.75 |
+| ff_cold, Mu high | 1.056 | 1.056 | 1.056 | 1.056 | 1.056 | 1.056 | 1.057 | 0.928 | 0.798 | 0.591 |
+| ss_hot, S21 high, lowest (dB) | 11.06 | 10.42 | 9.42 | 9.53 | 9.76 | 9.98 | 10.19 | 10.37 | 10.53 | 10.81 |
+| ss_hot, S11 high, highest (dB) | -10.57 | -11.23 | -10.06 | -8.82 | -8.60 | -8.64 | -8.72 | -8.80 | -8.88 | -9.01 |
+
+Every package row holds at every lead up to 0.3 nH at ff_cold and up to 0.5 nH at ss_hot, which are the
+largest leads that the sweep reports. The tightest points are S21 9.42 dB at 0.1 nH and S11 -8.60 dB at
+0.2 nH, both at ss_hot. Beyond 0.3 nH at ff_cold the high range's Mu falls near 4.9 GHz.
+
+With the mutual at 0.3 nH, Mu at ff_cold is 0.966 at k = -0.5 and 0.984 at k = -0.4, and S11 of the
+high range at ss_hot is -7.98 dB at k = 0.4 and -7.61 dB at k = 0.5; between k = -0.3 and 0.3 every row
+holds at both corners. The VSS and Ls downbonds should therefore not run side by side over long lengths.
+
+## Ringing in the package
+
+Mu from .sp assumes that the packaged amplifier has no pole of its own in the right half plane.
+`make package-kick` (design/package_kick.py, dewal/ringing.py) runs a 4 ns transient of the extracted
+macro in the package bench's package from its operating point, with 2 mA for 20 ps kicked into RFOUT,
+RFIN in 50 ohm, and RFOUT either in 50 ohm or in 0.2 nH and 0.5 ohm. On run E's core (8 runs, 68 s with
+two at once):
+
+| corner | range | load | ringing (GHz) | decay time (ns) | last over first peak | verdict |
+|---|---|---|---|---|---|---|
+| ff_cold | high | 50 ohm | none | 0.629 | 0.0033 | decays |
+| ff_cold | high | 0.2 nH + 0.5 ohm | 5.08 | 0.221 | 0.018 | decays |
+| ff_cold | low | 50 ohm | none | 0.654 | 0.0030 | decays |
+| ff_cold | low | 0.2 nH + 0.5 ohm | none | 0.093 | 0.0006 | decays |
+| ss_hot | high | 50 ohm | none | 0.815 | 0.0011 | decays |
+| ss_hot | high | 0.2 nH + 0.5 ohm | 4.74 | 0.135 | 0.043 | decays |
+| ss_hot | low | 50 ohm | none | 0.811 | 0.0038 | decays |
+| ss_hot | low | 0.2 nH + 0.5 ohm | 5.54 | 0.072 | 0.032 | decays |
+
+On the landed core of commit 8d4997e the same script found the high range at ff_cold with the reactive load
+growing at 4.96 GHz (0.559 per ns); with the termination it decays with 0.22 ns.
