@@ -3,7 +3,7 @@ from collections import defaultdict
 from pathlib import Path
 
 # per-corner budgets at tt, in seconds
-BUDGET = {"sp": 20, "noise": 10, "startup": 30, "function": 60, "model": 90}
+BUDGET = {"sp": 20, "noise": 10, "startup": 30, "function": 60, "model": 90, "package": 30}
 
 
 def run_seconds(log):
