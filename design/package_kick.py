@@ -23,7 +23,7 @@ from dewal.simulate import (  # noqa: E402
 )
 
 # CASES
-CORNERS = ("ff_cold", "ss_hot")
+CORNERS = package_sweep.CORNERS
 RANGES = ("high", "low")
 LOADS = {
     "port": ("50 ohm", ["Rload RFOUT 0 50"]),
@@ -182,17 +182,12 @@ def main():
     try:
         if not 1 <= args.jobs <= MAX_JOBS:
             raise SimulationError(f"--jobs must lie between 1 and {MAX_JOBS}")
-        args.corner = args.corner or list(CORNERS)
-        if len(set(args.corner)) != len(args.corner):
-            raise SimulationError("a corner is given twice")
         args.core = args.core.resolve()
         args.ip = args.ip.resolve()
         args.out = args.out.resolve()
         check_extracted_core(args.core)
         corners = read_corners(package_sweep.LIMITS)
-        unknown = [name for name in args.corner if name not in corners]
-        if unknown:
-            raise SimulationError(f"unknown corner {', '.join(unknown)}, the limits file has {', '.join(corners)}")
+        args.corner = package_sweep.chosen_corners(args.corner, corners)
         osdi, models = kit_paths()
         folders, digest = prepare(args, corners, osdi, models)
 

@@ -148,6 +148,17 @@ def point_deck(template, name, corner, models, snapshot, files, lead_nh, k):
     return body
 
 
+def chosen_corners(requested, corners):
+    """The corners asked for, CORNERS when none is, each once and each in the limits file."""
+    names = list(requested) or list(CORNERS)
+    if len(set(names)) != len(names):
+        raise SimulationError("a corner is given twice")
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise SimulationError(f"unknown corner {', '.join(unknown)}, the limits file has {', '.join(corners)}")
+    return names
+
+
 def spice_options(path=CONFIG):
     with open(path, "rb") as handle:
         return tomllib.load(handle)["spice"]["options"]
@@ -294,17 +305,12 @@ def main():
     try:
         if not 1 <= args.jobs <= MAX_JOBS:
             raise SimulationError(f"--jobs must lie between 1 and {MAX_JOBS}")
-        names = args.corner or list(CORNERS)
-        if len(set(names)) != len(names):
-            raise SimulationError("a corner is given twice")
         args.core = args.core.resolve()
         args.ip = args.ip.resolve()
         args.out = args.out.resolve()
         check_extracted_core(args.core)
         corners = read_corners(LIMITS)
-        unknown = [name for name in names if name not in corners]
-        if unknown:
-            raise SimulationError(f"unknown corner {', '.join(unknown)}, the limits file has {', '.join(corners)}")
+        names = chosen_corners(args.corner, corners)
         limits = package_limits()
         osdi, models = kit_paths()
 
