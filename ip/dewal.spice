@@ -1,6 +1,6 @@
 * Dewal macro: core, off-core coils and pads
-.subckt dewal RFIN RFOUT VDD VSS VSS_RF LOWG VSS_BUF
-Xcore VDD VSS RFIN lg_in g1 s1 ld RFOUT LOWG VSS_BUF dewal_core
+.subckt dewal RFIN RFOUT VDD VSS VSS_RF LOWG VSS_BUF BAND
+Xcore VDD VSS RFIN lg_in g1 s1 ld RFOUT LOWG VSS_BUF BAND dewal_core
 
 * OFF-CORE COILS
 XLg lg_in g1 ind_q10 l=2.46n                     ; tunes C_in and Cgs to the band centre
