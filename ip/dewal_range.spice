@@ -1,5 +1,5 @@
 * Gain-range switch: Rf_lo feedback and R_sh shunt brought in by LOWG
-.subckt dewal_range d2 g1 lowg vdd vss vss_buf fa fb fc
+.subckt dewal_range d2 g1 lowg vdd vss vss_buf fa fb
 
 * LOWG BUFFER
 XMin_p lowg_b lowg vdd vdd sg13_lv_pmos w=2u l=0.13u
