@@ -10,6 +10,11 @@ Vdd VDD 0 pwl(0 0 0.1u {vdd})
 Vlowg lowg_drive 0 pwl(0 0 1.3u 0 1.301u {vdd})
 Rlowg lowg_drive LOWG 1k
 
+* BAND held low
+.param band_on=0
+Vband band_drive 0 {band_on*vdd}
+Rband band_drive BAND 1k
+
 * TONE WINDOWS
 * -30 dBm available from 50 ohm is 20 mV of EMF. Each window is 40 periods:
 * a second source of opposite sign starts exactly 40 periods later and cancels
@@ -22,7 +27,7 @@ Vtone_lo_on mid2 mid3 dc 0 sin(0 20m 4e9 1.8u)
 Vtone_lo_off mid3 0 dc 0 sin(0 -20m 4e9 1.81u)
 Rsource source RFIN 50
 
-Xdut RFIN RFOUT VDD 0 0 LOWG 0 dewal
+Xdut RFIN RFOUT VDD 0 0 LOWG 0 BAND dewal
 Rload RFOUT 0 50
 
 * The LOWG edge needs a tighter charge tolerance, as in the startup bench.

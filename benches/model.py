@@ -99,10 +99,14 @@ def includes(env, split=False):
     return lines
 
 
+# The model is of the 3.1 to 5 GHz band, so BAND stays low.
 RANGE_PIN = [
     "Vdd VDD 0 {vdd}",
     "Vlowg lowg_drive 0 {lowg_on*vdd}",
     "Rlowg lowg_drive LOWG 1k",
+    ".param band_on=0",
+    "Vband band_drive 0 {band_on*vdd}",
+    "Rband band_drive BAND 1k",
 ]
 
 
@@ -130,7 +134,7 @@ def reference_deck(env, m4):
         *includes(env),
         ".param lowg_on=0",
         *RANGE_PIN,
-        "Xdut RFIN RFOUT VDD 0 0 LOWG 0 dewal",
+        "Xdut RFIN RFOUT VDD 0 0 LOWG 0 BAND dewal",
         "V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50",
         "V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50",
         ".control",
@@ -153,7 +157,7 @@ def buffer_deck(env):
         *includes(env, split=True),
         ".param lowg_on=0",
         *RANGE_PIN,
-        "Xdut RFIN RFOUT VDD 0 0 LOWG 0 D2S D2B dewal_split",
+        "Xdut RFIN RFOUT VDD 0 0 LOWG 0 BAND D2S D2B dewal_split",
         "Rsource RFIN 0 50",
         "V1 D2B 0 dc 0 ac 1 portnum 1 z0 50",
         "V2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50",
@@ -174,7 +178,7 @@ def stage_deck(env, load_lines):
         *includes(env, split=True),
         ".param lowg_on=0",
         *RANGE_PIN,
-        "Xdut RFIN RFOUT VDD 0 0 LOWG 0 D2S D2B dewal_split",
+        "Xdut RFIN RFOUT VDD 0 0 LOWG 0 BAND D2S D2B dewal_split",
         "Vshort D2B 0 0",
         "Rload RFOUT 0 50",
         *load_lines,
@@ -201,7 +205,7 @@ def stage_noise_deck(env, load_lines):
         *RANGE_PIN,
         "Vsource source 0 dc 0 ac 1",
         "Rsource source RFIN 50",
-        "Xdut RFIN RFOUT VDD 0 0 LOWG 0 D2S D2B dewal_split",
+        "Xdut RFIN RFOUT VDD 0 0 LOWG 0 BAND D2S D2B dewal_split",
         "Vshort D2B 0 0",
         "Rload RFOUT 0 50 noisy=0",
         *load_lines,

@@ -4,11 +4,14 @@
 .include ip/dewal.spice
 
 .param lowg_on=0
+.param band_on=0
 
-* SUPPLY AND RANGE PIN
+* SUPPLY, RANGE AND BAND PINS
 Vdd VDD 0 {vdd}
 Vlowg lowg_drive 0 {lowg_on*vdd}
 Rlowg lowg_drive LOWG 1k
+Vband band_drive 0 {band_on*vdd}
+Rband band_drive BAND 1k
 
 * SOURCE AND LOAD
 * Rsource is moved to 290 K below at every corner and the load is noiseless, so
@@ -16,7 +19,7 @@ Rlowg lowg_drive LOWG 1k
 * integrated one, so each wrdata goes back to the spectrum first.
 Vsource source 0 dc 0 ac 1
 Rsource source RFIN 50
-Xdut RFIN RFOUT VDD 0 0 LOWG 0 dewal
+Xdut RFIN RFOUT VDD 0 0 LOWG 0 BAND dewal
 Rload RFOUT 0 50 noisy=0
 
 .control

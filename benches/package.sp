@@ -4,11 +4,14 @@
 .include ip/dewal.spice
 
 .param lowg_on=0
+.param band_on=0
 
-* BOARD SUPPLY AND RANGE PIN
+* BOARD SUPPLY, RANGE AND BAND PINS
 Vdd vdd_board 0 {vdd}
 Vlowg lowg_drive 0 {lowg_on*vdd}
 Rlowg lowg_drive LOWG 1k
+Vband band_drive 0 {band_on*vdd}
+Rband band_drive BAND 1k
 
 * PACKAGE
 * QFN with an exposed paddle. VDD comes by one bond wire from the decoupled board supply.
@@ -22,7 +25,7 @@ Lpkg_vss VSS vss_wire {ground_l}
 Rpkg_vss vss_wire 0 {ground_r}
 Lpkg_vss_buf VSS_BUF vss_buf_wire {ground_l}
 Rpkg_vss_buf vss_buf_wire 0 {ground_r}
-Xdut RFIN RFOUT VDD VSS 0 LOWG VSS_BUF dewal
+Xdut RFIN RFOUT VDD VSS 0 LOWG VSS_BUF BAND dewal
 
 * PORTS AT THE BOARD'S GROUND
 * A port source holds a noiseless 50 ohm in every analysis, so .noise takes the source

@@ -16,8 +16,13 @@ Rload RFOUT 0 50
 Vlowg lowg_drive 0 pwl(0 0 5u 0 5.001u {vdd})
 Rlowg lowg_drive LOWG 1k
 
+* BAND PIN
+.param band_on=0
+Vband band_drive 0 {band_on*vdd}
+Rband band_drive BAND 1k
+
 * DUT WITH THE INPUT-STAGE AMMETER IN THE VSS_RF RETURN
-Xdut RFIN RFOUT VDD VSS VSS_RF LOWG VSS dewal
+Xdut RFIN RFOUT VDD VSS VSS_RF LOWG VSS BAND dewal
 Vid1 VSS_RF 0 0
 
 * With the default chgtol, half of the mismatch samples stopped on the LOWG edge

@@ -39,6 +39,9 @@ OPTIONS = ".option seed=1 reltol=1e-4 method=gear"  # as the sign-off's corner h
 CORE_PORTS = ("vdd", "vss", "rfin", "lg_in", "g1", "s1", "ld", "rfout", "lowg")
 GROUND = "vss"
 BUFFER_PIN = "vss_buf"
+BAND_PIN = "band"
+# The range block's feedback nets that the band block shares, core nets since the band came in
+SWITCH_NETS = ("fa", "fb", "fc")
 
 
 class GroundSplitError(ValueError):
@@ -51,7 +54,7 @@ GROUPS = {
     "sink_bypass": "C_bn, the buffer's own vbn capacitor",
     "vbn_reference": "NMOS on vbn other than M4 (replica, vcas and vsf sinks, start-up) and the bias vbn capacitor",
     "vsf_reference": "the vsf capacitor",
-    "range_switch": "switches, LOWG buffer and switch terminal resistors of the range block",
+    "range_switch": "switches, LOWG and BAND buffers and switch terminal resistors of the range and band blocks",
     "input_reference": "vb1 replica source, vb1 and vcas capacitors",
     "bias_generator": "beta multiplier NMOS and Rb",
     "body_m1": "M1 bodies",
@@ -86,7 +89,7 @@ class Core:
 
     @property
     def has_buffer_pin(self):
-        return self.ports[-1] == BUFFER_PIN
+        return BUFFER_PIN in self.ports
 
     def count(self):
         counts = {group: 0 for group in GROUPS}
@@ -145,7 +148,7 @@ def read_core(path):
     if end is None:
         raise GroundSplitError(f"{path}: dewal_core has no .ends")
     ports = [port.lower() for port in lines[start].split()[2:]]
-    if tuple(ports) not in (CORE_PORTS, CORE_PORTS + (BUFFER_PIN,)):
+    if tuple(ports) not in (CORE_PORTS, CORE_PORTS + (BUFFER_PIN,), CORE_PORTS + (BUFFER_PIN, BAND_PIN)):
         raise GroundSplitError(f"{path}: unexpected dewal_core ports: {' '.join(ports)}")
 
     elements = []
@@ -181,6 +184,10 @@ def same_size(values, size):
     return all(abs(a - b) <= 1e-3 * b for a, b in zip(found, size))
 
 
+def switch_net(node):
+    return node.startswith(("xrange_", "xband_")) or node in SWITCH_NETS
+
+
 def channel_group(element):
     drain, gate, source, _ = element.nodes
     sides = {drain, source}
@@ -188,7 +195,7 @@ def channel_group(element):
         return "sink"
     if gate == "vbn":
         return "vbn_reference"
-    if gate == "lowg" or any(node.startswith("xrange_") for node in (drain, gate, source)):
+    if gate in ("lowg", BAND_PIN) or any(switch_net(node) for node in (drain, gate, source)):
         return "range_switch"
     if "xinput_r1" in sides:
         return "input_reference"
@@ -220,7 +227,7 @@ def capacitor_group(element, bypass_size):
 
 def resistor_group(element):
     other = next(node for node in element.nodes[:2] if node != GROUND)
-    if other.startswith("xrange_"):
+    if switch_net(other):
         return "range_switch"
     if other.startswith("xbias_"):
         return "bias_generator"
@@ -364,7 +371,7 @@ def rewrite_macro(ip, core_ports, plan, pads, name="dewal_grounds", core_name="d
     nodes = core_line.split()[1:-1]
     if len(nodes) < len(CORE_PORTS):
         raise GroundSplitError(f"the macro's core instance has {len(nodes)} nodes: {core_line}")
-    connection = dict(zip(CORE_PORTS, nodes))
+    connection = dict(zip(CORE_PORTS + (BUFFER_PIN, BAND_PIN), nodes))
     connection[BUFFER_PIN] = ground_port(plan["sink"])
     for ground in core_grounds(plan):
         connection[ground_port(ground)] = ground_port(ground)
@@ -440,7 +447,7 @@ CASES = {case.number: case for case in (
 
 
 # DECK
-BOARD = {"RFIN": "RFIN", "RFOUT": "RFOUT", "VDD": "VDD", "VSS_RF": "0", "LOWG": "LOWG"}
+BOARD = {"RFIN": "RFIN", "RFOUT": "RFOUT", "VDD": "VDD", "VSS_RF": "0", "LOWG": "LOWG", "BAND": "BAND"}
 
 
 def deck(case, corner_name, corner, models, core_path, has_buffer_pin, macro_pins):
@@ -448,7 +455,8 @@ def deck(case, corner_name, corner, models, core_path, has_buffer_pin, macro_pin
              f"extracted core {core_path}"]
     lines += corner_libraries(models, corner)
     lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}", OPTIONS,
-              ".include ind_q10.spice", ".include core.spice", ".include macro.spice", "", ".param lowg_on=0", ""]
+              ".include ind_q10.spice", ".include core.spice", ".include macro.spice", "", ".param lowg_on=0",
+              ".param band_on=0", ""]
 
     lines.append("* SUPPLY")
     if case.supply_lead:
@@ -476,9 +484,11 @@ def deck(case, corner_name, corner, models, core_path, has_buffer_pin, macro_pin
 
     lines += [
         "",
-        "* RANGE PIN",
+        "* RANGE AND BAND PINS",
         "Vlowg lowg_drive 0 {lowg_on*vdd}",
         "Rlowg lowg_drive LOWG 1k",
+        "Vband band_drive 0 {band_on*vdd}",
+        "Rband band_drive BAND 1k",
         "",
         "* DUT WITH 50 OHM PORTS, VSS_RF STRAIGHT TO THE BOARD",
         f"Xdut {' '.join(nodes[pin] for pin in macro_pins)} dewal_grounds",

@@ -2,7 +2,7 @@ from pathlib import Path
 
 # The buffer's own nets in the extracted core, as the layout labels them
 BUFFER_NETS = {"xbuffer_g3", "xbuffer_g3s", "xbuffer_s3", "xbuffer_bo", "rfout"}
-CORE_PORTS = "vdd vss rfin lg_in g1 s1 ld rfout lowg vss_buf"
+CORE_PORTS = "vdd vss rfin lg_in g1 s1 ld rfout lowg vss_buf band"
 
 
 class SplitError(ValueError):

@@ -231,10 +231,12 @@ def drive_deck(title, includes, sources, stop_s, max_step_s, signals, low_range=
     lines = [f"* {title}", *includes]
     lines += [
         "",
-        "* SUPPLY AND RANGE PIN",
+        "* SUPPLY, RANGE AND BAND PINS",
         "Vdd VDD 0 {vdd}",
         f"Vlowg lowg_drive 0 {'{vdd}' if low_range else '0'}",
         "Rlowg lowg_drive LOWG 1k",
+        "Vband band_drive 0 0",
+        "Rband band_drive BAND 1k",
         "",
         "* RF PORTS",
         *sources,
@@ -242,7 +244,7 @@ def drive_deck(title, includes, sources, stop_s, max_step_s, signals, low_range=
         "Rload RFOUT 0 50",
         "",
         "* DUT WITH THE INPUT-STAGE AMMETER IN THE VSS_RF RETURN",
-        "Xdut RFIN RFOUT VDD 0 VSS_RF LOWG 0 dewal",
+        "Xdut RFIN RFOUT VDD 0 VSS_RF LOWG 0 BAND dewal",
         "Vid1 VSS_RF 0 0",
         "",
         ".save " + " ".join(signals),

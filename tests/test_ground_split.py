@@ -107,7 +107,7 @@ def test_macro_keeps_coils_and_moves_the_output_pad():
     case = ground_split.CASES[10]
     _, ports = ground_split.rewrite_core(core, case.plan())
     lines, pins = ground_split.rewrite_macro(ROOT / "ip", ports, case.plan(), case.pads())
-    assert pins == ["RFIN", "RFOUT", "VDD", "VSS_RF", "LOWG", "gnd_buffer", "gnd_tie"]
+    assert pins == ["RFIN", "RFOUT", "VDD", "VSS_RF", "LOWG", "BAND", "gnd_buffer", "gnd_tie"]
     assert nodes_of(lines, "Xcore") == ["VDD", "RFIN", "lg_in", "g1", "s1", "ld", "RFOUT", "LOWG", "gnd_buffer",
                                         "gnd_tie", "dewal_core_grounds"]
     assert nodes_of(lines, "XCpad_in") == ["RFIN", "gnd_tie", "cparasitic", "c=150f"]
@@ -146,6 +146,28 @@ def test_buffer_pin_core_without_decoupling_fails(tmp_path):
     path.write_text(text.replace("X20 vdd vss_buf", "X20 vdd xdecap_m"))
     with pytest.raises(GroundSplitError, match="decoupling"):
         ground_split.classify(ground_split.read_core(path), BYPASS)
+
+
+# A CORE WITH THE BAND PIN
+def test_band_block_grounds_go_with_the_range_switch():
+    core, counts = classified("ground_split_band_pin.spice")
+    assert counts["range_switch"] == 5 and counts["body_other"] == 8
+    plan = ground_split.CASES[6].plan()
+    lines, ports = ground_split.rewrite_core(core, plan)
+    assert ports[8:] == ["vss_buf", "band", "gnd_buffer", "gnd_tie"]
+    assert nodes_of(lines, "X30")[:4] == ["xband_band_b", "band", "gnd_buffer", "gnd_tie"]
+    assert nodes_of(lines, "X32")[:4] == ["xband_xr", "xband_bon", "vss_buf", "gnd_tie"]
+    assert nodes_of(lines, "X34")[:3] == ["fb", "gnd_buffer", "gnd_tie"]
+
+
+def test_band_pin_reaches_the_macro_pin():
+    core, _ = classified("ground_split_band_pin.spice")
+    case = ground_split.CASES[6]
+    _, ports = ground_split.rewrite_core(core, case.plan())
+    lines, pins = ground_split.rewrite_macro(ROOT / "ip", ports, case.plan(), case.pads())
+    assert pins == ["RFIN", "RFOUT", "VDD", "VSS_RF", "LOWG", "BAND", "gnd_buffer", "gnd_tie"]
+    assert nodes_of(lines, "Xcore") == ["VDD", "RFIN", "lg_in", "g1", "s1", "ld", "RFOUT", "LOWG", "gnd_buffer",
+                                        "BAND", "gnd_buffer", "gnd_tie", "dewal_core_grounds"]
 
 
 # BAD INPUTS
@@ -244,20 +266,21 @@ def test_deck_has_the_case_leads():
     case = ground_split.CASES[8]
     corner = {"process": "ss", "vdd": 1.08, "temp": 105, "res": "wcs", "cap": "wcs"}
     text = ground_split.deck(case, "ss_hot", corner, Path("/models"), "core.spice", False,
-                             ["RFIN", "RFOUT", "VDD", "VSS_RF", "LOWG", "gnd_buffer", "gnd_tie"])
+                             ["RFIN", "RFOUT", "VDD", "VSS_RF", "LOWG", "BAND", "gnd_buffer", "gnd_tie"])
     lines = text.splitlines()
     assert "Lgnd_tie gnd_tie gnd_tie_lead 1e-10" in lines
     assert "Rgnd_tie gnd_tie_lead 0 0.0166667" in lines
     assert "Lgnd_buffer gnd_buffer gnd_buffer_lead 3e-10" in lines
     assert "Cdecouple VDD gnd_buffer 3e-11" in lines
     assert "Lsupply supply supply_lead 1e-09" in lines
-    assert "Xdut RFIN RFOUT VDD 0 LOWG gnd_buffer gnd_tie dewal_grounds" in lines
+    assert "Xdut RFIN RFOUT VDD 0 LOWG BAND gnd_buffer gnd_tie dewal_grounds" in lines
+    assert "Vband band_drive 0 {band_on*vdd}" in lines and ".param band_on=0" in lines
     assert sum(line.startswith("wrs2p") for line in lines) == 4
 
 
 def test_core_with_its_own_decoupling_gets_no_external_capacitor():
     corner = {"process": "ff", "vdd": 1.32, "temp": -40, "res": "bcs", "cap": "bcs"}
-    pins = ["RFIN", "RFOUT", "VDD", "VSS_RF", "LOWG", "gnd_buffer", "gnd_tie"]
+    pins = ["RFIN", "RFOUT", "VDD", "VSS_RF", "LOWG", "BAND", "gnd_buffer", "gnd_tie"]
     for number in (3, 6):
         case = ground_split.CASES[number]
         without = ground_split.deck(case, "ff_cold", corner, Path("/models"), "core.spice", False, pins)
