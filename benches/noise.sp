@@ -1,4 +1,4 @@
-* Dewal noise figure in both gain ranges
+* Dewal noise figure in both gain ranges, and in the high range of the 2.4 GHz band
 .include ip/ind_q10.spice
 .include ip/dewal_core.spice
 .include ip/dewal.spice
@@ -38,5 +38,16 @@ alter rsource dtemp = $&source_dtemp
 noise v(RFOUT) vsource lin 39 3.1e9 5e9
 setplot previous
 wrdata noise_lo.txt inoise_spectrum
+
+* 2.4 GHZ BAND, HIGH RANGE
+alterparam band_on=1
+alterparam lowg_on=0
+reset
+op
+let source_dtemp = 16.85 - @rsource[temp]
+alter rsource dtemp = $&source_dtemp
+noise v(RFOUT) vsource lin 18 2.4e9 2.485e9
+setplot previous
+wrdata band_noise_hi.txt inoise_spectrum
 .endc
 .end

@@ -1,4 +1,4 @@
-* Dewal in its package: S-parameters and noise figure in both gain ranges
+* Dewal in its package: S-parameters and noise figure in both gain ranges, in the main band and the 2.4 GHz band
 .include ip/ind_q10.spice
 .include ip/dewal_core.spice
 .include ip/dewal.spice
@@ -71,6 +71,38 @@ destroy all
 sp lin 381 3.1e9 5e9
 let Rbase = 50
 wrs2p fine_lo.s2p
+destroy all
+
+* 2.4 GHZ BAND, HIGH RANGE
+alterparam band_on=1
+alterparam lowg_on=0
+reset
+op
+let source_dtemp = 16.85 - @rsource[temp]
+alter rsource dtemp = $&source_dtemp
+noise v(RFOUT) v1 lin 18 2.4e9 2.485e9
+setplot previous
+wrdata band_noise_hi.txt inoise_spectrum
+destroy all
+sp lin 399 0.1e9 20e9
+let Rbase = 50
+wrs2p band_wide_hi.s2p
+destroy all
+sp lin 18 2.4e9 2.485e9
+let Rbase = 50
+wrs2p band_fine_hi.s2p
+destroy all
+
+* 2.4 GHZ BAND, LOW RANGE
+alterparam lowg_on=1
+reset
+sp lin 399 0.1e9 20e9
+let Rbase = 50
+wrs2p band_wide_lo.s2p
+destroy all
+sp lin 18 2.4e9 2.485e9
+let Rbase = 50
+wrs2p band_fine_lo.s2p
 destroy all
 .endc
 .end

@@ -1,4 +1,4 @@
-* Dewal S-parameters in both gain ranges
+* Dewal S-parameters in both gain ranges, in the main band and the 2.4 GHz band
 .include ip/ind_q10.spice
 .include ip/dewal_core.spice
 .include ip/dewal.spice
@@ -29,5 +29,26 @@ reset
 sp lin 399 0.1e9 20e9
 let Rbase = 50
 wrs2p sp_lo.s2p
+
+* 2.4 GHZ BAND
+* The wide sweep gives Mu, and 18 points in 5 MHz steps cover 2.4 to 2.485 GHz.
+alterparam band_on=1
+alterparam lowg_on=0
+reset
+sp lin 399 0.1e9 20e9
+let Rbase = 50
+wrs2p band_wide_hi.s2p
+sp lin 18 2.4e9 2.485e9
+let Rbase = 50
+wrs2p band_fine_hi.s2p
+
+alterparam lowg_on=1
+reset
+sp lin 399 0.1e9 20e9
+let Rbase = 50
+wrs2p band_wide_lo.s2p
+sp lin 18 2.4e9 2.485e9
+let Rbase = 50
+wrs2p band_fine_lo.s2p
 .endc
 .end

@@ -3,29 +3,20 @@ import sys
 from dewal import noise_figures, sp_figures
 from dewal.figures import main
 
-FINE_STEP = 5e6  # the lead resonances can be a few tens of MHz wide
 RANGES = ("hi", "lo")
 
 
 def range_figures(folder, name):
     """One range's figures from its wide and fine sweeps and its noise spectrum."""
-    wide = sp_figures.range_figures(folder / f"wide_{name}.s2p")
-    fine = sp_figures.range_figures(folder / f"fine_{name}.s2p", sp_figures.BAND, FINE_STEP)
+    # The fine sweep's 5 MHz steps find the lead resonances, which can be a few tens of MHz wide.
+    swept = sp_figures.swept_figures(folder / f"wide_{name}.s2p", folder / f"fine_{name}.s2p")
     noise = noise_figures.range_figures(folder / f"noise_{name}.txt")
-    stability = min((wide["mu_min"], wide["mu_frequency"]), (fine["mu_min"], fine["mu_frequency"]))
-    return {
-        "s21_min": fine["s21_min"],
-        "s21_max": fine["s21_max"],
-        "s21_spot": fine["s21_spot"],
-        "s11_max": fine["s11_max"],
-        "nf_max": noise["nf_max"],
-        "mu_min": stability[0],
-        "mu_frequency": stability[1],
-    }
+    return {**swept, "nf_max": noise["nf_max"]}
 
 
 def measure(folder):
     high, low = (range_figures(folder, name) for name in RANGES)
+    band_noise = noise_figures.band_figures(folder / "band_noise_hi.txt")
     return {
         "pkg_s21_hi_min_db": high["s21_min"],
         "pkg_s11_hi_max_db": high["s11_max"],
@@ -39,8 +30,11 @@ def measure(folder):
         "pkg_nf_lo_max_db": low["nf_max"],
         "pkg_mu_hi_min_ghz": high["mu_frequency"] / 1e9,
         "pkg_mu_lo_min_ghz": low["mu_frequency"] / 1e9,
+        **sp_figures.band_figures(folder, "pkg_"),
+        "pkg_band_nf_hi_max_db": band_noise["nf_max"],
     }
 
 
 if __name__ == "__main__":
-    sys.exit(main("package_figures", "package figures from the wide, fine and noise files of both ranges", measure))
+    sys.exit(main("package_figures", "package figures from the wide, fine and noise files of both ranges "
+                  "and of the 2.4 GHz band", measure))

@@ -105,3 +105,37 @@ def unilateral(frequency, s21_db, s11_db, s22_db):
 def density_for(figure_db):
     """Input-referred noise of a 50 ohm source at 290 K that gives figure_db."""
     return np.sqrt(10 ** (np.asarray(figure_db) / 10) * 4 * BOLTZMANN * T0 * 50)
+
+
+# GENERATED 2.4 GHZ BAND
+# Each curve is linear in dB across 2.4 to 2.4835 GHz and flat beyond its knees, so a worst case
+# at the band's upper edge, which lies between two points, is interpolated exactly. Above the band
+# the high range's S21 falls and its S11 rises further, which only the wide sweeps see.
+def ramp(f, start, stop):
+    return np.clip(f, start, stop) - start
+
+
+def band_high(dip_ghz=None):
+    def s22(f):
+        extra = 0 if dip_ghz is None else 8 * np.exp(-(((f - dip_ghz) / 0.002) ** 2))
+        return -12 + 30 * ramp(-f, -2.44, -2.4) + extra
+
+    return (lambda f: 13 - 10 * ramp(f, 2.4, 2.6), lambda f: -11 + 20 * ramp(f, 2.4, 2.6), s22)
+
+
+def band_low():
+    return (lambda f: 3 - 5 * ramp(f, 2.4, 2.6), lambda f: -19.165 - 10 * ramp(f, 2.4, 2.4835),
+            lambda f: -9 + 0 * f)
+
+
+def write_band_sweeps(folder, high=None, low=None, swapped=False, fine_step_ghz=0.005, fine_stop_ghz=2.485):
+    high, low = high or band_high(), low or band_low()
+    if swapped:
+        high, low = low, high
+    for name, functions in (("hi", high), ("lo", low)):
+        for sweep, frequency in (("wide", grid(0.1, 20.0)), ("fine", grid(2.4, fine_stop_ghz, fine_step_ghz))):
+            write_touchstone(folder / f"band_{sweep}_{name}.s2p", frequency, unilateral(frequency, *functions))
+
+
+BAND_HIGH = {"s21_min": 12.165, "s21_spot": 12.6, "s11_max": -9.33, "s22_max": -10.8, "mu_min": 10 ** (10.8 / 20)}
+BAND_LOW = {"s21_min": 2.5825, "s21_spot": 2.8, "s11_max": -19.165, "s22_max": -9.0, "mu_min": 10 ** (9 / 20)}

@@ -53,15 +53,17 @@ def test_script_on_ngspice_output(run_deck, swapped):
         quiet, noisy = noisy, quiet
     shutil.copy(quiet, folder / "noise_hi.txt")
     shutil.copy(noisy, folder / "noise_lo.txt")
+    write_band_noise(folder)
 
     result = run_script("dewal.noise_figures", folder=folder)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert set(figures) == {"nf_hi_max_db", "nf_lo_max_db", "nf_hi_4g_db"}
+    assert set(figures) == {"nf_hi_max_db", "nf_lo_max_db", "nf_hi_4g_db", "band_nf_hi_max_db"}
     high, low = (10 * math.log10(8), LOSS_DB) if swapped else (LOSS_DB, 10 * math.log10(8))
     assert figures["nf_hi_max_db"] == pytest.approx(high, abs=0.01)
     assert figures["nf_hi_4g_db"] == pytest.approx(high, abs=0.01)
     assert figures["nf_lo_max_db"] == pytest.approx(low, abs=0.01)
+    assert figures["band_nf_hi_max_db"] == pytest.approx(2.835, abs=1e-5)
 
 
 # KIT RESISTOR
@@ -86,6 +88,12 @@ def test_rppd_makes_thermal_noise(run_deck, pdk_root):
 
 
 # GENERATED SPECTRA IN BOTH ORDERS
+def write_band_noise(folder, step_ghz=0.005, stop_ghz=2.485):
+    # 2.0 dB at 2.4 GHz, rising by 0.1 dB every 10 MHz, so 2.835 dB at the band's upper edge
+    frequency = grid(2.4, stop_ghz, step_ghz)
+    write_noise(folder / "band_noise_hi.txt", frequency, density_for(2.0 + 10 * (frequency / 1e9 - 2.4)))
+
+
 def write_pair(folder, swapped=False):
     frequency = grid(2.0, 6.0)
     high = density_for(2.5 + 0.4 * (frequency / 1e9 - 3.1) / 1.9)
@@ -94,6 +102,7 @@ def write_pair(folder, swapped=False):
         high, low = low, high
     write_noise(folder / "noise_hi.txt", frequency, high)
     write_noise(folder / "noise_lo.txt", frequency, low)
+    write_band_noise(folder)
 
 
 @pytest.mark.parametrize("swapped", [False, True])
@@ -107,6 +116,7 @@ def test_worst_in_band_follows_its_range(tmp_path, swapped):
     assert figures["nf_hi_max_db"] == pytest.approx(high, abs=1e-5)
     assert figures["nf_lo_max_db"] == pytest.approx(low, abs=1e-5)
     assert figures["nf_hi_4g_db"] == pytest.approx(spot, abs=1e-5)
+    assert figures["band_nf_hi_max_db"] == pytest.approx(2.835, abs=1e-5)
 
 
 # BAD INPUT
@@ -146,6 +156,26 @@ def test_script_fails_on_missing_file(tmp_path):
     assert result.returncode != 0
     assert "noise_hi.txt: no such file" in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("step_ghz, stop_ghz, problem", [
+    (0.01, 2.49, "more than the 0.005 GHz allowed"),
+    (0.005, 2.48, "does not span the band 2.4 to 2.4835 GHz"),
+])
+def test_band_sweep_too_coarse_or_short_fails(tmp_path, step_ghz, stop_ghz, problem):
+    write_pair(tmp_path)
+    write_band_noise(tmp_path, step_ghz, stop_ghz)
+    result = run_script("dewal.noise_figures", folder=tmp_path)
+    assert result.returncode != 0
+    assert "band_noise_hi.txt" in result.stderr and problem in result.stderr
+
+
+def test_script_fails_on_missing_band_file(tmp_path):
+    write_pair(tmp_path)
+    (tmp_path / "band_noise_hi.txt").unlink()
+    result = run_script("dewal.noise_figures", folder=tmp_path)
+    assert result.returncode != 0
+    assert "band_noise_hi.txt: no such file" in result.stderr
 
 
 def test_script_fails_on_garbled_file(tmp_path):

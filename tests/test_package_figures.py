@@ -3,13 +3,15 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import (CASES, density_for, grid, parse_figures, run_script, unilateral, write_noise,
-                      write_touchstone)
+from conftest import (BAND_HIGH, BAND_LOW, CASES, density_for, grid, parse_figures, run_script, unilateral,
+                      write_band_sweeps, write_noise, write_touchstone)
 
 NAMES = {
     "pkg_s21_hi_min_db", "pkg_s11_hi_max_db", "pkg_s11_lo_max_db", "pkg_nf_hi_max_db", "pkg_drop_4g_db",
     "pkg_mu_hi_min", "pkg_mu_lo_min", "pkg_s21_hi_max_db", "pkg_s21_lo_min_db", "pkg_nf_lo_max_db",
-    "pkg_mu_hi_min_ghz", "pkg_mu_lo_min_ghz",
+    "pkg_mu_hi_min_ghz", "pkg_mu_lo_min_ghz", "pkg_band_s21_hi_min_db", "pkg_band_s11_hi_max_db",
+    "pkg_band_s11_lo_max_db", "pkg_band_drop_2g44_db", "pkg_band_mu_hi_min", "pkg_band_mu_lo_min",
+    "pkg_band_s22_hi_max_db", "pkg_band_nf_hi_max_db",
 }
 RESONANCE_GHZ = 4.525  # on the fine grid, halfway between two wide points
 RESONANCE_WIDTH_GHZ = 0.003
@@ -51,11 +53,20 @@ def write_range(folder, name, functions, fine_step_ghz=0.005):
     write_noise(folder / f"noise_{name}.txt", frequency, density_for(functions["nf"](frequency / 1e9)))
 
 
-def write_folder(folder, high, low, swapped=False, fine_step_ghz=0.005):
+def write_band_noise(folder, step_ghz=0.005):
+    # 2.2 dB at 2.4 GHz falling to 2.0 dB at 2.44 GHz, flat above
+    frequency = grid(2.4, 2.485, step_ghz)
+    figure_db = 2.0 + 5 * (np.clip(2.44 - frequency / 1e9, 0, None))
+    write_noise(folder / "band_noise_hi.txt", frequency, density_for(figure_db))
+
+
+def write_folder(folder, high, low, swapped=False, fine_step_ghz=0.005, band_swapped=False):
     if swapped:
         high, low = low, high
     write_range(folder, "hi", high, fine_step_ghz)
     write_range(folder, "lo", low, fine_step_ghz)
+    write_band_sweeps(folder, swapped=band_swapped)
+    write_band_noise(folder)
 
 
 def figures_of(folder):
@@ -90,6 +101,19 @@ def test_figures_follow_their_ranges(tmp_path, swapped):
     })
 
 
+@pytest.mark.parametrize("swapped", [False, True])
+def test_band_figures_follow_their_ranges(tmp_path, swapped):
+    write_folder(tmp_path, high_range(), low_range(), band_swapped=swapped)
+    high, low = (BAND_LOW, BAND_HIGH) if swapped else (BAND_HIGH, BAND_LOW)
+    check(figures_of(tmp_path), {
+        "pkg_band_s21_hi_min_db": high["s21_min"], "pkg_band_s11_hi_max_db": high["s11_max"],
+        "pkg_band_s11_lo_max_db": low["s11_max"], "pkg_band_drop_2g44_db": high["s21_spot"] - low["s21_spot"],
+        "pkg_band_mu_hi_min": high["mu_min"], "pkg_band_mu_lo_min": low["mu_min"],
+        "pkg_band_s22_hi_max_db": high["s22_max"], "pkg_band_nf_hi_max_db": 2.2,
+        "pkg_s21_hi_min_db": HIGH["s21_min"], "pkg_mu_hi_min": HIGH["mu_min"],
+    })
+
+
 # WHICH SWEEP SEES IT
 def test_resonance_between_wide_points_is_found_in_the_fine_sweep(tmp_path):
     write_folder(tmp_path, high_range(resonance=True), low_range())
@@ -120,7 +144,8 @@ def test_lower_of_both_dips_wins(tmp_path):
 
 
 # BAD INPUT
-@pytest.mark.parametrize("name", ["wide_lo.s2p", "fine_hi.s2p", "noise_lo.txt"])
+@pytest.mark.parametrize("name", ["wide_lo.s2p", "fine_hi.s2p", "noise_lo.txt", "band_wide_lo.s2p",
+                                  "band_fine_hi.s2p", "band_noise_hi.txt"])
 def test_missing_file_fails(tmp_path, name):
     write_folder(tmp_path, high_range(), low_range())
     (tmp_path / name).unlink()
@@ -162,3 +187,19 @@ def test_fine_sweep_short_of_the_band_fails(tmp_path):
     result = run_script("dewal.package_figures", folder=tmp_path)
     assert result.returncode != 0
     assert "fine_lo.s2p" in result.stderr and "does not span the band 3.1 to 5 GHz" in result.stderr
+
+
+def test_coarse_band_sweep_fails(tmp_path):
+    write_folder(tmp_path, high_range(), low_range())
+    write_band_sweeps(tmp_path, fine_step_ghz=0.01, fine_stop_ghz=2.49)
+    result = run_script("dewal.package_figures", folder=tmp_path)
+    assert result.returncode != 0
+    assert "band_fine_hi.s2p" in result.stderr and "more than the 0.005 GHz allowed" in result.stderr
+
+
+def test_coarse_band_noise_sweep_fails(tmp_path):
+    write_folder(tmp_path, high_range(), low_range())
+    write_band_noise(tmp_path, step_ghz=0.0085)
+    result = run_script("dewal.package_figures", folder=tmp_path)
+    assert result.returncode != 0
+    assert "band_noise_hi.txt" in result.stderr and "more than the 0.005 GHz allowed" in result.stderr
