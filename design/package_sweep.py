@@ -40,9 +40,12 @@ LIMITS = ROOT / "signoff" / "dewal.limits.toml"
 CORE = ROOT / "build" / "signoff" / "dewal" / "netlists" / "dewal_core.spice"
 RECORDS = tuple(f"{kind}_{name}.{suffix}" for name in package_figures.RANGES
                 for kind, suffix in (("wide", "s2p"), ("fine", "s2p"), ("noise", "txt")))
+RECORDS += ("band_wide_hi.s2p", "band_fine_hi.s2p", "band_noise_hi.txt", "band_wide_lo.s2p", "band_fine_lo.s2p")
 FIGURES = ("pkg_s21_hi_min_db", "pkg_s11_hi_max_db", "pkg_s11_lo_max_db", "pkg_nf_hi_max_db", "pkg_drop_4g_db",
            "pkg_mu_hi_min", "pkg_mu_lo_min", "pkg_s21_hi_max_db", "pkg_s21_lo_min_db", "pkg_nf_lo_max_db",
-           "pkg_mu_hi_min_ghz", "pkg_mu_lo_min_ghz")
+           "pkg_mu_hi_min_ghz", "pkg_mu_lo_min_ghz", "pkg_band_s21_hi_min_db", "pkg_band_s11_hi_max_db",
+           "pkg_band_s11_lo_max_db", "pkg_band_drop_2g44_db", "pkg_band_mu_hi_min", "pkg_band_mu_lo_min",
+           "pkg_band_s22_hi_max_db", "pkg_band_nf_hi_max_db")
 CSV_COLUMNS = ("lead_nh", "k", *FIGURES, "corner")
 
 # The Ls coil stays inside the macro. ngspice 45 resolves a top-level K to an inductor by its
@@ -206,7 +209,8 @@ def report(points, limits, name, args, wall, digest):
     print(f"package sweep at {name}, extracted core {args.core} (macro files {digest}), "
           f"{len(points)} runs in {wall:.0f} s with {args.jobs} job(s)")
     header = (f"  {'lead nH':>7} {'k':>4} {'S21 min':>8} {'S11 hi':>7} {'S11 lo':>7} {'NF hi':>6} {'step':>6} "
-              f"{'Mu hi':>7} {'Mu lo':>7}  missed rows")
+              f"{'Mu hi':>7} {'Mu lo':>7} | 2.4 GHz band {'S21 min':>8} {'S11 hi':>7} {'S11 lo':>7} {'NF hi':>6} "
+              f"{'step':>6} {'Mu hi':>7} {'Mu lo':>7}  missed rows")
     for title, chosen in (("ground lead at k = 0", [point for point in points if point["k"] == 0]),
                           (f"coupling to the Ls coil at {COUPLING_LEAD_NH:g} nH",
                            sorted((point for point in points if point["lead_nh"] == COUPLING_LEAD_NH),
@@ -218,7 +222,11 @@ def report(points, limits, name, args, wall, digest):
             print(f"  {point['lead_nh']:7.2f} {point['k']:4.1f} {point['pkg_s21_hi_min_db']:8.2f} "
                   f"{point['pkg_s11_hi_max_db']:7.2f} {point['pkg_s11_lo_max_db']:7.2f} "
                   f"{point['pkg_nf_hi_max_db']:6.2f} {point['pkg_drop_4g_db']:6.2f} "
-                  f"{point['pkg_mu_hi_min']:7.3f} {point['pkg_mu_lo_min']:7.3f}  {', '.join(missed) or 'none'}")
+                  f"{point['pkg_mu_hi_min']:7.3f} {point['pkg_mu_lo_min']:7.3f} | {'':12} "
+                  f"{point['pkg_band_s21_hi_min_db']:8.2f} {point['pkg_band_s11_hi_max_db']:7.2f} "
+                  f"{point['pkg_band_s11_lo_max_db']:7.2f} {point['pkg_band_nf_hi_max_db']:6.2f} "
+                  f"{point['pkg_band_drop_2g44_db']:6.2f} {point['pkg_band_mu_hi_min']:7.3f} "
+                  f"{point['pkg_band_mu_lo_min']:7.3f}  {', '.join(missed) or 'none'}")
 
 
 def holding_text(largest):

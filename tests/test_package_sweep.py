@@ -14,7 +14,10 @@ LIMITS = package_sweep.package_limits()
 GOOD = {"pkg_s21_hi_min_db": 12.0, "pkg_s11_hi_max_db": -11.0, "pkg_s11_lo_max_db": -12.0,
         "pkg_nf_hi_max_db": 3.0, "pkg_drop_4g_db": 10.0, "pkg_mu_hi_min": 1.05, "pkg_mu_lo_min": 1.05,
         "pkg_s21_hi_max_db": 15.0, "pkg_s21_lo_min_db": 3.0, "pkg_nf_lo_max_db": 6.0,
-        "pkg_mu_hi_min_ghz": 0.1, "pkg_mu_lo_min_ghz": 0.1}
+        "pkg_mu_hi_min_ghz": 0.1, "pkg_mu_lo_min_ghz": 0.1, "pkg_band_s21_hi_min_db": 12.0,
+        "pkg_band_s11_hi_max_db": -10.0, "pkg_band_s11_lo_max_db": -12.0, "pkg_band_drop_2g44_db": 9.5,
+        "pkg_band_mu_hi_min": 1.05, "pkg_band_mu_lo_min": 1.05, "pkg_band_s22_hi_max_db": -12.0,
+        "pkg_band_nf_hi_max_db": 2.5}
 
 
 def point(lead_nh, k=0.0, corner="ss_hot", **changes):
@@ -47,7 +50,9 @@ def test_rows_are_the_package_rows_of_the_configuration():
     assert rows["pkg_s21_high"] == ("pkg_s21_hi_min_db", 9.0, None)
     assert rows["pkg_drop"] == ("pkg_drop_4g_db", 8.0, 12.0)
     assert rows["pkg_mu_low"] == ("pkg_mu_lo_min", 1.0, None)
-    assert len(rows) == 7
+    assert rows["pkg_band_drop"] == ("pkg_band_drop_2g44_db", 8.0, 12.0)
+    assert rows["pkg_band_nf_high"] == ("pkg_band_nf_hi_max_db", None, 4.5)
+    assert len(rows) == 14
 
 
 def test_each_limit_misses_on_its_own_side():
@@ -56,6 +61,13 @@ def test_each_limit_misses_on_its_own_side():
     assert package_sweep.missed_rows(point(0.3, pkg_drop_4g_db=7.5), LIMITS) == ["pkg_drop"]
     assert package_sweep.missed_rows(point(0.3, pkg_s11_lo_max_db=-7.9), LIMITS) == ["pkg_s11_low"]
     assert package_sweep.missed_rows(point(0.3, pkg_mu_hi_min=-1.05), LIMITS) == ["pkg_mu_high"]
+    assert package_sweep.missed_rows(point(0.3, pkg_band_s11_hi_max_db=-7.9), LIMITS) == ["pkg_band_s11_high"]
+    assert package_sweep.missed_rows(point(0.3, pkg_band_mu_lo_min=0.99), LIMITS) == ["pkg_band_mu_low"]
+
+
+def test_band_row_alone_stops_the_holding_lead():
+    points = [point(0.0), point(0.05), point(0.1, pkg_band_drop_2g44_db=7.9), point(0.15)]
+    assert package_sweep.largest_holding_lead(points, LIMITS) == 0.05
 
 
 # LARGEST LEAD THAT HOLDS
