@@ -208,7 +208,8 @@ limits. Its last line decides: only SIGNOFF PASS is signed off. `signoff/pending
 part of the specification that is open, with its reason, and `.ci/run` prints it.
 
 While designing, one bench runs at one corner with
-`signoff sim signoff/dewal.toml BENCH --corner tt` (BENCH is sp, noise, startup, function, package or model).
+`signoff sim signoff/dewal.toml BENCH --corner tt` (BENCH is sp, noise, startup, function, band_function,
+package or model).
 `make model` (also part of `make all`) compiles the Verilog-A model into build/dewal_lna.osdi.
 The following need a whole sign-off run first, since they read its extracted core
 (build/signoff/dewal/netlists/dewal_core.spice) or its run folders, and none of them runs in CI:
@@ -246,7 +247,7 @@ The following need a whole sign-off run first, since they read its extracted cor
 | path | contents |
 |---|---|
 | ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
-| benches/ | ngspice decks: sp, noise, startup, function, package; the model bench model.py |
+| benches/ | ngspice decks: sp, noise, startup, function, band_function, package; the model bench model.py |
 | model/ | the Verilog-A model dewal_lna.va |
 | dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the ringing after a kick, the model's fit, the split of the extracted core, the shared simulation helpers |
 | layout/ | the core's layout script (dewal_core.py) with one module a block, the kit PCell and wiring helpers, the rule measurement and the plot |
