@@ -9,7 +9,10 @@ coupling capacitor Cf from the cascode drain to the input gate. The Miller equiv
 the Q of the series-resonant input enough to cover the band, while omega_T*Ls still sets the real
 part of the match. LOWG brings in a smaller feedback resistor Rf_lo and an AC-coupled shunt R_sh at
 the drain, so the gain drops by about 10 dB and the match holds. A source follower drives the
-50 ohm output through a 20 ohm back termination. Lg, Ls and Lload are off-core coils with a Q ## Block diagram
+50 ohm output through a 20 ohm back termination. Lg, Ls and Lload are off-core coils with a Q of 10,
+and both pads are 150 fF.
+
+## Block diagram
 
 ```
  VDD ─────────┬──────────────────────────────┬───────────────────────────────┐
@@ -112,8 +115,6 @@ The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](
 times: on the extracted core the function bench takes about 97 s a corner at tt against its 60 s
 budget and the noise bench about 11 s against 10 s; the budgets are met on the schematic, and the whole
 CI run stays within its 30 minutes on 8 cores.
-
-ithin its 30 minutes on 8 cores.
 
 ## Layout
 
