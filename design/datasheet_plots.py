@@ -170,6 +170,16 @@ def number(value):
     return f"{value:#.4g}".rstrip(".")
 
 
+def figure_cell(value, limit, sample=None, count=None):
+    """Value and its signed margin to the limit, negative where the row is missed, to the same decimals."""
+    text = number(value)
+    decimals = len(text.partition(".")[2])
+    notes = [f"{margin(value, limit):+.3g}" if "e" in text else f"{margin(value, limit):+.{decimals}f}"]
+    if sample is not None:
+        notes.append(f"sample {sample} of {count}")
+    return f"{text} ({', '.join(notes)})"
+
+
 def limit_text(limit):
     unit = f" {limit['unit']}" if limit["unit"] else ""
     if limit["min"] is not None and limit["max"] is not None:
@@ -182,7 +192,7 @@ def limit_text(limit):
 
 
 def figure_table(values, corners, rows):
-    """Markdown table of every row at every corner, mismatch rows as their worst sample."""
+    """Markdown table of every row at each of its corners with its margin, mismatch rows as their worst sample."""
     lines = ["| row | limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for name, limit in rows.items():
         found = values.get(name, {})
@@ -196,12 +206,12 @@ def figure_table(values, corners, rows):
                 groups.setdefault(corner, []).append((value, sample))
             for corner, samples in groups.items():
                 value, sample = min(samples, key=lambda item: margin(item[0], limit))
-                cells[corner] = f"{number(value)} (sample {sample} of {len(samples)})"
+                cells[corner] = figure_cell(value, limit, sample, len(samples))
         else:
             missing = [corner for corner in limit["corners"] if corner not in found]
             if missing:
                 raise ValueError(f"values.csv has {name} at {', '.join(found)} but not at {', '.join(missing)}")
-            cells = {corner: number(value) for corner, value in found.items()}
+            cells = {corner: figure_cell(value, limit) for corner, value in found.items()}
         lines.append(f"| {name} | {limit_text(limit)} | " + " | ".join(cells.get(corner, "") for corner in corners)
                      + " |")
     return "\n".join(lines)

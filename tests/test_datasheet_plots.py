@@ -100,7 +100,7 @@ def test_mismatch_row_shows_its_worst_sample(tmp_path):
     write_values(tmp_path / "values.csv", S21_BY_CORNER, samples=(0.40, 0.47, 0.41))
     values = datasheet_plots.read_values(tmp_path / "values.csv", CORNERS, ROWS)
     table = datasheet_plots.figure_table(values, CORNERS, ROWS)
-    assert "| startup_mismatch | at most 1 us | 0.4700 (sample 2 of 3) |  |  |  |" in table
+    assert "| startup_mismatch | at most 1 us | 0.4700 (+0.5300, sample 2 of 3) |  |  |  |" in table
     assert "| iip3_low | at least -5 dBm | not run | not run | not run | not run |" in table
 
 
@@ -169,3 +169,42 @@ def test_row_given_twice_fails(tmp_path):
     config.write_text('[[spec]]\nname = "s21_high"\nfigure = "sp.s21_hi_min_db"\nmin = 8.0\nunit = "dB"\n')
     with pytest.raises(InputError, match="twice"):
         datasheet_plots.read_limits(config=config)
+
+
+def band_table(tmp_path, drop=()):
+    lines = (CASES / "datasheet_band_values.csv").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(tuple(f"{name}," for name in drop))]
+    (tmp_path / "values.csv").write_text("\n".join(kept) + "\n")
+    values = datasheet_plots.read_values(tmp_path / "values.csv", CORNERS, ROWS)
+    return datasheet_plots.figure_table(values, CORNERS, ROWS).splitlines()
+
+
+def test_band_rows_print_per_corner_with_margins(tmp_path):
+    table = band_table(tmp_path)
+    assert ("| band_s21_high | at least 9 dB | 12.93 (+3.93) | 12.10 (+3.10) | 11.80 (+2.80) "
+            "| 14.02 (+5.02) |") in table
+    assert "| band_drop | 8 to 12 dB | 9.550 (+1.550) | 9.620 (+1.620) | 8.950 (+0.950) | 10.30 (+1.70) |" in table
+    assert ("| pkg_band_mu_low | at least 1 | 1.080 (+0.080) | 1.110 (+0.110) | 1.110 (+0.110) "
+            "| 1.060 (+0.060) |") in table
+    assert ("| band_s21_high_stretch | at least 12 dB (stretch) | 12.93 (+0.93) | 12.10 (+0.10) | 11.80 (-0.20) "
+            "| 14.02 (+2.02) |") in table
+    band = [line for line in table if line.startswith(("| band_", "| pkg_band_"))]
+    assert len(band) == 19
+
+
+def test_row_of_tt_alone_prints_in_its_column(tmp_path):
+    table = band_table(tmp_path)
+    assert "| band_supply_current | at most 20 mA | 17.38 (+2.62) |  |  |  |" in table
+    assert "| band_function | at least 9 dB | 13.47 (+4.47) |  |  |  |" in table
+
+    table = band_table(tmp_path, drop=("band_function",))
+    assert "| band_function | at least 9 dB | not run |  |  |  |" in table
+
+
+def test_band_row_short_of_a_corner_fails(tmp_path):
+    lines = (CASES / "datasheet_band_values.csv").read_text().splitlines()
+    lines.remove("band_nf_high,ss_hot,3.12,dB,configured")
+    (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
+    values = datasheet_plots.read_values(tmp_path / "values.csv", CORNERS, ROWS)
+    with pytest.raises(ValueError, match="band_nf_high at tt, ss_cold, ff_cold but not at ss_hot"):
+        datasheet_plots.figure_table(values, CORNERS, ROWS)
