@@ -43,6 +43,7 @@ STARTUP_COLUMNS = ("time", "i(vid1)", "i(vdd)")
 # extracted, in a last column, and the plots say which.
 NETLIST_COLUMN = "netlist"
 NETLISTS = ("schematic", "extracted")
+TITLES = {"schematic": "schematic", "extracted": "extracted layout"}
 
 
 # LIMITS AND VALUES
@@ -140,6 +141,15 @@ def read_values(path, corners, rows):
     if not values:
         raise InputError(path, "no data rows")
     return values
+
+
+def run_netlist(path):
+    """schematic or extracted, from the netlist column of values.csv, which signoff fills per row."""
+    path = Path(path)
+    names = {fields[4].strip() for _, fields in csv_lines(path, VALUE_COLUMNS)}
+    if len(names) > 1 and "schematic" in names:
+        raise InputError(path, f"rows on {' and '.join(sorted(names))} netlists in one run")
+    return "schematic" if names == {"schematic"} else "extracted"
 
 
 def split_place(where):
@@ -367,7 +377,7 @@ def shade_band(axes):
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
 
 
-def draw_sparameters(plt, data, corners, rows):
+def draw_sparameters(plt, data, corners, rows, netlist):
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.6), sharex=True)
     colours = {"tt": "tab:blue", data["worst"]: "tab:red"}
     for corner, networks in data["networks"].items():
@@ -394,12 +404,12 @@ def draw_sparameters(plt, data, corners, rows):
     axes[2].set_xlabel("frequency (GHz)")
     worst = data["worst"]
     shown = "tt" if worst == "tt" else f"tt and {worst}"
-    axes[0].set_title(f"Dewal S-parameters, extracted layout, {shown} (lowest S21 at {worst}), "
+    axes[0].set_title(f"Dewal S-parameters, {TITLES[netlist]}, {shown} (lowest S21 at {worst}), "
                       "band shaded", fontsize=9)
     return figure
 
 
-def draw_noise(plt, data, corners, rows):
+def draw_noise(plt, data, corners, rows, netlist):
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     for name, (frequency, figure_db) in data.items():
         axes.plot(frequency / 1e9, figure_db, linewidth=1.2, label=corner_label(name, corners[name]))
@@ -411,13 +421,13 @@ def draw_noise(plt, data, corners, rows):
     axes.set_ylim(0, rows["nf_high"]["max"] + 1)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("noise figure (dB)")
-    axes.set_title("Dewal noise figure, high range, extracted layout, every corner", fontsize=9)
+    axes.set_title(f"Dewal noise figure, high range, {TITLES[netlist]}, every corner", fontsize=9)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7, loc="lower right")
     return figure
 
 
-def draw_startup(plt, data, corners, rows):
+def draw_startup(plt, data, corners, rows, netlist):
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for name, trace in data.items():
         shown = trace["time_us"] <= STARTUP_SPAN_US
@@ -433,17 +443,17 @@ def draw_startup(plt, data, corners, rows):
     axes[1].set_xlabel("time from the start of the supply ramp (us)")
     axes[1].set_xlim(0, STARTUP_SPAN_US)
     axes[0].legend(fontsize=7, loc="lower right")
-    axes[0].set_title("Dewal start-up, high range, extracted layout, every corner "
+    axes[0].set_title(f"Dewal start-up, high range, {TITLES[netlist]}, every corner "
                       "(ramp shaded, limit dotted)", fontsize=9)
     return figure
 
 
-def draw_compression(plt, data, corners, rows):
+def draw_compression(plt, data, corners, rows, netlist):
     figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.0), sharex=True, sharey=True)
     for panel, (name, curves) in zip(axes.flat, data.items()):
         transistors, model, settled = curves["transistors"], curves["model"], curves["settled"]
         panel.plot(transistors["power_dbm"], transistors["gain_db"], "o-", color="tab:blue", markersize=3,
-                   linewidth=1.2, label="transistors, early windows (extracted)")
+                   linewidth=1.2, label=f"transistors, early windows ({netlist})")
         if settled is not None:
             panel.plot(settled["power_dbm"], settled["gain_db"], "s-", color="tab:orange", markersize=3,
                        linewidth=1.0, label=f"transistors, settled ({settled[NETLIST_COLUMN]})")
@@ -455,11 +465,11 @@ def draw_compression(plt, data, corners, rows):
     for panel in axes[:, 0]:
         panel.set_ylabel("gain at 4 GHz (dB)")
     axes[0, 0].legend(fontsize=6, loc="lower left")
-    figure.suptitle("Dewal low range, 4 GHz single tone: extracted layout and model, every corner", fontsize=9)
+    figure.suptitle(f"Dewal low range, 4 GHz single tone: {TITLES[netlist]} and model, every corner", fontsize=9)
     return figure
 
 
-def draw_iip3(plt, data, corners, rows):
+def draw_iip3(plt, data, corners, rows, netlist):
     limit = rows["iip3_low"]["min"]
     figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.0), sharex=True, sharey=True)
     for panel, (name, table) in zip(axes.flat, data.items()):
@@ -539,6 +549,7 @@ def main(argv=None):
             raise InputError(options.run, "no such run folder")
         corners, rows = read_limits(options.limits, options.config)
         values = read_values(options.run / "spec" / "values.csv", corners, rows)
+        netlist = run_netlist(options.run / "spec" / "values.csv")
         table = figure_table(values, corners, rows)
 
         # Every input is read before the first plot is drawn, so a missing file leaves no plot behind.
@@ -574,7 +585,7 @@ def main(argv=None):
                         text = "beyond the sweep" if p1db is None else f"{p1db:.2f} dBm"
                         print(f"input P1dB at {name}, {label}: {text}")
             path = options.doc / PLOTS[plot]
-            size = save(plt, DRAW[plot](plt, inputs, corners, rows), path)
+            size = save(plt, DRAW[plot](plt, inputs, corners, rows, netlist), path)
             print(f"wrote {path} ({size // 1000} kB)")
     except (ValueError, OSError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)

@@ -104,6 +104,18 @@ def test_mismatch_row_shows_its_worst_sample(tmp_path):
     assert "| iip3_low | at least -5 dBm | not run | not run | not run | not run |" in table
 
 
+def test_titles_follow_the_netlist_of_the_run(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, S21_BY_CORNER)
+    assert datasheet_plots.run_netlist(path) == "extracted"
+    path.write_text(path.read_text().replace("configured", "schematic"))
+    assert datasheet_plots.run_netlist(path) == "schematic"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1].replace("schematic", "layout")]) + "\n")
+    with pytest.raises(InputError, match="layout and schematic"):
+        datasheet_plots.run_netlist(path)
+
+
 def test_garbled_model_line_fails(tmp_path):
     path = tmp_path / "model_tone.csv"
     path.write_text("power_dbm,gain_db,phase_deg\n-40,5.7,-120\n-30,5.7 dB,-120\n")
