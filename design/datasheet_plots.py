@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dewal.band import magnitude_db  # noqa: E402
+from dewal.band import magnitude_db, require_step  # noqa: E402
 from dewal.errors import InputError  # noqa: E402
 from dewal.noise import noise_figure_db, read_noise_spectrum  # noqa: E402
 from dewal.touchstone import read_two_port  # noqa: E402
@@ -25,10 +25,18 @@ RAMP_US = 0.1  # supply ramp of benches/startup.sp
 IIP3_FIT_BELOW_DBM = -20.0
 MAX_BYTES = 200_000
 
+# 2.4 GHz band with BAND high
+BAND_2G4 = (2.4e9, 2.4835e9)
+BAND_SPAN = (2.0e9, 3.0e9)  # band S-parameter plot
+WIDE_STEP = 50e6
+FINE_STEP = 5e6
+SWEEP_AGREEMENT = 1e-3  # largest difference of any S-parameter where the wide and fine sweeps meet
+
 PLOTS = {
     "sparameters": "datasheet-sparameters.png",
     "noise": "datasheet-noise-figure.png",
     "startup": "datasheet-startup.png",
+    "band_sparameters": "datasheet-band-sparameters.png",
     "compression": "datasheet-compression.png",
     "iip3": "datasheet-iip3.png",
 }
@@ -287,6 +295,41 @@ def read_sparameters(run, corner):
     return {label: read_two_port(folder / f"sp_{label}.s2p", *SPAN) for label in ("hi", "lo")}
 
 
+def read_band_sweeps(run, corner):
+    """Both ranges with BAND high, each as its wide and fine sweeps joined."""
+    folder = Path(run) / "spec" / "sp" / corner
+    return {label: join_sweeps(folder / f"band_wide_{label}.s2p", folder / f"band_fine_{label}.s2p")
+            for label in ("hi", "lo")}
+
+
+def join_sweeps(wide_path, fine_path):
+    """The wide sweep over the plot's span with the fine sweep in place of its points over the band.
+
+    Where both sweeps have a point they must agree, so that two files of different runs are not joined.
+    """
+    wide = read_two_port(wide_path, *BAND_SPAN)
+    fine = read_two_port(fine_path, *BAND_2G4)
+    shown = (wide.f >= BAND_SPAN[0] * (1 - 1e-6)) & (wide.f <= BAND_SPAN[1] * (1 + 1e-6))
+    for path, frequency, step in ((wide_path, wide.f[shown], WIDE_STEP), (fine_path, fine.f, FINE_STEP)):
+        try:
+            require_step(frequency, step)
+        except ValueError as error:
+            raise InputError(path, str(error)) from error
+
+    for index, point in enumerate(fine.f):
+        match = np.nonzero(np.abs(wide.f - point) <= 1e-6 * point)[0]
+        if match.size:
+            difference = np.max(np.abs(wide.s[match[0]] - fine.s[index]))
+            if difference > SWEEP_AGREEMENT:
+                raise InputError(fine_path, f"differs from {wide_path.name} by {difference:.3g} at "
+                                 f"{point / 1e9:g} GHz, so the two sweeps are not of one run")
+
+    outside = shown & ((wide.f < fine.f[0]) | (wide.f > fine.f[-1]))
+    order = np.argsort(np.concatenate((wide.f[outside], fine.f)))
+    return {"f": np.concatenate((wide.f[outside], fine.f))[order],
+            "s": np.concatenate((wide.s[outside], fine.s))[order]}
+
+
 def read_noise(run, corner):
     path = Path(run) / "spec" / "noise" / corner / "noise_hi.txt"
     frequency, density = read_noise_spectrum(path, *BAND)
@@ -330,6 +373,10 @@ def load(plot, run, corners, values, options):
         worst = worst_corner(values, corners)
         shown = ["tt", worst] if worst != "tt" else ["tt"]
         return {"worst": worst, "networks": {corner: read_sparameters(run, corner) for corner in shown}}
+    if plot == "band_sparameters":
+        worst = worst_corner(values, corners, "band_s21_high")
+        shown = ["tt", worst] if worst != "tt" else ["tt"]
+        return {"worst": worst, "networks": {corner: read_band_sweeps(run, corner) for corner in shown}}
     if plot == "noise":
         return {corner: read_noise(run, corner) for corner in corners}
     if plot == "startup":
@@ -406,6 +453,40 @@ def draw_sparameters(plt, data, corners, rows, netlist):
     shown = "tt" if worst == "tt" else f"tt and {worst}"
     axes[0].set_title(f"Dewal S-parameters, {TITLES[netlist]}, {shown} (lowest S21 at {worst}), "
                       "band shaded", fontsize=9)
+    return figure
+
+
+def draw_band_sparameters(plt, data, corners, rows, netlist):
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.6), sharex=True)
+    colours = {"tt": "tab:blue", data["worst"]: "tab:red"}
+    for corner, sweeps in data["networks"].items():
+        for label, style, name in (("hi", "-", "high"), ("lo", "--", "low")):
+            frequency = sweeps[label]["f"] / 1e9
+            shown = ((1, 0), (0, 0), (1, 1)) if label == "hi" else ((1, 0), (0, 0))
+            for panel, (row, column) in zip(axes, shown):
+                panel.plot(frequency, magnitude_db(sweeps[label]["s"][:, row, column]), style,
+                           color=colours[corner], linewidth=1.2, label=f"{corner}, {name} range")
+
+    band = np.array(BAND_2G4) / 1e9
+    for panel, name in zip(axes, ("S21", "S11", "S22, high range")):
+        panel.axvspan(*band, color="0.9", zorder=0)
+        panel.set_ylabel(f"{name} (dB)")
+        panel.grid(True, linewidth=0.4)
+    axes[0].hlines(rows["band_s21_high"]["min"], *band, colors="black", linestyles=":", label="limit, high range")
+    if "band_s21_high_stretch" in rows:
+        axes[0].hlines(rows["band_s21_high_stretch"]["min"], *band, colors="grey", linestyles=":",
+                       label="stretch limit")
+    axes[1].hlines(rows["band_s11_high"]["max"], *band, colors="black", linestyles=":")
+    axes[1].text(band[1] + 0.02, rows["band_s11_high"]["max"], "limit, both ranges", fontsize=7, va="center")
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[1].set_ylim(top=0)
+    axes[2].set_ylim(min(-20, axes[2].get_ylim()[0]), 0)
+    axes[2].set_xlim(BAND_SPAN[0] / 1e9, BAND_SPAN[1] / 1e9)
+    axes[2].set_xlabel("frequency (GHz)")
+    worst = data["worst"]
+    shown = "tt" if worst == "tt" else f"tt and {worst}"
+    axes[0].set_title(f"Dewal with BAND high, {TITLES[netlist]}, {shown} (lowest band S21 at {worst}),\n"
+                      "2.4 to 2.4835 GHz shaded", fontsize=9)
     return figure
 
 
@@ -509,7 +590,7 @@ def draw_iip3(plt, data, corners, rows, netlist):
 
 
 DRAW = {"sparameters": draw_sparameters, "noise": draw_noise, "startup": draw_startup,
-        "compression": draw_compression, "iip3": draw_iip3}
+        "band_sparameters": draw_band_sparameters, "compression": draw_compression, "iip3": draw_iip3}
 
 
 def save(plt, figure, path):
@@ -574,6 +655,8 @@ def main(argv=None):
         for plot, inputs in data.items():
             if plot == "sparameters":
                 print(f"worst corner by s21_high: {inputs['worst']}")
+            if plot == "band_sparameters":
+                print(f"worst corner by band_s21_high: {inputs['worst']}")
             if plot == "iip3":
                 for name, two_tone in inputs.items():
                     print(f"IIP3 at {name}, model, lines through the levels at or below "

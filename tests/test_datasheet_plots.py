@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import CASES, grid, write_noise, write_touchstone
+from conftest import CASES, band_high, band_low, grid, write_band_sweeps, write_noise, write_touchstone
 from dewal import InputError
 from dewal.noise import BOLTZMANN, T0
 
@@ -14,14 +14,16 @@ import datasheet_plots  # noqa: E402
 
 CORNERS, ROWS = datasheet_plots.read_limits()
 S21_BY_CORNER = {"tt": 14.7, "ss_cold": 13.6, "ss_hot": 12.5, "ff_cold": 16.0}
+BAND_S21_BY_CORNER = {"tt": 12.9, "ss_cold": 12.1, "ss_hot": 11.4, "ff_cold": 13.9}
 MODEL_FILES = {"tone_levels.csv": "datasheet_tone_levels.csv", "model_tone.csv": "datasheet_model_tone.csv",
                "model_two_tone.csv": "datasheet_model_two_tone.csv"}
 
 
 # SYNTHETIC RUN FOLDER
-def write_values(path, s21_by_corner, samples=()):
+def write_values(path, s21_by_corner, samples=(), band_s21_by_corner=BAND_S21_BY_CORNER):
     lines = ["row,where,value,unit,netlist"]
     lines += [f"s21_high,{corner},{value},dB,configured" for corner, value in s21_by_corner.items()]
+    lines += [f"band_s21_high,{corner},{value},dB,configured" for corner, value in band_s21_by_corner.items()]
     lines += [f"startup_mismatch,tt sample {index},{value},us,configured"
               for index, value in enumerate(samples, start=1)]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -52,6 +54,7 @@ def run(tmp_path):
             (spec / bench / corner).mkdir(parents=True)
         write_touchstone(spec / "sp" / corner / "sp_hi.s2p", frequency, gain)
         write_touchstone(spec / "sp" / corner / "sp_lo.s2p", frequency, gain / 3)
+        write_band_sweeps(spec / "sp" / corner)
         write_noise(spec / "noise" / corner / "noise_hi.txt", grid(3.1, 5.0), density)
         write_startup(spec / "startup" / corner / "startup.txt")
         for name, case in MODEL_FILES.items():
@@ -143,6 +146,73 @@ def test_iip3_lines_of_a_known_amplifier():
     fit = datasheet_plots.extrapolate_iip3(table["power_dbm"], table["fundamental_dbm"], table["im3_dbm"])
     assert fit["iip3_dbm"] == pytest.approx(2.0, abs=0.01)
     assert fit["oip3_dbm"] == pytest.approx(7.7, abs=0.01)
+
+
+# 2.4 GHZ BAND
+def test_band_sweeps_join_fine_points_into_the_wide_ones(tmp_path):
+    write_band_sweeps(tmp_path)
+    joined = datasheet_plots.join_sweeps(tmp_path / "band_wide_hi.s2p", tmp_path / "band_fine_hi.s2p")
+    ghz = joined["f"] / 1e9
+    assert ghz[0] == pytest.approx(2.0) and ghz[-1] == pytest.approx(3.0)
+    assert np.all(np.diff(ghz) > 0)
+    inside = (ghz >= 2.4 - 1e-9) & (ghz <= 2.485 + 1e-9)
+    assert np.count_nonzero(inside) == 18
+    assert np.diff(ghz[inside]) == pytest.approx(np.full(17, 0.005))
+    assert np.count_nonzero(~inside) == 8 + 11
+    s21 = 20 * np.log10(np.abs(joined["s"][:, 1, 0]))
+    assert s21 == pytest.approx(band_high()[0](ghz), abs=1e-6)
+
+
+def test_band_plot_takes_the_lowest_band_s21(run, capsys):
+    s21 = dict(BAND_S21_BY_CORNER, ff_cold=10.2)
+    write_values(run / "spec" / "values.csv", S21_BY_CORNER, band_s21_by_corner=s21)
+    code, doc = draw(run)
+    assert code == 0
+    output = capsys.readouterr().out
+    assert "worst corner by s21_high: ss_hot" in output
+    assert "worst corner by band_s21_high: ff_cold" in output
+    assert (doc / "datasheet-band-sparameters.png").stat().st_size < datasheet_plots.MAX_BYTES
+
+
+def test_missing_band_sweep_fails_unless_left_out(run, capsys):
+    (run / "spec" / "sp" / "tt" / "band_fine_lo.s2p").unlink()
+    code, doc = draw(run)
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "band_sparameters: " in error and "tt/band_fine_lo.s2p: no such file" in error
+    assert not doc.exists()
+
+    code, doc = draw(run, "--leave-out", "band_sparameters")
+    assert code == 0
+    assert not (doc / "datasheet-band-sparameters.png").exists()
+
+
+def test_run_without_band_rows_fails_on_the_band_plot(run, capsys):
+    write_values(run / "spec" / "values.csv", S21_BY_CORNER, band_s21_by_corner={})
+    code, doc = draw(run)
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "band_sparameters: values.csv has no band_s21_high at tt, ss_cold, ss_hot, ff_cold" in error
+
+
+def test_coarse_fine_sweep_fails(tmp_path):
+    write_band_sweeps(tmp_path, fine_step_ghz=0.01, fine_stop_ghz=2.49)
+    with pytest.raises(InputError, match="band_fine_hi.s2p: frequency points are up to 0.01 GHz apart"):
+        datasheet_plots.join_sweeps(tmp_path / "band_wide_hi.s2p", tmp_path / "band_fine_hi.s2p")
+
+
+def test_fine_sweep_short_of_the_band_fails(tmp_path):
+    write_band_sweeps(tmp_path, fine_stop_ghz=2.48)
+    with pytest.raises(InputError, match="does not span the band 2.4 to 2.4835 GHz"):
+        datasheet_plots.join_sweeps(tmp_path / "band_wide_hi.s2p", tmp_path / "band_fine_hi.s2p")
+
+
+def test_sweeps_of_two_runs_are_not_joined(tmp_path):
+    write_band_sweeps(tmp_path)
+    (tmp_path / "other").mkdir()
+    write_band_sweeps(tmp_path / "other", high=band_low())
+    with pytest.raises(InputError, match="differs from band_wide_hi.s2p by .* at 2.4 GHz"):
+        datasheet_plots.join_sweeps(tmp_path / "band_wide_hi.s2p", tmp_path / "other" / "band_fine_hi.s2p")
 
 
 # WHOLE SCRIPT
