@@ -189,10 +189,16 @@ def number(value):
 
 
 def figure_cell(value, limit, sample=None, count=None):
-    """Value and its signed margin to the limit, negative where the row is missed, to the same decimals."""
+    """Value and its signed margin to the limit, negative where the row is missed.
+
+    The margin takes the value's decimals, but no more than four significant digits of its own.
+    """
     text = number(value)
+    distance = margin(value, limit)
     decimals = len(text.partition(".")[2])
-    notes = [f"{margin(value, limit):+.3g}" if "e" in text else f"{margin(value, limit):+.{decimals}f}"]
+    if distance:
+        decimals = min(decimals, max(0, 3 - math.floor(math.log10(abs(distance)))))
+    notes = [f"{distance:+.3g}" if "e" in text else f"{distance:+.{decimals}f}"]
     if sample is not None:
         notes.append(f"sample {sample} of {count}")
     return f"{text} ({', '.join(notes)})"

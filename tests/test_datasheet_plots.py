@@ -283,6 +283,13 @@ def test_row_of_tt_alone_prints_in_its_column(tmp_path):
     assert "| band_function | at least 9 dB | not run |  |  |  |" in table
 
 
+def test_margin_keeps_the_value_decimals_up_to_four_digits():
+    limit = ROWS["model_s21_low"]
+    assert datasheet_plots.figure_cell(0.008566, limit) == "0.008566 (+0.9914)"
+    assert datasheet_plots.figure_cell(-9.989, ROWS["s22_low_stretch"]) == "-9.989 (-0.011)"
+    assert datasheet_plots.figure_cell(9.0, ROWS["s21_high"]) == "9.000 (+0.000)"
+
+
 def test_band_row_short_of_a_corner_fails(tmp_path):
     lines = (CASES / "datasheet_band_values.csv").read_text().splitlines()
     lines.remove("band_nf_high,ss_hot,3.12,dB,configured")
