@@ -32,11 +32,19 @@ WIDE_STEP = 50e6
 FINE_STEP = 5e6
 SWEEP_AGREEMENT = 1e-3  # largest difference of any S-parameter where the wide and fine sweeps meet
 
+# BAND and LOWG edges of benches/startup.sp, each with the window that band_idd_ma averages after it
+BAND_TIMING_SPAN_US = (6.5, 9.0)
+LOW_RANGE_WINDOW_US = (6.5, 7.0)
+EDGES = (("BAND rises", 7.0, (7.5, 8.0)), ("LOWG falls", 8.0, (8.5, 9.0)))
+SETTLE_PERCENT = 0.1
+WINDOW_POINTS = 10
+
 PLOTS = {
     "sparameters": "datasheet-sparameters.png",
     "noise": "datasheet-noise-figure.png",
     "startup": "datasheet-startup.png",
     "band_sparameters": "datasheet-band-sparameters.png",
+    "band_timing": "datasheet-band-timing.png",
     "compression": "datasheet-compression.png",
     "iip3": "datasheet-iip3.png",
 }
@@ -272,7 +280,7 @@ def read_columns(path, columns, minimum_rows=2, netlist=False):
     return result
 
 
-def read_startup(path):
+def read_startup(path, until_us=STARTUP_SPAN_US):
     """Time (us), input-stage current and supply current (mA) from the start-up bench's wrdata."""
     path = Path(path)
     if not path.is_file():
@@ -291,9 +299,50 @@ def read_startup(path):
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise InputError(path, "time does not increase or a value is not finite")
     time_us = table[:, 0] * 1e6
-    if time_us[-1] < STARTUP_SPAN_US:
-        raise InputError(path, f"the run ends at {time_us[-1]:.3g} us, before {STARTUP_SPAN_US:g} us")
+    if time_us[-1] < until_us * (1 - 1e-6):
+        raise InputError(path, f"the run ends at {time_us[-1]:.3g} us, before {until_us:g} us")
     return {"time_us": time_us, "id1_ma": table[:, 1] * 1e3, "idd_ma": -table[:, 2] * 1e3}
+
+
+def window_mean(path, time_us, values, window):
+    """Time average over a window, as the bench's meas avg takes it."""
+    start, stop = window
+    inside = (time_us > start) & (time_us < stop)
+    if np.count_nonzero(inside) < WINDOW_POINTS:
+        raise InputError(path, f"{np.count_nonzero(inside)} points from {start:g} to {stop:g} us, "
+                         f"at least {WINDOW_POINTS} needed")
+    time = np.concatenate(([start], time_us[inside], [stop]))
+    ends = np.interp([start, stop], time_us, values)
+    level = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    return float(np.sum(np.diff(time) * (level[1:] + level[:-1]) / 2) / (stop - start))
+
+
+def read_band_timing(path, percent=SETTLE_PERCENT):
+    """Supply current through the BAND and LOWG edges, with its settled level and settling time after each."""
+    path = Path(path)
+    try:
+        trace = read_startup(path, BAND_TIMING_SPAN_US[1])
+    except InputError as error:
+        if "the run ends" not in error.problem:
+            raise
+        raise InputError(path, f"{error.problem}, so it lacks BAND's rise at 7 us or LOWG's fall at 8 us "
+                         "(a start-up run from before the band)") from error
+    time_us, idd_ma = trace["time_us"], trace["idd_ma"]
+    edges = []
+    for name, at, window in EDGES:
+        settled = window_mean(path, time_us, idd_ma, window)
+        after = (time_us > at) & (time_us <= window[1])
+        outside = np.nonzero(after & (np.abs(idd_ma - settled) > percent / 100 * abs(settled)))[0]
+        if not outside.size:
+            settle_ns = 0.0
+        elif outside[-1] + 1 < len(time_us) and time_us[outside[-1] + 1] <= window[1]:
+            settle_ns = float(time_us[outside[-1] + 1] - at) * 1e3
+        else:
+            settle_ns = None
+        edges.append({"name": name, "at": at, "window": window, "settled": settled, "settle_ns": settle_ns})
+    shown = (time_us >= BAND_TIMING_SPAN_US[0]) & (time_us <= BAND_TIMING_SPAN_US[1] * (1 + 1e-6))
+    return {"time_us": time_us[shown], "idd_ma": idd_ma[shown], "percent": percent, "edges": edges,
+            "low_range": window_mean(path, time_us, idd_ma, LOW_RANGE_WINDOW_US)}
 
 
 def read_sparameters(run, corner):
@@ -387,6 +436,9 @@ def load(plot, run, corners, values, options):
         return {corner: read_noise(run, corner) for corner in corners}
     if plot == "startup":
         return {corner: read_startup(options.startup / corner / "startup.txt") for corner in corners}
+    if plot == "band_timing":
+        return {corner: read_band_timing(options.startup / corner / "startup.txt", options.settle_within)
+                for corner in corners}
 
     model = Path(run) / "spec" / "model"
     if plot == "compression":
@@ -535,6 +587,52 @@ def draw_startup(plt, data, corners, rows, netlist):
     return figure
 
 
+def settle_text(edge, percent):
+    if edge["settle_ns"] is None:
+        return f"not within {percent:g}% by {edge['window'][1]:g} us"
+    return f"within {percent:g}% in {edge['settle_ns']:.0f} ns"
+
+
+def draw_band_timing(plt, data, corners, rows, netlist):
+    figure, axes = plt.subplot_mosaic([["whole", "whole"], ["rise", "fall"]], figsize=(7.6, 6.4))
+    whole = axes["whole"]
+    for index, (name, trace) in enumerate(data.items()):
+        colour = f"C{index}"
+        whole.plot(trace["time_us"], trace["idd_ma"], linewidth=1.0, color=colour,
+                   label=corner_label(name, corners[name]))
+        for panel, edge in zip((axes["rise"], axes["fall"]), trace["edges"]):
+            near = (trace["time_us"] >= edge["at"] - 0.05) & (trace["time_us"] <= edge["window"][0])
+            panel.plot((trace["time_us"][near] - edge["at"]) * 1e3, trace["idd_ma"][near] - edge["settled"],
+                       linewidth=1.0, color=colour, label=f"{name}, {settle_text(edge, trace['percent'])}")
+
+    for name, at, window in EDGES:
+        whole.axvline(at, color="black", linestyle=":", linewidth=1.0)
+        whole.text(at + 0.02, 0.95, name, transform=whole.get_xaxis_transform(), fontsize=7, va="top")
+        whole.axvspan(*window, color="0.9", zorder=0)
+    if "band_supply_current" in rows:
+        whole.axhline(rows["band_supply_current"]["max"], color="black", linestyle="--", linewidth=0.8,
+                      label="limit at tt")
+    whole.set_xlim(*BAND_TIMING_SPAN_US)
+    bottom, top = whole.get_ylim()
+    whole.set_ylim(bottom - 0.4 * (top - bottom), top)
+    whole.set_xlabel("time from the start of the supply ramp (us)")
+    whole.set_ylabel("supply current (mA)")
+    whole.legend(fontsize=6, loc="lower left", ncol=2)
+    whole.grid(True, linewidth=0.4)
+    whole.set_title(f"Dewal supply current through the BAND and LOWG edges, {TITLES[netlist]}, every corner\n"
+                    "(band_supply_current's windows shaded)", fontsize=9)
+
+    for panel, (name, at, window) in zip((axes["rise"], axes["fall"]), EDGES):
+        panel.axhline(0, color="black", linewidth=0.6)
+        panel.set_xlim(-50, (window[0] - at) * 1e3)
+        panel.set_xlabel(f"time after {name} at {at:g} us (ns)")
+        panel.set_title(f"{name}: change from the level settled after it", fontsize=8)
+        panel.grid(True, linewidth=0.4)
+        panel.legend(fontsize=6, loc="upper right")
+    axes["rise"].set_ylabel("supply current less its settled level (mA)")
+    return figure
+
+
 def draw_compression(plt, data, corners, rows, netlist):
     figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.0), sharex=True, sharey=True)
     for panel, (name, curves) in zip(axes.flat, data.items()):
@@ -596,7 +694,8 @@ def draw_iip3(plt, data, corners, rows, netlist):
 
 
 DRAW = {"sparameters": draw_sparameters, "noise": draw_noise, "startup": draw_startup,
-        "band_sparameters": draw_band_sparameters, "compression": draw_compression, "iip3": draw_iip3}
+        "band_sparameters": draw_band_sparameters, "band_timing": draw_band_timing,
+        "compression": draw_compression, "iip3": draw_iip3}
 
 
 def save(plt, figure, path):
@@ -624,10 +723,14 @@ def main(argv=None):
                         help="folder with the settled sweeps CORNER.csv of design/tone_sweep.py")
     parser.add_argument("--two-tone", type=Path, default=ROOT / "build" / "two_tone",
                         help="folder with the transistor two-tone runs CORNER.csv of design/two_tone.py")
+    parser.add_argument("--settle-within", type=float, default=SETTLE_PERCENT,
+                        help="settling of the supply current after the BAND and LOWG edges, percent of its level")
     parser.add_argument("--fit-below", type=float, default=IIP3_FIT_BELOW_DBM,
                         help="top level of the IIP3 lines, dBm per tone")
     parser.add_argument("--leave-out", action="append", default=[], choices=list(PLOTS), help="plot not drawn")
     options = parser.parse_args(argv)
+    if not options.settle_within > 0:
+        parser.error("--settle-within must be a positive percentage")
     if options.startup is None:
         options.startup = options.run / "spec" / "startup"
 
@@ -663,6 +766,14 @@ def main(argv=None):
                 print(f"worst corner by s21_high: {inputs['worst']}")
             if plot == "band_sparameters":
                 print(f"worst corner by band_s21_high: {inputs['worst']}")
+            if plot == "band_timing":
+                for name, trace in inputs.items():
+                    levels = " and ".join(f"{edge['settled']:.3f} mA after {edge['name']}"
+                                          for edge in trace["edges"])
+                    times = " and ".join(f"{settle_text(edge, trace['percent'])} after {edge['name']}"
+                                         for edge in trace["edges"])
+                    print(f"supply current at {name}: {trace['low_range']:.3f} mA before BAND rises, {levels}; "
+                          f"{times}")
             if plot == "iip3":
                 for name, two_tone in inputs.items():
                     print(f"IIP3 at {name}, model, lines through the levels at or below "

@@ -29,14 +29,6 @@ def write_values(path, s21_by_corner, samples=(), band_s21_by_corner=BAND_S21_BY
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_startup(path):
-    time = np.linspace(0, 2e-6, 201)
-    rise = 1 - np.exp(-np.clip(time - 0.1e-6, 0, None) / 0.1e-6)
-    lines = [" time                i(Vid1)             i(Vdd)"]
-    lines += [f" {point:.12e}  {6.9e-3 * level:.12e}  {-17.4e-3 * level:.12e}" for point, level in zip(time, rise)]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
@@ -56,7 +48,7 @@ def run(tmp_path):
         write_touchstone(spec / "sp" / corner / "sp_lo.s2p", frequency, gain / 3)
         write_band_sweeps(spec / "sp" / corner)
         write_noise(spec / "noise" / corner / "noise_hi.txt", grid(3.1, 5.0), density)
-        write_startup(spec / "startup" / corner / "startup.txt")
+        shutil.copy(CASES / "datasheet_startup.txt", spec / "startup" / corner / "startup.txt")
         for name, case in MODEL_FILES.items():
             shutil.copy(CASES / case, spec / "model" / corner / name)
     (tmp_path / "tone").mkdir()
@@ -213,6 +205,77 @@ def test_sweeps_of_two_runs_are_not_joined(tmp_path):
     write_band_sweeps(tmp_path / "other", high=band_low())
     with pytest.raises(InputError, match="differs from band_wide_hi.s2p by .* at 2.4 GHz"):
         datasheet_plots.join_sweeps(tmp_path / "band_wide_hi.s2p", tmp_path / "other" / "band_fine_hi.s2p")
+
+
+# BAND TIMING
+# The case's supply current settles at 17.4 mA in the low range, then at 17.6 mA after BAND's rise
+# with a 1 mA kick decaying in 50 ns, and at 17.9 mA after LOWG's fall with a -0.8 mA kick
+# decaying in 30 ns, on 20 ns steps.
+def test_band_timing_of_a_known_trace():
+    timing = datasheet_plots.read_band_timing(CASES / "datasheet_startup.txt")
+    assert timing["low_range"] == pytest.approx(17.4, abs=1e-6)
+    rise, fall = timing["edges"]
+    assert rise["settled"] == pytest.approx(17.6, abs=1e-4)
+    assert fall["settled"] == pytest.approx(17.9, abs=1e-4)
+    assert rise["settle_ns"] == pytest.approx(220)
+    assert fall["settle_ns"] == pytest.approx(120)
+    assert timing["time_us"][0] == pytest.approx(6.5) and timing["time_us"][-1] == pytest.approx(9.0)
+
+
+def test_settling_percent_is_an_option(run, capsys):
+    code, doc = draw(run, "--settle-within", "1")
+    assert code == 0
+    assert ("supply current at ss_hot: 17.400 mA before BAND rises, 17.600 mA after BAND rises and 17.900 mA "
+            "after LOWG falls; within 1% in 100 ns after BAND rises and within 1% in 60 ns after LOWG falls"
+            in capsys.readouterr().out)
+    assert (doc / "datasheet-band-timing.png").stat().st_size < datasheet_plots.MAX_BYTES
+
+
+def test_settling_percent_must_be_positive(run):
+    with pytest.raises(SystemExit):
+        draw(run, "--settle-within", "0")
+
+
+def test_supply_still_moving_is_reported(tmp_path):
+    lines = (CASES / "datasheet_startup.txt").read_text().splitlines()
+    drifting = [lines[0]]
+    for line in lines[1:]:
+        time, id1, idd = (float(field) for field in line.split())
+        if time > 7e-6:
+            idd -= 0.1e-3 * (time - 7e-6) * 1e6
+        drifting.append(f" {time:.12e}  {id1:.12e}  {idd:.12e}")
+    path = tmp_path / "startup.txt"
+    path.write_text("\n".join(drifting) + "\n")
+    rise, fall = datasheet_plots.read_band_timing(path)["edges"]
+    assert rise["settle_ns"] is None
+    assert datasheet_plots.settle_text(rise, 0.1) == "not within 0.1% by 8 us"
+
+
+def test_startup_run_before_the_band_fails_on_the_band_timing_alone(run, capsys):
+    for corner in CORNERS:
+        shutil.copy(CASES / "datasheet_startup_7us.txt", run / "spec" / "startup" / corner / "startup.txt")
+    code, doc = draw(run)
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "band_timing: " in error
+    assert ("tt/startup.txt: the run ends at 7 us, before 9 us, so it lacks BAND's rise at 7 us or LOWG's "
+            "fall at 8 us") in error
+    assert not any(line.strip().startswith("startup:") for line in error.splitlines())
+    assert not doc.exists()
+
+    code, doc = draw(run, "--leave-out", "band_timing")
+    assert code == 0
+    assert (doc / "datasheet-startup.png").is_file()
+    assert not (doc / "datasheet-band-timing.png").exists()
+
+
+def test_window_without_points_fails(tmp_path):
+    lines = (CASES / "datasheet_startup.txt").read_text().splitlines()
+    kept = [line for line in lines[1:] if not 8.5e-6 < float(line.split()[0]) < 9e-6]
+    path = tmp_path / "startup.txt"
+    path.write_text("\n".join([lines[0], *kept]) + "\n")
+    with pytest.raises(InputError, match="0 points from 8.5 to 9 us, at least 10 needed"):
+        datasheet_plots.read_band_timing(path)
 
 
 # WHOLE SCRIPT
