@@ -196,7 +196,7 @@ def number(value):
     return f"{value:#.4g}".rstrip(".")
 
 
-def figure_cell(value, limit, sample=None, count=None):
+def figure_cell(value, limit, sample=None, count=None, held=True):
     """Value and its signed margin to the limit, negative where the row is missed.
 
     The margin takes the value's decimals, but no more than four significant digits of its own.
@@ -209,6 +209,8 @@ def figure_cell(value, limit, sample=None, count=None):
     notes = [f"{distance:+.3g}" if "e" in text else f"{distance:+.{decimals}f}"]
     if sample is not None:
         notes.append(f"sample {sample} of {count}")
+    if not held:
+        notes.append("outside the row's corners")
     return f"{text} ({', '.join(notes)})"
 
 
@@ -240,10 +242,11 @@ def figure_table(values, corners, rows):
                 value, sample = min(samples, key=lambda item: margin(item[0], limit))
                 cells[corner] = figure_cell(value, limit, sample, len(samples))
         else:
-            missing = [corner for corner in limit["corners"] if corner not in found]
+            missing = [corner for corner in limit["corners"] if corner in corners and corner not in found]
             if missing:
                 raise ValueError(f"values.csv has {name} at {', '.join(found)} but not at {', '.join(missing)}")
-            cells = {corner: figure_cell(value, limit) for corner, value in found.items()}
+            cells = {corner: figure_cell(value, limit, held=corner in limit["corners"])
+                     for corner, value in found.items()}
         lines.append(f"| {name} | {limit_text(limit)} | " + " | ".join(cells.get(corner, "") for corner in corners)
                      + " |")
     return "\n".join(lines)
@@ -426,11 +429,11 @@ def load(plot, run, corners, values, options):
     """Every input of one plot, read and checked before anything is drawn."""
     if plot == "sparameters":
         worst = worst_corner(values, corners)
-        shown = ["tt", worst] if worst != "tt" else ["tt"]
+        shown = [name for name in dict.fromkeys(("tt", worst)) if name in corners]
         return {"worst": worst, "networks": {corner: read_sparameters(run, corner) for corner in shown}}
     if plot == "band_sparameters":
         worst = worst_corner(values, corners, "band_s21_high")
-        shown = ["tt", worst] if worst != "tt" else ["tt"]
+        shown = [name for name in dict.fromkeys(("tt", worst)) if name in corners]
         return {"worst": worst, "networks": {corner: read_band_sweeps(run, corner) for corner in shown}}
     if plot == "noise":
         return {corner: read_noise(run, corner) for corner in corners}
@@ -482,7 +485,7 @@ def shade_band(axes):
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
 
 
-def draw_sparameters(plt, data, corners, rows, netlist):
+def draw_sparameters(plt, data, corners, rows, about):
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.6), sharex=True)
     colours = {"tt": "tab:blue", data["worst"]: "tab:red"}
     for corner, networks in data["networks"].items():
@@ -508,13 +511,13 @@ def draw_sparameters(plt, data, corners, rows, netlist):
     axes[2].set_xlim(SPAN[0] / 1e9, SPAN[1] / 1e9)
     axes[2].set_xlabel("frequency (GHz)")
     worst = data["worst"]
-    shown = "tt" if worst == "tt" else f"tt and {worst}"
-    axes[0].set_title(f"Dewal S-parameters, {TITLES[netlist]}, {shown} (lowest S21 at {worst}), "
+    shown = " and ".join(data["networks"])
+    axes[0].set_title(f"Dewal S-parameters, {about['netlist']}, {shown} (lowest S21 at {worst}), "
                       "band shaded", fontsize=9)
     return figure
 
 
-def draw_band_sparameters(plt, data, corners, rows, netlist):
+def draw_band_sparameters(plt, data, corners, rows, about):
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.6), sharex=True)
     colours = {"tt": "tab:blue", data["worst"]: "tab:red"}
     for corner, sweeps in data["networks"].items():
@@ -542,13 +545,13 @@ def draw_band_sparameters(plt, data, corners, rows, netlist):
     axes[2].set_xlim(BAND_SPAN[0] / 1e9, BAND_SPAN[1] / 1e9)
     axes[2].set_xlabel("frequency (GHz)")
     worst = data["worst"]
-    shown = "tt" if worst == "tt" else f"tt and {worst}"
-    axes[0].set_title(f"Dewal with BAND high, {TITLES[netlist]}, {shown} (lowest band S21 at {worst}),\n"
+    shown = " and ".join(data["networks"])
+    axes[0].set_title(f"Dewal with BAND high, {about['netlist']}, {shown} (lowest band S21 at {worst}),\n"
                       "2.4 to 2.4835 GHz shaded", fontsize=9)
     return figure
 
 
-def draw_noise(plt, data, corners, rows, netlist):
+def draw_noise(plt, data, corners, rows, about):
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     for name, (frequency, figure_db) in data.items():
         axes.plot(frequency / 1e9, figure_db, linewidth=1.2, label=corner_label(name, corners[name]))
@@ -560,13 +563,13 @@ def draw_noise(plt, data, corners, rows, netlist):
     axes.set_ylim(0, rows["nf_high"]["max"] + 1)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("noise figure (dB)")
-    axes.set_title(f"Dewal noise figure, high range, {TITLES[netlist]}, every corner", fontsize=9)
+    axes.set_title(f"Dewal noise figure, high range, {about['netlist']}, {about['corners']}", fontsize=9)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7, loc="lower right")
     return figure
 
 
-def draw_startup(plt, data, corners, rows, netlist):
+def draw_startup(plt, data, corners, rows, about):
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for name, trace in data.items():
         shown = trace["time_us"] <= STARTUP_SPAN_US
@@ -582,7 +585,7 @@ def draw_startup(plt, data, corners, rows, netlist):
     axes[1].set_xlabel("time from the start of the supply ramp (us)")
     axes[1].set_xlim(0, STARTUP_SPAN_US)
     axes[0].legend(fontsize=7, loc="lower right")
-    axes[0].set_title(f"Dewal start-up, high range, {TITLES[netlist]}, every corner "
+    axes[0].set_title(f"Dewal start-up, high range, {about['netlist']}, {about['corners']} "
                       "(ramp shaded, limit dotted)", fontsize=9)
     return figure
 
@@ -593,7 +596,7 @@ def settle_text(edge, percent):
     return f"within {percent:g}% in {edge['settle_ns']:.0f} ns"
 
 
-def draw_band_timing(plt, data, corners, rows, netlist):
+def draw_band_timing(plt, data, corners, rows, about):
     figure, axes = plt.subplot_mosaic([["whole", "whole"], ["rise", "fall"]], figsize=(7.6, 6.4))
     whole = axes["whole"]
     for index, (name, trace) in enumerate(data.items()):
@@ -619,8 +622,8 @@ def draw_band_timing(plt, data, corners, rows, netlist):
     whole.set_ylabel("supply current (mA)")
     whole.legend(fontsize=6, loc="lower left", ncol=2)
     whole.grid(True, linewidth=0.4)
-    whole.set_title(f"Dewal supply current through the BAND and LOWG edges, {TITLES[netlist]}, every corner\n"
-                    "(band_supply_current's windows shaded)", fontsize=9)
+    whole.set_title(f"Dewal supply current through the BAND and LOWG edges, {about['netlist']}, "
+                    f"{about['corners']}\n(band_supply_current's windows shaded)", fontsize=9)
 
     for panel, (name, at, window) in zip((axes["rise"], axes["fall"]), EDGES):
         panel.axhline(0, color="black", linewidth=0.6)
@@ -633,12 +636,14 @@ def draw_band_timing(plt, data, corners, rows, netlist):
     return figure
 
 
-def draw_compression(plt, data, corners, rows, netlist):
+def draw_compression(plt, data, corners, rows, about):
     figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.0), sharex=True, sharey=True)
+    for panel in axes.flat[len(data):]:
+        panel.set_visible(False)
     for panel, (name, curves) in zip(axes.flat, data.items()):
         transistors, model, settled = curves["transistors"], curves["model"], curves["settled"]
         panel.plot(transistors["power_dbm"], transistors["gain_db"], "o-", color="tab:blue", markersize=3,
-                   linewidth=1.2, label=f"transistors, early windows ({netlist})")
+                   linewidth=1.2, label=f"transistors, early windows ({about['source']})")
         if settled is not None:
             panel.plot(settled["power_dbm"], settled["gain_db"], "s-", color="tab:orange", markersize=3,
                        linewidth=1.0, label=f"transistors, settled ({settled[NETLIST_COLUMN]})")
@@ -650,13 +655,16 @@ def draw_compression(plt, data, corners, rows, netlist):
     for panel in axes[:, 0]:
         panel.set_ylabel("gain at 4 GHz (dB)")
     axes[0, 0].legend(fontsize=6, loc="lower left")
-    figure.suptitle(f"Dewal low range, 4 GHz single tone: {TITLES[netlist]} and model, every corner", fontsize=9)
+    figure.suptitle(f"Dewal low range, 4 GHz single tone: {about['netlist']} and model, {about['corners']}",
+                    fontsize=9)
     return figure
 
 
-def draw_iip3(plt, data, corners, rows, netlist):
+def draw_iip3(plt, data, corners, rows, about):
     limit = rows["iip3_low"]["min"]
     figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.0), sharex=True, sharey=True)
+    for panel in axes.flat[len(data):]:
+        panel.set_visible(False)
     for panel, (name, table) in zip(axes.flat, data.items()):
         fit = table["fit"]
         power = table["power_dbm"]
@@ -689,7 +697,7 @@ def draw_iip3(plt, data, corners, rows, netlist):
             entries.setdefault(label, handle)
     axes[0, 0].legend(list(entries.values()), list(entries), fontsize=6, loc="upper left")
     figure.suptitle("Dewal low range, two tones at 3.995 and 4.005 GHz, model (lines) and transistors, "
-                    "every corner", fontsize=9)
+                    f"{about['corners']}", fontsize=9)
     return figure
 
 
@@ -728,6 +736,8 @@ def main(argv=None):
     parser.add_argument("--fit-below", type=float, default=IIP3_FIT_BELOW_DBM,
                         help="top level of the IIP3 lines, dBm per tone")
     parser.add_argument("--leave-out", action="append", default=[], choices=list(PLOTS), help="plot not drawn")
+    parser.add_argument("--corner", action="append", default=[],
+                        help="corners of a trial run, with commas between them (default: every corner)")
     options = parser.parse_args(argv)
     if not options.settle_within > 0:
         parser.error("--settle-within must be a positive percentage")
@@ -738,9 +748,16 @@ def main(argv=None):
         if not options.run.is_dir():
             raise InputError(options.run, "no such run folder")
         corners, rows = read_limits(options.limits, options.config)
+        chosen = [name for item in options.corner for name in item.split(",") if name]
+        unknown = [name for name in chosen if name not in corners]
+        if unknown:
+            raise InputError(options.limits, f"no corner {', '.join(unknown)}")
+        shown = {name: corners[name] for name in (chosen or corners)}
         values = read_values(options.run / "spec" / "values.csv", corners, rows)
         netlist = run_netlist(options.run / "spec" / "values.csv")
-        table = figure_table(values, corners, rows)
+        about = {"source": netlist, "netlist": TITLES[netlist],
+                 "corners": "every corner" if len(shown) == len(corners) else " and ".join(shown)}
+        table = figure_table(values, shown, rows)
 
         # Every input is read before the first plot is drawn, so a missing file leaves no plot behind.
         data, problems = {}, []
@@ -749,7 +766,7 @@ def main(argv=None):
                 print(f"left out: {plot} ({PLOTS[plot]} not drawn)")
                 continue
             try:
-                data[plot] = load(plot, options.run, corners, values, options)
+                data[plot] = load(plot, options.run, shown, values, options)
             except ValueError as error:
                 problems.append(f"{plot}: {error}")
         if problems:
@@ -785,7 +802,7 @@ def main(argv=None):
                         text = "beyond the sweep" if p1db is None else f"{p1db:.2f} dBm"
                         print(f"input P1dB at {name}, {label}: {text}")
             path = options.doc / PLOTS[plot]
-            size = save(plt, DRAW[plot](plt, inputs, corners, rows, netlist), path)
+            size = save(plt, DRAW[plot](plt, inputs, shown, rows, about), path)
             print(f"wrote {path} ({size // 1000} kB)")
     except (ValueError, OSError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)

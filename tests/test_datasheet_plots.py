@@ -301,6 +301,33 @@ def test_missing_model_file_is_named_unless_left_out(run, capsys):
         name for plot, name in datasheet_plots.PLOTS.items() if plot != "iip3")
 
 
+def test_trial_run_at_two_corners(run, capsys):
+    two = ("tt", "ss_hot")
+    write_values(run / "spec" / "values.csv", {corner: S21_BY_CORNER[corner] for corner in two},
+                 band_s21_by_corner={corner: BAND_S21_BY_CORNER[corner] for corner in two})
+    for bench in ("sp", "noise", "startup", "model"):
+        for corner in ("ss_cold", "ff_cold"):
+            shutil.rmtree(run / "spec" / bench / corner)
+
+    code, doc = draw(run)
+    assert code == 1
+    assert "values.csv has s21_high at tt, ss_hot but not at ss_cold, ff_cold" in capsys.readouterr().err
+
+    code, doc = draw(run, "--corner", "tt,ss_hot")
+    assert code == 0
+    output = capsys.readouterr().out
+    assert "worst corner by band_s21_high: ss_hot" in output
+    assert "| row | limit | tt | ss_hot |" in output
+    assert "| s21_high | at least 9 dB | 14.70 (+5.70) | 12.50 (+3.50) |" in output
+    assert sorted(path.name for path in doc.iterdir()) == sorted(datasheet_plots.PLOTS.values())
+
+
+def test_unknown_corner_fails(run, capsys):
+    code, doc = draw(run, "--corner", "tt", "--corner", "hot")
+    assert code == 1
+    assert "no corner hot" in capsys.readouterr().err
+
+
 # OWN ROWS
 def test_own_rows_join_the_locked_ones():
     assert ROWS["s21_high"]["min"] == 9.0
@@ -344,6 +371,16 @@ def test_row_of_tt_alone_prints_in_its_column(tmp_path):
 
     table = band_table(tmp_path, drop=("band_function",))
     assert "| band_function | at least 9 dB | not run |  |  |  |" in table
+
+
+def test_trial_value_outside_the_rows_corners_is_marked(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                        "band_supply_current,tt,17.38154,mA,schematic\n"
+                                        "band_supply_current,ss_hot,15.02,mA,schematic\n")
+    values = datasheet_plots.read_values(tmp_path / "values.csv", CORNERS, ROWS)
+    table = datasheet_plots.figure_table(values, {name: CORNERS[name] for name in ("tt", "ss_hot")}, ROWS)
+    assert ("| band_supply_current | at most 20 mA | 17.38 (+2.62) | 15.02 (+4.98, outside the row's corners) |"
+            in table.splitlines())
 
 
 def test_margin_keeps_the_value_decimals_up_to_four_digits():
