@@ -237,7 +237,9 @@ The following need a whole sign-off run first, since they read its extracted cor
   periods has no frequency and is judged by its departure from the operating point. About 80 s with
   two ngspice runs at once.
 - `make datasheet-plots` draws the datasheet's plots from the run folder, the sweeps and the
-  two-tone runs.
+  two-tone runs, and prints the table of every row at every corner with its margin. For a trial
+  of `signoff sim`, `DATASHEET_OPTIONS` can name its corners (`--corner tt,ss_hot`) and skip the
+  plots of benches that did not run (`--leave-out noise`).
 - `make crossings` reruns the sp, noise and startup benches on the extracted core at the crossings
   of the specification's ranges and rewrites doc/crossings.md.
 - `make layout-plot` redraws doc/layout.png from the built GDS.
