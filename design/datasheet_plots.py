@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dewal.band import magnitude_db  # noqa: E402
+from dewal.band import magnitude_db, require_step  # noqa: E402
 from dewal.errors import InputError  # noqa: E402
 from dewal.noise import noise_figure_db, read_noise_spectrum  # noqa: E402
 from dewal.touchstone import read_two_port  # noqa: E402
@@ -25,10 +25,26 @@ RAMP_US = 0.1  # supply ramp of benches/startup.sp
 IIP3_FIT_BELOW_DBM = -20.0
 MAX_BYTES = 200_000
 
+# 2.4 GHz band with BAND high
+BAND_2G4 = (2.4e9, 2.4835e9)
+BAND_SPAN = (2.0e9, 3.0e9)  # band S-parameter plot
+WIDE_STEP = 50e6
+FINE_STEP = 5e6
+SWEEP_AGREEMENT = 1e-3  # largest difference of any S-parameter where the wide and fine sweeps meet
+
+# BAND and LOWG edges of benches/startup.sp, each with the window that band_idd_ma averages after it
+BAND_TIMING_SPAN_US = (6.5, 9.0)
+LOW_RANGE_WINDOW_US = (6.5, 7.0)
+EDGES = (("BAND rises", 7.0, (7.5, 8.0)), ("LOWG falls", 8.0, (8.5, 9.0)))
+SETTLE_PERCENT = 0.1
+WINDOW_POINTS = 10
+
 PLOTS = {
     "sparameters": "datasheet-sparameters.png",
     "noise": "datasheet-noise-figure.png",
     "startup": "datasheet-startup.png",
+    "band_sparameters": "datasheet-band-sparameters.png",
+    "band_timing": "datasheet-band-timing.png",
     "compression": "datasheet-compression.png",
     "iip3": "datasheet-iip3.png",
 }
@@ -43,6 +59,7 @@ STARTUP_COLUMNS = ("time", "i(vid1)", "i(vdd)")
 # extracted, in a last column, and the plots say which.
 NETLIST_COLUMN = "netlist"
 NETLISTS = ("schematic", "extracted")
+TITLES = {"schematic": "schematic", "extracted": "extracted layout"}
 
 
 # LIMITS AND VALUES
@@ -142,6 +159,15 @@ def read_values(path, corners, rows):
     return values
 
 
+def run_netlist(path):
+    """schematic or extracted, from the netlist column of values.csv, which signoff fills per row."""
+    path = Path(path)
+    names = {fields[4].strip() for _, fields in csv_lines(path, VALUE_COLUMNS)}
+    if len(names) > 1 and "schematic" in names:
+        raise InputError(path, f"rows on {' and '.join(sorted(names))} netlists in one run")
+    return "schematic" if names == {"schematic"} else "extracted"
+
+
 def split_place(where):
     corner, marker, number = where.partition(" sample ")
     if not marker:
@@ -170,6 +196,24 @@ def number(value):
     return f"{value:#.4g}".rstrip(".")
 
 
+def figure_cell(value, limit, sample=None, count=None, held=True):
+    """Value and its signed margin to the limit, negative where the row is missed.
+
+    The margin takes the value's decimals, but no more than four significant digits of its own.
+    """
+    text = number(value)
+    distance = margin(value, limit)
+    decimals = len(text.partition(".")[2])
+    if distance:
+        decimals = min(decimals, max(0, 3 - math.floor(math.log10(abs(distance)))))
+    notes = [f"{distance:+.3g}" if "e" in text else f"{distance:+.{decimals}f}"]
+    if sample is not None:
+        notes.append(f"sample {sample} of {count}")
+    if not held:
+        notes.append("outside the row's corners")
+    return f"{text} ({', '.join(notes)})"
+
+
 def limit_text(limit):
     unit = f" {limit['unit']}" if limit["unit"] else ""
     if limit["min"] is not None and limit["max"] is not None:
@@ -182,7 +226,7 @@ def limit_text(limit):
 
 
 def figure_table(values, corners, rows):
-    """Markdown table of every row at every corner, mismatch rows as their worst sample."""
+    """Markdown table of every row at each of its corners with its margin, mismatch rows as their worst sample."""
     lines = ["| row | limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for name, limit in rows.items():
         found = values.get(name, {})
@@ -196,12 +240,13 @@ def figure_table(values, corners, rows):
                 groups.setdefault(corner, []).append((value, sample))
             for corner, samples in groups.items():
                 value, sample = min(samples, key=lambda item: margin(item[0], limit))
-                cells[corner] = f"{number(value)} (sample {sample} of {len(samples)})"
+                cells[corner] = figure_cell(value, limit, sample, len(samples))
         else:
-            missing = [corner for corner in limit["corners"] if corner not in found]
+            missing = [corner for corner in limit["corners"] if corner in corners and corner not in found]
             if missing:
                 raise ValueError(f"values.csv has {name} at {', '.join(found)} but not at {', '.join(missing)}")
-            cells = {corner: number(value) for corner, value in found.items()}
+            cells = {corner: figure_cell(value, limit, held=corner in limit["corners"])
+                     for corner, value in found.items()}
         lines.append(f"| {name} | {limit_text(limit)} | " + " | ".join(cells.get(corner, "") for corner in corners)
                      + " |")
     return "\n".join(lines)
@@ -238,7 +283,7 @@ def read_columns(path, columns, minimum_rows=2, netlist=False):
     return result
 
 
-def read_startup(path):
+def read_startup(path, until_us=STARTUP_SPAN_US):
     """Time (us), input-stage current and supply current (mA) from the start-up bench's wrdata."""
     path = Path(path)
     if not path.is_file():
@@ -257,14 +302,90 @@ def read_startup(path):
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise InputError(path, "time does not increase or a value is not finite")
     time_us = table[:, 0] * 1e6
-    if time_us[-1] < STARTUP_SPAN_US:
-        raise InputError(path, f"the run ends at {time_us[-1]:.3g} us, before {STARTUP_SPAN_US:g} us")
+    if time_us[-1] < until_us * (1 - 1e-6):
+        raise InputError(path, f"the run ends at {time_us[-1]:.3g} us, before {until_us:g} us")
     return {"time_us": time_us, "id1_ma": table[:, 1] * 1e3, "idd_ma": -table[:, 2] * 1e3}
+
+
+def window_mean(path, time_us, values, window):
+    """Time average over a window, as the bench's meas avg takes it."""
+    start, stop = window
+    inside = (time_us > start) & (time_us < stop)
+    if np.count_nonzero(inside) < WINDOW_POINTS:
+        raise InputError(path, f"{np.count_nonzero(inside)} points from {start:g} to {stop:g} us, "
+                         f"at least {WINDOW_POINTS} needed")
+    time = np.concatenate(([start], time_us[inside], [stop]))
+    ends = np.interp([start, stop], time_us, values)
+    level = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    return float(np.sum(np.diff(time) * (level[1:] + level[:-1]) / 2) / (stop - start))
+
+
+def read_band_timing(path, percent=SETTLE_PERCENT):
+    """Supply current through the BAND and LOWG edges, with its settled level and settling time after each."""
+    path = Path(path)
+    try:
+        trace = read_startup(path, BAND_TIMING_SPAN_US[1])
+    except InputError as error:
+        if "the run ends" not in error.problem:
+            raise
+        raise InputError(path, f"{error.problem}, so it lacks BAND's rise at 7 us or LOWG's fall at 8 us "
+                         "(a start-up run from before the band)") from error
+    time_us, idd_ma = trace["time_us"], trace["idd_ma"]
+    edges = []
+    for name, at, window in EDGES:
+        settled = window_mean(path, time_us, idd_ma, window)
+        after = (time_us > at) & (time_us <= window[1])
+        outside = np.nonzero(after & (np.abs(idd_ma - settled) > percent / 100 * abs(settled)))[0]
+        if not outside.size:
+            settle_ns = 0.0
+        elif outside[-1] + 1 < len(time_us) and time_us[outside[-1] + 1] <= window[1]:
+            settle_ns = float(time_us[outside[-1] + 1] - at) * 1e3
+        else:
+            settle_ns = None
+        edges.append({"name": name, "at": at, "window": window, "settled": settled, "settle_ns": settle_ns})
+    shown = (time_us >= BAND_TIMING_SPAN_US[0]) & (time_us <= BAND_TIMING_SPAN_US[1] * (1 + 1e-6))
+    return {"time_us": time_us[shown], "idd_ma": idd_ma[shown], "percent": percent, "edges": edges,
+            "low_range": window_mean(path, time_us, idd_ma, LOW_RANGE_WINDOW_US)}
 
 
 def read_sparameters(run, corner):
     folder = Path(run) / "spec" / "sp" / corner
     return {label: read_two_port(folder / f"sp_{label}.s2p", *SPAN) for label in ("hi", "lo")}
+
+
+def read_band_sweeps(run, corner):
+    """Both ranges with BAND high, each as its wide and fine sweeps joined."""
+    folder = Path(run) / "spec" / "sp" / corner
+    return {label: join_sweeps(folder / f"band_wide_{label}.s2p", folder / f"band_fine_{label}.s2p")
+            for label in ("hi", "lo")}
+
+
+def join_sweeps(wide_path, fine_path):
+    """The wide sweep over the plot's span with the fine sweep in place of its points over the band.
+
+    Where both sweeps have a point they must agree, so that two files of different runs are not joined.
+    """
+    wide = read_two_port(wide_path, *BAND_SPAN)
+    fine = read_two_port(fine_path, *BAND_2G4)
+    shown = (wide.f >= BAND_SPAN[0] * (1 - 1e-6)) & (wide.f <= BAND_SPAN[1] * (1 + 1e-6))
+    for path, frequency, step in ((wide_path, wide.f[shown], WIDE_STEP), (fine_path, fine.f, FINE_STEP)):
+        try:
+            require_step(frequency, step)
+        except ValueError as error:
+            raise InputError(path, str(error)) from error
+
+    for index, point in enumerate(fine.f):
+        match = np.nonzero(np.abs(wide.f - point) <= 1e-6 * point)[0]
+        if match.size:
+            difference = np.max(np.abs(wide.s[match[0]] - fine.s[index]))
+            if difference > SWEEP_AGREEMENT:
+                raise InputError(fine_path, f"differs from {wide_path.name} by {difference:.3g} at "
+                                 f"{point / 1e9:g} GHz, so the two sweeps are not of one run")
+
+    outside = shown & ((wide.f < fine.f[0]) | (wide.f > fine.f[-1]))
+    order = np.argsort(np.concatenate((wide.f[outside], fine.f)))
+    return {"f": np.concatenate((wide.f[outside], fine.f))[order],
+            "s": np.concatenate((wide.s[outside], fine.s))[order]}
 
 
 def read_noise(run, corner):
@@ -308,12 +429,19 @@ def load(plot, run, corners, values, options):
     """Every input of one plot, read and checked before anything is drawn."""
     if plot == "sparameters":
         worst = worst_corner(values, corners)
-        shown = ["tt", worst] if worst != "tt" else ["tt"]
+        shown = [name for name in dict.fromkeys(("tt", worst)) if name in corners]
         return {"worst": worst, "networks": {corner: read_sparameters(run, corner) for corner in shown}}
+    if plot == "band_sparameters":
+        worst = worst_corner(values, corners, "band_s21_high")
+        shown = [name for name in dict.fromkeys(("tt", worst)) if name in corners]
+        return {"worst": worst, "networks": {corner: read_band_sweeps(run, corner) for corner in shown}}
     if plot == "noise":
         return {corner: read_noise(run, corner) for corner in corners}
     if plot == "startup":
         return {corner: read_startup(options.startup / corner / "startup.txt") for corner in corners}
+    if plot == "band_timing":
+        return {corner: read_band_timing(options.startup / corner / "startup.txt", options.settle_within)
+                for corner in corners}
 
     model = Path(run) / "spec" / "model"
     if plot == "compression":
@@ -357,7 +485,7 @@ def shade_band(axes):
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
 
 
-def draw_sparameters(plt, data, corners, rows):
+def draw_sparameters(plt, data, corners, rows, about):
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.6), sharex=True)
     colours = {"tt": "tab:blue", data["worst"]: "tab:red"}
     for corner, networks in data["networks"].items():
@@ -383,13 +511,47 @@ def draw_sparameters(plt, data, corners, rows):
     axes[2].set_xlim(SPAN[0] / 1e9, SPAN[1] / 1e9)
     axes[2].set_xlabel("frequency (GHz)")
     worst = data["worst"]
-    shown = "tt" if worst == "tt" else f"tt and {worst}"
-    axes[0].set_title(f"Dewal S-parameters, extracted layout, {shown} (lowest S21 at {worst}), "
+    shown = " and ".join(data["networks"])
+    axes[0].set_title(f"Dewal S-parameters, {about['netlist']}, {shown} (lowest S21 at {worst}), "
                       "band shaded", fontsize=9)
     return figure
 
 
-def draw_noise(plt, data, corners, rows):
+def draw_band_sparameters(plt, data, corners, rows, about):
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.6), sharex=True)
+    colours = {"tt": "tab:blue", data["worst"]: "tab:red"}
+    for corner, sweeps in data["networks"].items():
+        for label, style, name in (("hi", "-", "high"), ("lo", "--", "low")):
+            frequency = sweeps[label]["f"] / 1e9
+            shown = ((1, 0), (0, 0), (1, 1)) if label == "hi" else ((1, 0), (0, 0))
+            for panel, (row, column) in zip(axes, shown):
+                panel.plot(frequency, magnitude_db(sweeps[label]["s"][:, row, column]), style,
+                           color=colours[corner], linewidth=1.2, label=f"{corner}, {name} range")
+
+    band = np.array(BAND_2G4) / 1e9
+    for panel, name in zip(axes, ("S21", "S11", "S22, high range")):
+        panel.axvspan(*band, color="0.9", zorder=0)
+        panel.set_ylabel(f"{name} (dB)")
+        panel.grid(True, linewidth=0.4)
+    axes[0].hlines(rows["band_s21_high"]["min"], *band, colors="black", linestyles=":", label="limit, high range")
+    if "band_s21_high_stretch" in rows:
+        axes[0].hlines(rows["band_s21_high_stretch"]["min"], *band, colors="grey", linestyles=":",
+                       label="stretch limit")
+    axes[1].hlines(rows["band_s11_high"]["max"], *band, colors="black", linestyles=":")
+    axes[1].text(band[1] + 0.02, rows["band_s11_high"]["max"], "limit, both ranges", fontsize=7, va="center")
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[1].set_ylim(top=0)
+    axes[2].set_ylim(min(-20, axes[2].get_ylim()[0]), 0)
+    axes[2].set_xlim(BAND_SPAN[0] / 1e9, BAND_SPAN[1] / 1e9)
+    axes[2].set_xlabel("frequency (GHz)")
+    worst = data["worst"]
+    shown = " and ".join(data["networks"])
+    axes[0].set_title(f"Dewal with BAND high, {about['netlist']}, {shown} (lowest band S21 at {worst}),\n"
+                      "2.4 to 2.4835 GHz shaded", fontsize=9)
+    return figure
+
+
+def draw_noise(plt, data, corners, rows, about):
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     for name, (frequency, figure_db) in data.items():
         axes.plot(frequency / 1e9, figure_db, linewidth=1.2, label=corner_label(name, corners[name]))
@@ -401,13 +563,13 @@ def draw_noise(plt, data, corners, rows):
     axes.set_ylim(0, rows["nf_high"]["max"] + 1)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("noise figure (dB)")
-    axes.set_title("Dewal noise figure, high range, extracted layout, every corner", fontsize=9)
+    axes.set_title(f"Dewal noise figure, high range, {about['netlist']}, {about['corners']}", fontsize=9)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7, loc="lower right")
     return figure
 
 
-def draw_startup(plt, data, corners, rows):
+def draw_startup(plt, data, corners, rows, about):
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for name, trace in data.items():
         shown = trace["time_us"] <= STARTUP_SPAN_US
@@ -423,17 +585,65 @@ def draw_startup(plt, data, corners, rows):
     axes[1].set_xlabel("time from the start of the supply ramp (us)")
     axes[1].set_xlim(0, STARTUP_SPAN_US)
     axes[0].legend(fontsize=7, loc="lower right")
-    axes[0].set_title("Dewal start-up, high range, extracted layout, every corner "
+    axes[0].set_title(f"Dewal start-up, high range, {about['netlist']}, {about['corners']} "
                       "(ramp shaded, limit dotted)", fontsize=9)
     return figure
 
 
-def draw_compression(plt, data, corners, rows):
+def settle_text(edge, percent):
+    if edge["settle_ns"] is None:
+        return f"not within {percent:g}% by {edge['window'][1]:g} us"
+    return f"within {percent:g}% in {edge['settle_ns']:.0f} ns"
+
+
+def draw_band_timing(plt, data, corners, rows, about):
+    figure, axes = plt.subplot_mosaic([["whole", "whole"], ["rise", "fall"]], figsize=(7.6, 6.4))
+    whole = axes["whole"]
+    for index, (name, trace) in enumerate(data.items()):
+        colour = f"C{index}"
+        whole.plot(trace["time_us"], trace["idd_ma"], linewidth=1.0, color=colour,
+                   label=corner_label(name, corners[name]))
+        for panel, edge in zip((axes["rise"], axes["fall"]), trace["edges"]):
+            near = (trace["time_us"] >= edge["at"] - 0.05) & (trace["time_us"] <= edge["window"][0])
+            panel.plot((trace["time_us"][near] - edge["at"]) * 1e3, trace["idd_ma"][near] - edge["settled"],
+                       linewidth=1.0, color=colour, label=f"{name}, {settle_text(edge, trace['percent'])}")
+
+    for name, at, window in EDGES:
+        whole.axvline(at, color="black", linestyle=":", linewidth=1.0)
+        whole.text(at + 0.02, 0.95, name, transform=whole.get_xaxis_transform(), fontsize=7, va="top")
+        whole.axvspan(*window, color="0.9", zorder=0)
+    if "band_supply_current" in rows:
+        whole.axhline(rows["band_supply_current"]["max"], color="black", linestyle="--", linewidth=0.8,
+                      label="limit at tt")
+    whole.set_xlim(*BAND_TIMING_SPAN_US)
+    bottom, top = whole.get_ylim()
+    whole.set_ylim(bottom - 0.4 * (top - bottom), top)
+    whole.set_xlabel("time from the start of the supply ramp (us)")
+    whole.set_ylabel("supply current (mA)")
+    whole.legend(fontsize=6, loc="lower left", ncol=2)
+    whole.grid(True, linewidth=0.4)
+    whole.set_title(f"Dewal supply current through the BAND and LOWG edges, {about['netlist']}, "
+                    f"{about['corners']}\n(band_supply_current's windows shaded)", fontsize=9)
+
+    for panel, (name, at, window) in zip((axes["rise"], axes["fall"]), EDGES):
+        panel.axhline(0, color="black", linewidth=0.6)
+        panel.set_xlim(-50, (window[0] - at) * 1e3)
+        panel.set_xlabel(f"time after {name} at {at:g} us (ns)")
+        panel.set_title(f"{name}: change from the level settled after it", fontsize=8)
+        panel.grid(True, linewidth=0.4)
+        panel.legend(fontsize=6, loc="upper right")
+    axes["rise"].set_ylabel("supply current less its settled level (mA)")
+    return figure
+
+
+def draw_compression(plt, data, corners, rows, about):
     figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.0), sharex=True, sharey=True)
+    for panel in axes.flat[len(data):]:
+        panel.set_visible(False)
     for panel, (name, curves) in zip(axes.flat, data.items()):
         transistors, model, settled = curves["transistors"], curves["model"], curves["settled"]
         panel.plot(transistors["power_dbm"], transistors["gain_db"], "o-", color="tab:blue", markersize=3,
-                   linewidth=1.2, label="transistors, early windows (extracted)")
+                   linewidth=1.2, label=f"transistors, early windows ({about['source']})")
         if settled is not None:
             panel.plot(settled["power_dbm"], settled["gain_db"], "s-", color="tab:orange", markersize=3,
                        linewidth=1.0, label=f"transistors, settled ({settled[NETLIST_COLUMN]})")
@@ -445,13 +655,16 @@ def draw_compression(plt, data, corners, rows):
     for panel in axes[:, 0]:
         panel.set_ylabel("gain at 4 GHz (dB)")
     axes[0, 0].legend(fontsize=6, loc="lower left")
-    figure.suptitle("Dewal low range, 4 GHz single tone: extracted layout and model, every corner", fontsize=9)
+    figure.suptitle(f"Dewal low range, 4 GHz single tone: {about['netlist']} and model, {about['corners']}",
+                    fontsize=9)
     return figure
 
 
-def draw_iip3(plt, data, corners, rows):
+def draw_iip3(plt, data, corners, rows, about):
     limit = rows["iip3_low"]["min"]
     figure, axes = plt.subplots(2, 2, figsize=(7.6, 6.0), sharex=True, sharey=True)
+    for panel in axes.flat[len(data):]:
+        panel.set_visible(False)
     for panel, (name, table) in zip(axes.flat, data.items()):
         fit = table["fit"]
         power = table["power_dbm"]
@@ -484,11 +697,12 @@ def draw_iip3(plt, data, corners, rows):
             entries.setdefault(label, handle)
     axes[0, 0].legend(list(entries.values()), list(entries), fontsize=6, loc="upper left")
     figure.suptitle("Dewal low range, two tones at 3.995 and 4.005 GHz, model (lines) and transistors, "
-                    "every corner", fontsize=9)
+                    f"{about['corners']}", fontsize=9)
     return figure
 
 
 DRAW = {"sparameters": draw_sparameters, "noise": draw_noise, "startup": draw_startup,
+        "band_sparameters": draw_band_sparameters, "band_timing": draw_band_timing,
         "compression": draw_compression, "iip3": draw_iip3}
 
 
@@ -517,10 +731,16 @@ def main(argv=None):
                         help="folder with the settled sweeps CORNER.csv of design/tone_sweep.py")
     parser.add_argument("--two-tone", type=Path, default=ROOT / "build" / "two_tone",
                         help="folder with the transistor two-tone runs CORNER.csv of design/two_tone.py")
+    parser.add_argument("--settle-within", type=float, default=SETTLE_PERCENT,
+                        help="settling of the supply current after the BAND and LOWG edges, percent of its level")
     parser.add_argument("--fit-below", type=float, default=IIP3_FIT_BELOW_DBM,
                         help="top level of the IIP3 lines, dBm per tone")
     parser.add_argument("--leave-out", action="append", default=[], choices=list(PLOTS), help="plot not drawn")
+    parser.add_argument("--corner", action="append", default=[],
+                        help="corners of a trial run, with commas between them (default: every corner)")
     options = parser.parse_args(argv)
+    if not options.settle_within > 0:
+        parser.error("--settle-within must be a positive percentage")
     if options.startup is None:
         options.startup = options.run / "spec" / "startup"
 
@@ -528,8 +748,16 @@ def main(argv=None):
         if not options.run.is_dir():
             raise InputError(options.run, "no such run folder")
         corners, rows = read_limits(options.limits, options.config)
+        chosen = [name for item in options.corner for name in item.split(",") if name]
+        unknown = [name for name in chosen if name not in corners]
+        if unknown:
+            raise InputError(options.limits, f"no corner {', '.join(unknown)}")
+        shown = {name: corners[name] for name in (chosen or corners)}
         values = read_values(options.run / "spec" / "values.csv", corners, rows)
-        table = figure_table(values, corners, rows)
+        netlist = run_netlist(options.run / "spec" / "values.csv")
+        about = {"source": netlist, "netlist": TITLES[netlist],
+                 "corners": "every corner" if len(shown) == len(corners) else " and ".join(shown)}
+        table = figure_table(values, shown, rows)
 
         # Every input is read before the first plot is drawn, so a missing file leaves no plot behind.
         data, problems = {}, []
@@ -538,7 +766,7 @@ def main(argv=None):
                 print(f"left out: {plot} ({PLOTS[plot]} not drawn)")
                 continue
             try:
-                data[plot] = load(plot, options.run, corners, values, options)
+                data[plot] = load(plot, options.run, shown, values, options)
             except ValueError as error:
                 problems.append(f"{plot}: {error}")
         if problems:
@@ -553,6 +781,16 @@ def main(argv=None):
         for plot, inputs in data.items():
             if plot == "sparameters":
                 print(f"worst corner by s21_high: {inputs['worst']}")
+            if plot == "band_sparameters":
+                print(f"worst corner by band_s21_high: {inputs['worst']}")
+            if plot == "band_timing":
+                for name, trace in inputs.items():
+                    levels = " and ".join(f"{edge['settled']:.3f} mA after {edge['name']}"
+                                          for edge in trace["edges"])
+                    times = " and ".join(f"{settle_text(edge, trace['percent'])} after {edge['name']}"
+                                         for edge in trace["edges"])
+                    print(f"supply current at {name}: {trace['low_range']:.3f} mA before BAND rises, {levels}; "
+                          f"{times}")
             if plot == "iip3":
                 for name, two_tone in inputs.items():
                     print(f"IIP3 at {name}, model, lines through the levels at or below "
@@ -564,7 +802,7 @@ def main(argv=None):
                         text = "beyond the sweep" if p1db is None else f"{p1db:.2f} dBm"
                         print(f"input P1dB at {name}, {label}: {text}")
             path = options.doc / PLOTS[plot]
-            size = save(plt, DRAW[plot](plt, inputs, corners, rows), path)
+            size = save(plt, DRAW[plot](plt, inputs, shown, rows, about), path)
             print(f"wrote {path} ({size // 1000} kB)")
     except (ValueError, OSError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
