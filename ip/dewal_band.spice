@@ -10,10 +10,10 @@ XMdrv_p bon band_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; 98 um of switc
 XMdrv_n bon band_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * OUTPUT RESONATOR
-XCres d2 xr cap_cmim w=10u l=10u                                 ; 0.15 pF, lifts the load toward 2.44 GHz; larger costs main-band S21 through the switch's off capacitance
+XCres d2 xr cap_cmim w=8.2u l=8.2u                               ; 0.1 pF, lifts the load toward 2.44 GHz; each 0.05 pF more costs 0.12 dB of the package's main-band S21 at ss_hot
 * The switch returns to vss_buf, as the range shunt does, so the resonator's current closes
 * through the straight decoupling and the load coil and stays off the tie ground's lead.
-XMres xr bon vss_buf vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1 ; 43 ohm at ss_hot, a tenth of C_res at 2.44 GHz; off, 16 fF, 15 fF at d2 in series with C_res
+XMres xr bon vss_buf vss sg13_lv_nmos w=15u l=0.13u ng=4 rfmode=1 ; 63 ohm at ss_hot, a tenth of C_res at 2.44 GHz; off, 11 fF, 10 fF at d2 in series with C_res
 XRres xr vss vss rppd w=0.5u l=38.6u                             ; 20 kohm, holds the switch terminal at VSS
 
 * LOW-RANGE FEEDBACK
