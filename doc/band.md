@@ -1,0 +1,82 @@
+# The 2.4 GHz band
+
+BAND high selects 2.4 to 2.4835 GHz. The band block dewal_band brings in three switched elements and
+the buffer that drives their gates, and the input's coupling capacitor C_in is larger in both bands.
+With BAND low every switch is off, and the main band keeps its rows with the switches' off
+capacitance counted.
+
+| element | where | what it does in the band |
+|---|---|---|
+| output resonator: C_res 0.1 pF and XMres (w=15u) to VSS_BUF | d2 | moves the load's peak toward 2.44 GHz, which lifts S21 and the step and, through the Miller term of Rf, the input match |
+| low-range feedback: XRp (250 ohm) and XMp (w=4u) | across Rf_lo, from fa to fb | with LOWG high too, the low range's feedback falls from 712 to about 400 ohm, which brings the step at 2.44 GHz into its window and matches the low range |
+| input coil boost: XCl1, XCl2 (1 pF each) and XMl (w=72u) | across Lg, from lg_in to g1 | 0.5 pF across the 2.46 nH coil raises its reactance at 2.44 GHz by about 40% and cancels most of the input's capacitive part |
+| C_in, 4.94 pF (was 1.94 pF) | RFIN to lg_in | fixed; 13 ohm at 2.44 GHz instead of 34 ohm, which the band's match needs, and the main band's S11 at ss_hot improves with it |
+| R_L, 24 ohm (was 28.9 ohm) | dewal_load | buys back main-band S21 at ss_hot that the off capacitances take |
+
+Every switch is an NMOS whose terminals sit at VSS, held there by 20 kohm of rppd where no other path
+holds them, and whose gate the BAND buffer (two inverters, as the LOWG buffer) drives to VDD. The
+resonator's switch returns to VSS_BUF, as the range shunt does, so its current closes through the
+straight decoupling and the load coil. Each switch's on-resistance at ss_hot is at most a tenth of its
+element's reactance at 2.44 GHz (63 ohm against 0.1 pF, 13 ohm against 0.5 pF); XMp is in series
+with a resistor and is counted in it. Off, the resonator adds 10 fF at d2, within the 25 fF budget.
+
+## Trials
+
+The elements were chosen on run E's extracted core (commit 7b02cd8) with netlist edits: ideal or kit
+elements added inside the extracted core, and the band selected by a source on the switch gates. The
+scratch harness that did this is not in the project. It runs the sp bench's analyses with 5 MHz
+steps over the band, the package bench's leads, and a band .noise. Main band is the high range's S21
+over 3.1 to 5 GHz with BAND low. Band figures are the worst over 2.4 to 2.4835 GHz, high range unless
+named, at ss_hot.
+
+| # | added to run E's core | main S21 (dB) | band S21 / S11 hi / S11 lo (dB) | band step (dB) |
+|---|---|---|---|---|
+| 1 | nothing | 11.00 | 10.63 / -4.68 / -7.25 | 6.18 |
+| 2 | 0.3 pF resonator, ideal switch, 24 fF off | 10.30 | 12.08 / -6.25 / -7.02 | 7.58 |
+| 3 | as 2, 2 pF beside C_in | 10.29 | 12.58 / -8.42 / -9.19 | 7.66 |
+| 4 | as 2, 4 pF beside C_in | 10.27 | 12.73 / -9.44 / -10.17 | 7.69 |
+| 5 | as 3, 0.3 pF switched from g1 to ground | 10.19 | 12.17 / -7.44 / -8.38 | 7.57 |
+| 6 | as 3, C_s3 0.5 pF larger | 10.25 | 12.58 / -8.42 / -8.93 | 8.23 |
+| 7 | as 3 with 3 pF, 1 pF and 5 ohm switched from d2 to Msw2's drain | 10.28 | 12.69 / -9.03 / -7.29 | 10.35 |
+| 8 | as 3 with 3 pF, 700 ohm switched across Rf_lo | 10.28 | 12.73 / -8.95 / -14.59 | 9.46 |
+| 9 | as 8, 5.5 kohm switched across Msw1 (high-range feedback in the band) | 10.28 | 12.24 / -10.19 / -14.60 | 8.98 |
+| 10 | first cut: 9 with kit switches, 0.2 pF resonator | 10.23 | 11.82 / -9.67 / -16.74 | 9.18 |
+| 11 | second cut: 8 with kit switches, 0.15 pF resonator, 0.5 pF across Lg, R_L 24 ohm | 10.46 | 12.21 / -11.87 / -21.43 | 9.85 |
+
+Trial 5 shows that capacitance at the gate lowers the real part faster than it cancels the
+reactance. Trials 6 and 7 lift the step, but 6 also lifts the main band's step at ff_cold to 11.30 dB
+(with less room at short package leads) and 7 spoils the low range's match. A resistor across Rf_lo
+(trial 8) acts only when LOWG is high too, lifts the step and matches the low range in one step.
+
+The first cut (trial 10) met every band row with the ideal supply, but in the package its band S11 at
+ss_hot was -8.17 dB: the input stayed capacitive (about 39 - 33j ohm). More Lg (2.8 nH) gave -9.49 dB
+there but took the main band's S11 at ff_cold to -9.7 dB, past the locked stretch row. A capacitor
+switched across Lg does the same for the band alone.
+
+| in the package at ss_hot | main S21 (dB) | band S11 hi (dB) | band NF (dB) |
+|---|---|---|---|
+| first cut (trial 10) | 9.42 | -8.17 | |
+| 5.5 kohm across Msw1 at 3.5 kohm | 9.54 | -8.37 | |
+| Lg 2.8 nH | 9.32 | -9.49 | |
+| 0.4 pF across Lg, ideal switch | 9.49 | -10.91 | |
+| 0.5 pF across Lg with XMl, no feedback across Msw1 | 9.24 | -9.79 | 3.30 |
+| the same, R_L 24 ohm (trial 11) | 9.59 | -9.96 | 3.25 |
+
+XMl costs the main band about 0.27 dB of the package's S21 and 0.24 dB of noise figure at ss_hot, off.
+Its 20 kohm hold resistors add 0.03 dB of that, and the kit's RF gate network of the switch the rest
+beyond its junction and overlap capacitance. R_L at 24 ohm buys back 0.35 dB of the package's S21 at
+ss_hot and lifts the step at ff_cold from 10.45 to 10.74 dB with the ideal supply, and to 11.4 dB in
+the package with 0.05 nH leads.
+
+The resonator then set the last trade between the two thinnest package rows at ss_hot:
+
+| resonator | package main S21 (dB) | package band S11 hi (dB) | band S21, ideal supply (dB) |
+|---|---|---|---|
+| none | 10.07 | -8.50 | 11.33 |
+| 0.1 pF, XMres w=15u | 9.72 | -9.52 | 11.97 |
+| 0.15 pF, XMres w=22u | 9.59 | -9.96 | 12.21 |
+| 0.2 pF, XMres w=28u | 9.47 | -10.27 | 12.38 |
+
+C_in cannot shrink back: with the second cut and C_in at 1.94 pF the package's band S11 at ss_hot is
+-6.48 dB, at 3.44 pF -8.71 dB. The larger C_in slows the gate's bias: on run E's core with the second
+cut the start-up bench settles in 0.79 us at ss_cold (0.56 us in run E), against the 1 us limit.
