@@ -12,7 +12,7 @@ from dewal.tone import emf_amplitude, fundamental
 
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 KIT_LIBRARIES = ("cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib")
-LEAF_CELLS = ("dewal_input", "dewal_load", "dewal_buffer", "dewal_bias", "dewal_range", "dewal_decap")
+LEAF_CELLS = ("dewal_input", "dewal_load", "dewal_buffer", "dewal_bias", "dewal_range", "dewal_band", "dewal_decap")
 SCHEMATIC_FILES = ("ind_q10.spice", *(f"{cell}.spice" for cell in LEAF_CELLS), "dewal_core.spice", "dewal.spice")
 
 # A failed operating point falls back to a transient one with the bias unsettled, and

@@ -206,14 +206,14 @@ def rf_size(sizes, plan, name):
     """Schematic size of one RF device, checked against the integrator's cell plan."""
     cells, fingers = plan[name]
     found = _instances(sizes, name)
-    if len(found) != cells or any(size["ng"] != fingers or size["w"] != found[0]["w"] for size in found):
+    if len(found) != cells or any(size.get("ng", 1) != fingers or size["w"] != found[0]["w"] for size in found):
         raise ValueError(f"{name}: the plan {plan[name]} does not match the schematic")
     return found[0]
 
 
 def rf_plan(sizes, *names):
     """The RF cell plan that the schematic implies, to draw a block on its own."""
-    return {name: (len(_instances(sizes, name)), int(_instances(sizes, name)[0]["ng"])) for name in names}
+    return {name: (len(_instances(sizes, name)), int(_instances(sizes, name)[0].get("ng", 1))) for name in names}
 
 
 def um(value):

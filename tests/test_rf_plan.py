@@ -9,7 +9,8 @@ import dewal_core  # noqa: E402
 import devices  # noqa: E402
 
 # Schematic instances of each planned device: every rfmode line whose name starts so.
-FILES = {"M1": "dewal_input", "M2": "dewal_input", "M3": "dewal_buffer", "Msw1": "dewal_range", "Msw2": "dewal_range"}
+FILES = {"M1": "dewal_input", "M2": "dewal_input", "M3": "dewal_buffer", "Msw1": "dewal_range", "Msw2": "dewal_range",
+         "Mres": "dewal_band", "Mp": "dewal_band"}
 
 
 def schematic_plan():
@@ -17,7 +18,7 @@ def schematic_plan():
     for device, block in FILES.items():
         found = {name: values for name, values in devices.schematic(ROOT / "ip" / f"{block}.spice").items()
                  if re.fullmatch(rf"X{device}(_\d+)?", name) and values.get("rfmode") == 1}
-        fingers = {int(values["ng"]) for values in found.values()}
+        fingers = {int(values.get("ng", 1)) for values in found.values()}
         assert len(fingers) == 1, f"{device} cells differ in fingers: {sorted(fingers)}"
         plan[device] = (len(found), fingers.pop())
     return plan
