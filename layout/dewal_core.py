@@ -93,6 +93,8 @@ def draw(library):
 
     # PLACEMENT
     inp, box_in = place(top, blocks["input"], 0.0, 0.0)
+    if box_in[0] < VDD_TRUNK[1] + 1.0:
+        raise RuntimeError("layout: C_in reaches the vdd trunk")
     rng, box_rng = place(top, blocks["range"], RANGE_X, -GAP_BELOW - size("range")[1])
     buf, box_buf = place(top, blocks["buffer"], box_in[2] + GAP_RIGHT, box_in[3] - size("buffer")[1])
     vsf_x = buf["vsf"][1][0] - blocks["bias"].pins["vsf"][1][0]

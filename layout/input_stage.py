@@ -20,6 +20,7 @@ TM1_OVER = 0.32              # TopMetal1 beyond a stacked line, for TopVia1's en
 # FLOORPLAN
 VSS_STRAP = 2.0
 EDGE = 3.0                   # M1's rows from the left edge
+SPINE = 5.1                  # R_f and R_G beyond M1's rows
 G1_BAR = 1.8
 
 # VB1 REPLICA
@@ -155,12 +156,13 @@ def _input(library, plan, netlist):
     # FLOORPLAN
     # Bottom to top: vss strap, d1 bus, M1 and M2 in rows about their gate channels, d1 bus,
     # then C_in and C_f. Left to right: M1, a spine with R_f, R_G and the g1 and vcas risers,
-    # then M2 under C_f.
+    # then M2 under C_f. C_in ends at the spine and grows to the left, past the block's edge
+    # and over the core's margin, so that its size moves neither the spine nor M2 and d2.
     y0 = VSS_STRAP + 0.4 + BUS - 0.6
     rows_top = y0 + 2 * cell_height + CHANNEL
     mim_y = rows_top + BUS + 1.2
-    in_x = 1.0
-    res_x = in_x + in_width + 0.8
+    res_x = EDGE + math.ceil(m1_cells / 2) * cell_width + SPINE
+    in_x = res_x - 0.8 - in_width
     rf_width, rg_width = netlist["XRf"]["w"] * 1e6, netlist["XRg"]["w"] * 1e6
     link = (res_x + rf_width + 0.8, res_x + rf_width + 1.8)
     vcas = (link[1] + 0.6, link[1] + 1.4)
@@ -252,11 +254,12 @@ def _input(library, plan, netlist):
     rect(top, "Metal2", line - 0.15, contact - 0.15, line + 0.15, vb1[3])
     rect(top, "Metal2", line - 0.15, vb1[1], vb1[0], vb1[3])
 
-    # C_in: rfin on the top plate, lg_in on the bottom plate, both on TopMetal1 at the left edge
+    # C_in: rfin on the top plate, lg_in on the bottom plate, both on TopMetal1 at its left edge
     plate = _plate(c_in, in_origin)
-    pins["rfin"] = ("TopMetal1", rect(top, "TopMetal1", 0.0, mim_y + 20.0, plate[0] + 1.0, mim_y + 30.0))
-    rect(top, "Metal5", 0.0, mim_y - 4.0, in_x + 1.0, mim_y + 2.0)
-    pins["lg_in"] = ("TopMetal1", (0.0, mim_y - 4.0, 2.0, mim_y - 1.0))
+    middle = (plate[1] + plate[3]) / 2
+    pins["rfin"] = ("TopMetal1", rect(top, "TopMetal1", in_x, middle - 5.0, plate[0] + 1.0, middle + 5.0))
+    rect(top, "Metal5", in_x, mim_y - 4.0, in_x + 2.0, mim_y + 2.0)
+    pins["lg_in"] = ("TopMetal1", (in_x, mim_y - 4.0, in_x + 2.0, mim_y - 1.0))
     via(top, "Metal5", "TopMetal1", *pins["lg_in"][1])
 
     # d2: TopMetal1 over M2's rows, up into C_f's top plate, out to the right and bottom edges
