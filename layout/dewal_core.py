@@ -24,8 +24,9 @@ RF_PLAN = {
 
 # FLOORPLAN
 # The input stage sits at the origin with the range switch below, the bias generator above and the
-# buffer to the right. The decoupling block hangs below the range switch and the buffer, in two
-# sections either side of the ld wire. The gaps between blocks carry the top cell's straight wires.
+# buffer to the right. The band block shares the range switch's frame and fills its free corners. The
+# decoupling block hangs below the range switch and the buffer, in two sections either side of the ld
+# wire. The gaps between blocks carry the top cell's straight wires.
 GAP_BELOW = 6.0                 # input to range switch: d2 and g1
 GAP_RIGHT = 6.0                 # input to buffer: d2, and ld on its way down
 GAP_ABOVE = 10.0                # input and buffer to bias generator: vb1, vcas, vbn, vsf
@@ -75,6 +76,7 @@ def spur(cell, layer, trunk_layer, trunk, box, end=None):
 
 
 def draw(library):
+    import band
     import bias
     import buffer
     import decap
@@ -86,6 +88,7 @@ def draw(library):
     stage = input_stage.draw(library, RF_PLAN)
     blocks = {"input": stage["dewal_input"], "load": stage["dewal_load"], "range": range_switch.draw(library, RF_PLAN),
               "buffer": buffer.draw(library, RF_PLAN), "bias": bias.draw(library, RF_PLAN)}
+    blocks["band"] = band.draw(library, RF_PLAN, blocks["range"].pins)
 
     def size(name):
         (x0, y0), (x1, y1) = blocks[name].cell.bounding_box()
@@ -96,6 +99,7 @@ def draw(library):
     if box_in[0] < VDD_TRUNK[1] + 1.0:
         raise RuntimeError("layout: C_in reaches the vdd trunk")
     rng, box_rng = place(top, blocks["range"], RANGE_X, -GAP_BELOW - size("range")[1])
+    bnd, _ = place(top, blocks["band"], RANGE_X, -GAP_BELOW - size("range")[1])
     buf, box_buf = place(top, blocks["buffer"], box_in[2] + GAP_RIGHT, box_in[3] - size("buffer")[1])
     vsf_x = buf["vsf"][1][0] - blocks["bias"].pins["vsf"][1][0]
     bia, box_bia = place(top, blocks["bias"], vsf_x, box_in[3] + GAP_ABOVE)
@@ -217,15 +221,31 @@ def draw(library):
         raise RuntimeError("layout: the range switch's vss_buf pin is beside the straight sheet's end")
     rect(top, "Metal5", pin[0], pin[1], sheet[0] + 1.0, pin[3])
 
+    # The band's resonator switch returns the same way, along the block's top under the ld wire.
+    pin = bnd["vss_buf"][1]
+    if pin[1] < sheet[1] or pin[3] > sheet[3]:
+        raise RuntimeError("layout: the band block's vss_buf pin is beside the straight sheet's end")
+    rect(top, "Metal5", pin[0], pin[1], sheet[0] + 1.0, pin[3])
+
+    # The band block's ties rise on Metal3 across the gap into the input stage's vss strap.
+    strap = inp["vss"][1]
+    for name in ("vss@guard", "vss@resistor"):
+        x0, y0, x1, _ = bnd[name][1]
+        if x0 < strap[0] or x1 > strap[2]:
+            raise RuntimeError(f"layout: the band block's {name} riser misses the input's vss strap")
+        rect(top, "Metal3", x0, y0, x1, strap[1] + 1.6)
+        via(top, "Metal2", "Metal3", x0, strap[1] + 0.4, x1, strap[1] + 1.6, metals=False)
+
     # PORTS
     # RF ports run out to the core's edges on their own metal.
     for name in ("rfin", "lg_in", "g1", "s1"):
         layer, (x0, y0, x1, y1) = inp[name]
         rect(top, layer, LEFT, y0, x1, y1)
         label(top, layer, name, LEFT + 1.0, (y0 + y1) / 2)
-    layer, (x0, y0, x1, y1) = rng["lowg"]
-    rect(top, layer, LEFT, y0, x1, y1)
-    label(top, layer, "lowg", LEFT + 1.0, (y0 + y1) / 2)
+    for name, pins in (("lowg", rng), ("band", bnd)):
+        layer, (x0, y0, x1, y1) = pins[name]
+        rect(top, layer, LEFT, y0, x1, y1)
+        label(top, layer, name, LEFT + 1.0, (y0 + y1) / 2)
     layer, (x0, y0, x1, y1) = buf["rfout"]
     centre = (y0 + y1) / 2
     rect(top, layer, x0, centre - 1.0, trunk[1], centre + 1.0)

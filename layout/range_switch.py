@@ -63,7 +63,7 @@ def draw(library, plan):
     well_right = pmos.box[2] - 0.31
     vdd_rail = rect(cell, "Metal1", first - 0.6, pmos_top + 0.3, well_right + 0.3, pmos_top + 1.7)
     place(cell, kit_cell(library, "ntap1", w=um((well_right - first) * 1e-6), l="1u"), first, pmos_top + 0.7)
-    rect(cell, "NWell", first - 0.31, buffer_y + GAP - 0.31, well_right + 0.31, pmos_top + 2.0)
+    well = rect(cell, "NWell", first - 0.31, buffer_y + GAP - 0.31, well_right + 0.31, pmos_top + 2.0)
     for shapes in (first_pmos, pmos):
         for strip in sorted(shapes.metal1)[0::2]:
             rect(cell, "Metal1", strip[0], strip[3], strip[2], vdd_rail[1])
@@ -103,7 +103,7 @@ def draw(library, plan):
     # top plates to the pins
     middle = (cs1.metal5[2] + cs3.metal5[0]) / 2
     d2 = stack(cell, "Metal4", "TopMetal1", (middle - 1.5, top + PLATE, middle + 1.5, top + PLATE + PIN))
-    rect(cell, "TopMetal1", cs1.topmetal1[2] - 4, cs3.topmetal1[3] - 3, cs3.topmetal1[0] + 4, d2[3])
+    bridge = rect(cell, "TopMetal1", cs1.topmetal1[2] - 4, cs3.topmetal1[3] - 3, cs3.topmetal1[0] + 4, d2[3])
     middle = centre_x(cs2.metal5)
     g1 = stack(cell, "Metal4", "TopMetal1", (middle - 1.5, top + PLATE, middle + 1.5, d2[3]))
     rect(cell, "TopMetal1", g1[0], cs2.topmetal1[3] - 3, g1[2], g1[3])
@@ -126,7 +126,7 @@ def draw(library, plan):
                     cs1.metal5[1] - 1.0 - probe.heads[1][3])
 
     # fb strap, R_f_lo into C_s1
-    rf_strap(cell, msw1, 1, *drain, bottom=rsw1.heads[0][1], top=rflo.heads[0][3])
+    fb = rf_strap(cell, msw1, 1, *drain, bottom=rsw1.heads[0][1], top=rflo.heads[0][3])
     contact_up(cell, rsw1.heads[0], "Metal3")
     contact_up(cell, rflo.heads[0], "Metal3")
     contact_up(cell, rflo.heads[1], "Metal2")
@@ -138,7 +138,7 @@ def draw(library, plan):
     contact_up(cell, rsw2.heads[0], "Metal3")
     via(cell, "Metal3", "Metal4", source[0], fc_top - 1.0, source[1], fc_top)
     tab = (cs2.metal5[2] - 3.6, fc_top - 1.0, cs2.metal5[2] - 0.6, fc_top)
-    rect(cell, "Metal4", tab[0], tab[1], source[1], tab[3])
+    fc = rect(cell, "Metal4", tab[0], tab[1], source[1], tab[3])
     via(cell, "Metal4", "Metal5", *tab)
     rect(cell, "Metal5", tab[0], tab[1], tab[2], cs2.metal5[1] + 0.1)
 
@@ -210,6 +210,15 @@ def draw(library, plan):
             "vss": ("Metal3", rail), "vss_buf": ("Metal5", vss_buf)}
     for name, (layer, box) in pins.items():
         label(cell, layer, name, centre_x(box), centre_y(box))
+
+    # ANCHORS
+    # The band block is drawn in this block's frame, on these nodes and around these shapes.
+    x0, _, x1, y1, ring = msw1.guard
+    pins.update({"fa@plate": ("Metal5", cs1.metal5), "fa@resistor": ("GatPoly", rflo.box),
+                 "fb@strap": ("Metal3", fb), "fc@tab": ("Metal4", fc), "fd@plate": ("Metal5", cs3.metal5),
+                 "d2@bridge": ("TopMetal1", bridge), "on@near": ("Metal2", near),
+                 "vss@guard": ("Metal1", (x0, y1 - ring, x1, y1)), "vdd@rail": ("Metal1", vdd_rail),
+                 "vdd@well": ("NWell", well)})
     return Block(cell, pins)
 
 
