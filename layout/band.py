@@ -9,6 +9,7 @@ LINE = 0.3          # bon, fb and the gate lines
 SEAM = 1.6          # C_s3 to C_res, with the bon line along the middle
 SPACE = 0.8         # between neighbouring devices
 STRAP = (0.18, 4.68)    # vss_buf strap, from XMres's bottom edge
+END_LINE = 0.44     # XMres's drain and source lines
 
 
 def gate_contact(cell, finger, level):
@@ -87,8 +88,11 @@ def draw(library, plan, anchors):
         raise RuntimeError("dewal_band: XRh does not fit under the fc tab")
 
     # OUTPUT RESONATOR
-    # C_res sits on C_s3 with its plate on d2's bridge, XMres to its right with the drain strap on
-    # the plate's side, and R_res along the block's top line with its xr head over that strap.
+    # C_res sits on C_s3 with its plate on d2's bridge, XMres to its right and R_res along the block's
+    # top line. XMres goes without the kit's Metal2 over its stripes, and a Metal2 line at each end of
+    # the fingers takes the drains (xr, on C_res's side) or the sources (vss_buf). With the kit's
+    # interleaved strips and a strap over each half, xr had 9.6 fF to vss_buf, which C_res passes on
+    # to d2 as about 7 fF.
     plate = box["fd@plate"]
     cres = capacitor(library, cell, sizes["XCres"], plate[0] + PLATE, plate[3] + SEAM + PLATE)
     bridge = box["d2@bridge"]
@@ -97,35 +101,39 @@ def draw(library, plan, anchors):
 
     switch_size = rf_size(sizes, plan, "Mres")
     _, switch_fingers = plan["Mres"]
-    probe = rf_transistor(library, None, switch_size, switch_fingers, 0, 0)
+    probe = rf_transistor(library, None, switch_size, switch_fingers, 0, 0, metal2=False)
     resistor_probe = resistor(library, None, "rppd", sizes["XRres"], 0, 0, rotation=90)
     row = top + 0.2 - resistor_probe.box[1]
     xmres = rf_transistor(library, cell, switch_size, switch_fingers, cres.metal5[2] + PLATE,
-                          row + resistor_probe.box[1] - 0.9 - probe.box[3])
-    left, _, end, _ = xmres.strips[0]
-    split = (left + end) / 2
-    xrres = resistor(library, cell, "rppd", sizes["XRres"], (left + split) / 2 - centre_x(resistor_probe.heads[0]),
-                     row, rotation=90)
+                          row + resistor_probe.box[1] - 0.9 - probe.box[3], metal2=False)
+    stripes = xmres.strips
+    start, end = stripes[0][0], stripes[0][2]
+    lines = []
+    for x0, x1, parity in ((start - 0.02, start - 0.02 + END_LINE, 1), (end + 0.02 - END_LINE, end + 0.02, 0)):
+        mine = stripes[parity::2]
+        for stripe in mine:
+            cuts(cell, "Via1", max(x0, stripe[0]) + 0.05, stripe[1] + 0.045, min(x1, stripe[2]) - 0.05,
+                 stripe[3] - 0.045)
+        lines.append((x0, mine[0][1] - 0.05, x1, mine[-1][3] + 0.05))
+        via(cell, "Metal2", "Metal5", *lines[-1])
+    xr, source = lines
+    xrres = resistor(library, cell, "rppd", sizes["XRres"], centre_x(xr) - centre_x(resistor_probe.heads[0]), row,
+                     rotation=90)
     xr_head, far_head = xrres.heads
 
-    # xr: drain strap up to R_res and across to C_res's bottom plate
-    drain = rf_strap(cell, xmres, 1, left, split - 0.12, top=xr_head[3])
+    # xr: the drain line up to R_res's head and across to C_res's bottom plate
     contact_up(cell, xr_head, "Metal3")
-    xr = (drain[0], drain[1], split - 0.5, xmres.strips[-2][3] + 0.05)
-    via(cell, "Metal3", "Metal5", *xr)
+    rect(cell, "Metal3", xr[0], xr[1], xr[2], xr_head[3])
     rect(cell, "Metal5", cres.metal5[2] - 0.5, xr[1], xr[2], xr[3])
 
-    # vss_buf: source strap up to a Metal5 strap that the core carries to the straight decoupling
-    source = rf_strap(cell, xmres, 0, split + 0.12, end)
-    via(cell, "Metal3", "Metal5", split + 0.5, source[1], source[2], source[3], metals=False)
-    rect(cell, "Metal4", split + 0.5, source[1], source[2], source[3])
+    # vss_buf: a Metal5 strap from the source line, which the core carries to the straight decoupling
     right = xmres.box[2] + 3.0
-    vss_buf = rect(cell, "Metal5", split + 0.5, xmres.box[1] + STRAP[0], right, xmres.box[1] + STRAP[1])
+    vss_buf = rect(cell, "Metal5", source[0], xmres.box[1] + STRAP[0], right, xmres.box[1] + STRAP[1])
 
-    # vss: the guard's right side and R_res's far head rise to the block's top
+    # vss: the guard's top side right of the xr riser, and R_res's far head, rise to the block's top
     x0, y0, x1, y1, ring = xmres.guard
-    via(cell, "Metal1", "Metal3", x1 - ring, y0, x1, y1, margin=(0.065, 0.05))
-    guard_riser = rect(cell, "Metal3", x1 - ring, y0, x1 + 0.5, top + PIN)
+    via(cell, "Metal1", "Metal3", xr[2] + 1.0, y1 - ring, x1, y1, margin=(0.05, 0.065))
+    guard_riser = rect(cell, "Metal3", x1 - 0.8, y1 - ring, x1, top + PIN)
     contact_up(cell, far_head, "Metal3")
     resistor_riser = rect(cell, "Metal3", far_head[0] - 0.05, far_head[1], far_head[2] + 0.05, top + PIN)
 
@@ -160,24 +168,23 @@ def draw(library, plan, anchors):
     band = rect(cell, "Metal4", 0, line[0], band_pad[2] + 0.02, line[1])
 
     # BON
-    # Metal2 from the driver along the bottom, up left of XMh to XMp's gate, on under R_f_lo and up
-    # the seam between C_s1 and C_s3, along the seam under C_res and up to XMres's gate.
+    # Metal2 from the driver east along the bottom. One branch rises left of XMh to the gates of XMh
+    # and XMp. The other passes Msw1's right edge, rises beside C_s3, runs along the seam under C_res
+    # and reaches XMres's gate from the right, clear of fb and xr.
     pad = rect(cell, "Metal1", bon[0] - 0.07, buffer_y + 0.35, bon[2] + 0.07, buffer_y + 0.85)
     via(cell, "Metal1", "Metal2", *pad)
     riser = (xmh.box[0] - SPACE - LINE, xmh.box[0] - SPACE)
-    if riser[1] > box["on@near"][0] - SPACE:
-        raise RuntimeError("dewal_band: the bon riser runs into Msw1's gate line")
-    rect(cell, "Metal2", pad[0], buffer_y + 0.4, riser[1], buffer_y + 0.8)
-    bar = (xmp.gate[1] + 0.05, xmp.gate[1] + xmp.gate[4] - 0.05)
-    rect(cell, "Metal2", riser[0], buffer_y + 0.4, riser[1], bar[1])
-    seam = ((box["fa@plate"][2] + plate[0]) / 2 - LINE / 2, (box["fa@plate"][2] + plate[0]) / 2 + LINE / 2)
-    rf_gate(cell, xmp, seam[1])
-    rect(cell, "Metal2", riser[0], bar[0], xmp.gate[0] + xmp.gate[4], bar[1])
+    east = (plate[0] - 0.45 - LINE, plate[0] - 0.45)
+    if riser[1] > box["on@near"][0] - SPACE or east[0] < box["fb@switch"][2] + 0.25:
+        raise RuntimeError("dewal_band: the bon line runs into Msw1 or its gate line")
+    rect(cell, "Metal2", pad[0], buffer_y + 0.4, east[1], buffer_y + 0.8)
+    bar = rf_gate(cell, xmp, riser[0])
+    rect(cell, "Metal2", riser[0], buffer_y + 0.4, riser[1], bar[3])
     along = (plate[3] + SEAM / 2 - LINE / 2, plate[3] + SEAM / 2 + LINE / 2)
-    rect(cell, "Metal2", seam[0], bar[0], seam[1], along[1])
-    up = (cres.metal5[2] + 0.15, cres.metal5[2] + 0.15 + LINE)
-    rect(cell, "Metal2", seam[0], along[0], up[1], along[1])
-    gate = rf_gate(cell, xmres, up[0])
+    rect(cell, "Metal2", east[0], buffer_y + 0.4, east[1], along[1])
+    up = (xmres.box[2] + 0.5, xmres.box[2] + 0.5 + LINE)
+    rect(cell, "Metal2", east[0], along[0], up[1], along[1])
+    gate = rf_gate(cell, xmres, up[1])
     rect(cell, "Metal2", up[0], along[0], up[1], gate[3])
 
     # PINS

@@ -30,14 +30,18 @@ def place(cell, device, x, y, rotation=0):
 
 
 # RF TRANSISTORS
-def rf_transistor(library, cell, size, fingers, x, y):
+def rf_transistor(library, cell, size, fingers, x, y, metal2=True):
     """An rfnmos cell at (x, y) and its wiring points, read from the PCell's own shapes.
 
     Rings are (x0, y0, x1, y1, width): the gate ring on Metal1 and the guard ring, whose
     Metal1 lies on its Activ. Strips run on Metal2 from the bottom up, even ones are
-    sources. With cell None nothing is placed.
+    sources. With metal2 False the kit's Metal2 is left off and the strips are the Metal1
+    stripes inside the gate ring. With cell None nothing is placed.
     """
-    device = kit_cell(library, "rfnmos", w=um(size["w"]), l=um(size["l"]), ng=fingers)
+    params = dict(w=um(size["w"]), l=um(size["l"]), ng=fingers)
+    if not metal2:
+        params["Met2Cont"] = "No"
+    device = kit_cell(library, "rfnmos", **params)
     if cell is not None:
         place(cell, device, x, y)
     rings = {}
@@ -47,10 +51,17 @@ def rf_transistor(library, cell, size, fingers, x, y):
             inner = sorted(set(snap(point[0]) for point in polygon.points))[1]
             rings[(polygon.layer, polygon.datatype)] = (*_turn((x0, y0, x1, y1), 0, x, y), snap(inner - x0))
     (left, bottom), (right, top) = device.bounding_box()
+    gate = rings[LAYER["Metal1"]]
+    if metal2:
+        strips = boxes(device, "Metal2")
+    else:
+        low, high = gate[0] - x + gate[4], gate[2] - x - gate[4]
+        strips = [box for box in boxes(device, "Metal1") if box[0] >= low and box[2] <= high
+                  and box[1] >= gate[1] - y + gate[4] and box[3] <= gate[3] - y - gate[4]]
     return SimpleNamespace(
         box=_turn((left, bottom, right, top), 0, x, y),
-        strips=[_turn(box, 0, x, y) for box in boxes(device, "Metal2")],
-        gate=rings[LAYER["Metal1"]],
+        strips=[_turn(box, 0, x, y) for box in strips],
+        gate=gate,
         guard=rings[LAYER["Activ"]])
 
 

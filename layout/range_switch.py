@@ -216,7 +216,7 @@ def draw(library, plan):
     x0, _, x1, y1, ring = msw1.guard
     pins.update({"fa@plate": ("Metal5", cs1.metal5), "fa@resistor": ("GatPoly", rflo.box),
                  "fb@strap": ("Metal3", fb), "fc@tab": ("Metal4", fc), "fd@plate": ("Metal5", cs3.metal5),
-                 "d2@bridge": ("TopMetal1", bridge), "on@near": ("Metal2", near),
+                 "d2@bridge": ("TopMetal1", bridge), "on@near": ("Metal2", near), "fb@switch": ("Activ", msw1.box),
                  "vss@guard": ("Metal1", (x0, y1 - ring, x1, y1)), "vdd@rail": ("Metal1", vdd_rail),
                  "vdd@well": ("NWell", well)})
     return Block(cell, pins)
