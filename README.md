@@ -119,9 +119,10 @@ ithin its 30 minutes on 8 cores.
 
 ![Dewal core layout](doc/layout.png)
 
-The core measures 274 by 398 um (0.109 mm2). The input stage sits in the middle with its ten M1 cells in
-two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above. The range
-switch is below it, the bias generator above and the buffer to the right. The back termination R_bt
+The core measures 274 by 420 um (0.115 mm2). The input stage sits in the middle with its ten M1 cells in
+two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above. C_in ends at
+the resistor spine and reaches left over the core's margin, 1 um clear of the vdd trunk, so that its
+size moves neither M2 nor d2's wiring. The range switch is below it, the bias generator above and the buffer to the right. The back termination R_bt
 stands upright between C_bo and the rfout port, with each head strapped to Metal5 along its length.
 The supply decoupling fills the bottom: its damping section (three plates and the 3.9 ohm resistor,
 drawn as two 75 um strips, on the vss trunk) under the range switch, and its four straight plates on
@@ -134,9 +135,17 @@ block's PMOS mirror units and the beta multiplier's pair are interdigitated with
 The vb1 replica (M1r with its cascode M2r) is drawn in the input stage, right of M1's upper row, with
 its gate running the same way as M1's fingers, so that it sees M1's gradients and temperature.
 
-`signoff run signoff/dewal_core.toml` gives zero DRC errors in the kit's deck and an LVS match, and the
-extracted wiring adds 1834 fF over the whole core in run E (1769 fF in run C, before the back termination and
-the range switch's vss_buf return were drawn). Our own measurement of two rules on the built GDS
+The band block is drawn in the range switch's frame and fills its spare corners. XRp, XMp, XMh and XRh
+sit under C_s1 beside R_f_lo and over the fc tab, so that fa, fb and fc reach them within a few um.
+C_res sits on C_s3 with its top plate on d2's bridge, and XMres beside it is drawn without the kit's
+Metal2 over its stripes, so that xr stays light. XMres returns on a Metal5 strap along the switch's top,
+under the ld wire, into the straight plates' sheet, and R_res runs along the switch's top line. The
+BAND buffer stands beside the LOWG buffer, in its well and on its rails, and the band pin leaves at the
+core's left edge between lowg and the vdd spur.
+
+`signoff run signoff/dewal_core.toml` on commit 84d952a gives zero DRC errors in the kit's deck and an LVS
+match, and the extracted wiring adds 1912 fF over the whole core with the band block (1834 fF in run E and
+1769 fF in run C, before the back termination and the range switch's vss_buf return were drawn). Our own measurement of two rules on the built GDS
 (`make rules`, layout/rules.py) reads:
 
 | rule | limit | measured |
@@ -245,7 +254,7 @@ The following need a whole sign-off run first, since they read its extracted cor
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
+| ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_band, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
 | benches/ | ngspice decks: sp, noise, startup, function, package; the model bench model.py |
 | model/ | the Verilog-A model dewal_lna.va |
 | dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the ringing after a kick, the model's fit, the split of the extracted core, the shared simulation helpers |
