@@ -90,9 +90,8 @@ def draw(library, plan, anchors):
     # OUTPUT RESONATOR
     # C_res sits on C_s3 with its plate on d2's bridge, XMres to its right and R_res along the block's
     # top line. XMres goes without the kit's Metal2 over its stripes, and a Metal2 line at each end of
-    # the fingers takes the drains (xr, on C_res's side) or the sources (vss_buf). With the kit's
-    # interleaved strips and a strap over each half, xr had 9.6 fF to vss_buf, which C_res passes on
-    # to d2 as about 7 fF.
+    # the fingers takes the drains (xr, on C_res's side) or the sources (vss_buf). The kit's interleaved
+    # strips put 9.6 fF between xr and vss_buf, and C_res passes xr's load on to d2.
     plate = box["fd@plate"]
     cres = capacitor(library, cell, sizes["XCres"], plate[0] + PLATE, plate[3] + SEAM + PLATE)
     bridge = box["d2@bridge"]
