@@ -76,16 +76,17 @@ def draw(library, plan, anchors):
     rect(cell, "Metal2", centre_x(tab) - 0.2, centre_y(tab) - 0.2, centre_x(tab) + 0.2, centre_y(tab) + 0.2)
     rect(cell, "Metal3", tab[0], fb_line[0], box["fb@strap"][0] + LINE, fb_line[1])
 
-    # XRh from zh under XMh to the fc tab
+    # XRh from zh under XMh to the fc tab, under the tab unless a taller XMh pushes it lower
     fc = box["fc@tab"]
     probe = resistor(library, None, "rppd", sizes["XRh"], 0, 0, rotation=90)
     xrh = resistor(library, cell, "rppd", sizes["XRh"], centre_x(zh_strip) - centre_x(probe.heads[0]),
-                   centre_y(fc) - centre_y(probe.heads[0]), rotation=90)
+                   min(centre_y(fc) - centre_y(probe.heads[0]), xmh.box[1] - SPACE - probe.box[3]), rotation=90)
     zh_head, fc_head = xrh.heads
     rect(cell, "Metal1", zh_strip[0], zh_head[1], zh_strip[2], zh_strip[1])
-    contact_up(cell, fc_head, "Metal4")
-    if fc_head[0] < fc[0] or xrh.box[3] > xmh.box[1] - SPACE:
-        raise RuntimeError("dewal_band: XRh does not fit under the fc tab")
+    landing = contact_up(cell, fc_head, "Metal4")
+    rect(cell, "Metal4", landing[0] - 0.05, landing[1], landing[2] + 0.05, max(landing[3], fc[1] + 0.2))
+    if fc_head[0] < fc[0] or xrh.box[1] < box["on@near"][3] + SPACE:
+        raise RuntimeError("dewal_band: XRh does not fit between Msw1's gate line and XMh")
 
     # OUTPUT RESONATOR
     # C_res sits on C_s3 with its plate on d2's bridge, XMres to its right and R_res along the block's
