@@ -254,7 +254,7 @@ The following need a whole sign-off run first, since they read its extracted cor
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_band, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
+| ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
 | benches/ | ngspice decks: sp, noise, startup, function, package; the model bench model.py |
 | model/ | the Verilog-A model dewal_lna.va |
 | dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the ringing after a kick, the model's fit, the split of the extracted core, the shared simulation helpers |
