@@ -1,14 +1,17 @@
-* Dewal in its package: S-parameters and noise figure in both gain ranges
+* Dewal in its package: S-parameters and noise figure in both gain ranges, in the main band and the 2.4 GHz band
 .include ip/ind_q10.spice
 .include ip/dewal_core.spice
 .include ip/dewal.spice
 
 .param lowg_on=0
+.param band_on=0
 
-* BOARD SUPPLY AND RANGE PIN
+* BOARD SUPPLY, RANGE AND BAND PINS
 Vdd vdd_board 0 {vdd}
 Vlowg lowg_drive 0 {lowg_on*vdd}
 Rlowg lowg_drive LOWG 1k
+Vband band_drive 0 {band_on*vdd}
+Rband band_drive BAND 1k
 
 * PACKAGE
 * QFN with an exposed paddle. VDD comes by one bond wire from the decoupled board supply.
@@ -22,7 +25,7 @@ Lpkg_vss VSS vss_wire {ground_l}
 Rpkg_vss vss_wire 0 {ground_r}
 Lpkg_vss_buf VSS_BUF vss_buf_wire {ground_l}
 Rpkg_vss_buf vss_buf_wire 0 {ground_r}
-Xdut RFIN RFOUT VDD VSS 0 LOWG VSS_BUF dewal
+Xdut RFIN RFOUT VDD VSS 0 LOWG VSS_BUF BAND dewal
 
 * PORTS AT THE BOARD'S GROUND
 * A port source holds a noiseless 50 ohm in every analysis, so .noise takes the source
@@ -68,6 +71,38 @@ destroy all
 sp lin 381 3.1e9 5e9
 let Rbase = 50
 wrs2p fine_lo.s2p
+destroy all
+
+* 2.4 GHZ BAND, HIGH RANGE
+alterparam band_on=1
+alterparam lowg_on=0
+reset
+op
+let source_dtemp = 16.85 - @rsource[temp]
+alter rsource dtemp = $&source_dtemp
+noise v(RFOUT) v1 lin 18 2.4e9 2.485e9
+setplot previous
+wrdata band_noise_hi.txt inoise_spectrum
+destroy all
+sp lin 399 0.1e9 20e9
+let Rbase = 50
+wrs2p band_wide_hi.s2p
+destroy all
+sp lin 18 2.4e9 2.485e9
+let Rbase = 50
+wrs2p band_fine_hi.s2p
+destroy all
+
+* 2.4 GHZ BAND, LOW RANGE
+alterparam lowg_on=1
+reset
+sp lin 399 0.1e9 20e9
+let Rbase = 50
+wrs2p band_wide_lo.s2p
+destroy all
+sp lin 18 2.4e9 2.485e9
+let Rbase = 50
+wrs2p band_fine_lo.s2p
 destroy all
 .endc
 .end
