@@ -20,21 +20,23 @@ RF_PLAN = {
     "Msw2": (1, 8),
     "Mres": (1, 4),
     "Mp": (1, 1),
+    "Ml": (1, 8),
 }
 
 # FLOORPLAN
 # The input stage sits at the origin with the range switch below, the bias generator above and the
-# buffer to the right. The band block shares the range switch's frame and fills its free corners. The
-# decoupling block hangs below the range switch and the buffer, in two sections either side of the ld
-# wire. The gaps between blocks carry the top cell's straight wires.
+# buffer to the right. The band block shares the range switch's frame, fills its free corners and puts
+# the input coil boost in a column left of C_in. The decoupling block hangs below the range switch and
+# the buffer, in two sections either side of the ld wire. The gaps between blocks carry the top cell's
+# straight wires, and the supply trunks run down the left edge.
 GAP_BELOW = 6.0                 # input to range switch: d2 and g1
 GAP_RIGHT = 6.0                 # input to buffer: d2, and ld on its way down
 GAP_ABOVE = 10.0                # input and buffer to bias generator: vb1, vcas, vbn, vsf
 RANGE_X = -15.0                 # range switch's g1 pin under the input's g1 landing
 LOAD_X = 66.0                   # R_L in the free corner under C_f
-LEFT = -30.0
-VSS_TRUNK = (-29.0, -25.0)      # Metal3 down the left side
-VDD_TRUNK = (-24.0, -21.0)      # Metal5 down the left side
+MARGIN = 10.0                   # core's left edge to the leftmost block
+VSS_TRUNK = (1.0, 5.0)          # Metal3 down the left side, from the left edge
+VDD_TRUNK = (6.0, 9.0)          # Metal5 down the left side, from the left edge
 LD_WIRE = (2.7, 4.34)           # TopMetal1 down the gap right of the input, from its edge
 TRUNK = 5.0                     # vdd trunk right of the buffer, on to the decoupling
 SLOT = (2.0, 6.0)               # damping and straight decoupling sheets to the ld wire
@@ -88,7 +90,6 @@ def draw(library):
     stage = input_stage.draw(library, RF_PLAN)
     blocks = {"input": stage["dewal_input"], "load": stage["dewal_load"], "range": range_switch.draw(library, RF_PLAN),
               "buffer": buffer.draw(library, RF_PLAN), "bias": bias.draw(library, RF_PLAN)}
-    blocks["band"] = band.draw(library, RF_PLAN, blocks["range"].pins)
 
     def size(name):
         (x0, y0), (x1, y1) = blocks[name].cell.bounding_box()
@@ -96,10 +97,20 @@ def draw(library):
 
     # PLACEMENT
     inp, box_in = place(top, blocks["input"], 0.0, 0.0)
-    if box_in[0] < VDD_TRUNK[1] + 1.0:
-        raise RuntimeError("layout: C_in reaches the vdd trunk")
-    rng, box_rng = place(top, blocks["range"], RANGE_X, -GAP_BELOW - size("range")[1])
-    bnd, _ = place(top, blocks["band"], RANGE_X, -GAP_BELOW - size("range")[1])
+    range_y = -GAP_BELOW - size("range")[1]
+    rng, box_rng = place(top, blocks["range"], RANGE_X, range_y)
+
+    # The band block is drawn in the range switch's frame, on its pins and on the input stage's.
+    anchors = dict(blocks["range"].pins)
+    for name in ("lg_in", "s1", "rfin"):
+        layer, (x0, y0, x1, y1) = inp[name]
+        anchors[f"{name}@input"] = (layer, (x0 - RANGE_X, y0 - range_y, x1 - RANGE_X, y1 - range_y))
+    blocks["band"] = band.draw(library, RF_PLAN, anchors)
+    bnd, box_bnd = place(top, blocks["band"], RANGE_X, range_y)
+    left = min(box_in[0], box_bnd[0]) - MARGIN
+    vss_trunk = (left + VSS_TRUNK[0], left + VSS_TRUNK[1])
+    vdd_trunk = (left + VDD_TRUNK[0], left + VDD_TRUNK[1])
+
     buf, box_buf = place(top, blocks["buffer"], box_in[2] + GAP_RIGHT, box_in[3] - size("buffer")[1])
     vsf_x = buf["vsf"][1][0] - blocks["bias"].pins["vsf"][1][0]
     bia, box_bia = place(top, blocks["bias"], vsf_x, box_in[3] + GAP_ABOVE)
@@ -120,9 +131,9 @@ def draw(library):
     # spare, keeps further away.
     damping_width, straight_width = decap.widths()
     straight_x = ld_wire[1] + SLOT[1]
-    if LEFT + damping_width > ld_wire[0] - SLOT[0] or straight_x + straight_width > trunk[0] - 1.0:
+    if left + damping_width > ld_wire[0] - SLOT[0] or straight_x + straight_width > trunk[0] - 1.0:
         raise RuntimeError("layout: the decoupling sections do not fit beside the ld wire")
-    blocks["decap"] = decap.draw(library, LEFT, straight_x, box_buf[1] - box_rng[1])
+    blocks["decap"] = decap.draw(library, left, straight_x, box_buf[1] - box_rng[1])
     cap, box_cap = place(top, blocks["decap"], 0.0, box_buf[1] - 1.0)
     bottom = box_cap[1]
 
@@ -172,15 +183,15 @@ def draw(library):
     # Left trunk on Metal5 feeds the bias block, the range switch and the damping resistor; the
     # buffer takes its supply from the bias block's top strap through a Metal4 trunk on the right.
     strap = bia["vdd"][1]
-    rect(top, "Metal5", VDD_TRUNK[0], cap["vdd@damping"][1][1], VDD_TRUNK[1], strap[3])
-    spur(top, "Metal4", "Metal5", VDD_TRUNK, strap, trunk[1])
-    spur(top, "Metal4", "Metal5", VDD_TRUNK, rng["vdd"][1])
+    rect(top, "Metal5", vdd_trunk[0], cap["vdd@damping"][1][1], vdd_trunk[1], strap[3])
+    spur(top, "Metal4", "Metal5", vdd_trunk, strap, trunk[1])
+    spur(top, "Metal4", "Metal5", vdd_trunk, rng["vdd"][1])
     pin = buf["vdd"][1]
     level = box_in[3] + 7.0
     rect(top, "Metal4", trunk[0], level - 1.0, trunk[1], strap[3])
     rect(top, "Metal4", pin[0], level - 1.0, trunk[1], level + 1.0)
     rect(top, "Metal4", pin[0], pin[1], pin[2], level + 1.0)
-    label(top, "Metal5", "vdd", sum(VDD_TRUNK) / 2, strap[1] - 5.0)
+    label(top, "Metal5", "vdd", sum(vdd_trunk) / 2, strap[1] - 5.0)
 
     # The trunk goes on down past the buffer, on Metal4 and Metal5, to the straight plates' lead.
     lead = cap["vdd"][1]
@@ -192,18 +203,18 @@ def draw(library):
 
     # VSS
     # Left trunk on Metal3, down to the damping sheet; the buffer's rail reaches the range switch's
-    # rail down the gap.
+    # rail down the gap. The input stage's strap takes vss through the band block, because a spur from
+    # the trunk would pass under XCl2's bottom plate, which is g1.
     rail = rng["vss"][1]
     landing = cap["vss@damping"][1]
-    rect(top, "Metal3", VSS_TRUNK[0], landing[1], VSS_TRUNK[1], bia["vss"][1][3])
-    rect(top, "Metal3", VSS_TRUNK[0], rail[1], rail[2], rail[3])
-    spur(top, "Metal2", "Metal3", VSS_TRUNK, inp["vss"][1], inp["vss"][1][0])
-    spur(top, "Metal4", "Metal3", VSS_TRUNK, bia["vss"][1], bia["vss"][1][0])
+    rect(top, "Metal3", vss_trunk[0], landing[1], vss_trunk[1], bia["vss"][1][3])
+    rect(top, "Metal3", vss_trunk[0], rail[1], rail[2], rail[3])
+    spur(top, "Metal4", "Metal3", vss_trunk, bia["vss"][1], bia["vss"][1][0])
     buffer_rail = buf["vss"][1]
     drop = (buffer_rail[0], buffer_rail[0] + 3.0)
     rect(top, "Metal3", drop[0], rail[1], drop[1], buffer_rail[3])
     rect(top, "Metal3", rail[2], rail[1], drop[1], rail[3])
-    label(top, "Metal3", "vss", sum(VSS_TRUNK) / 2, rail[3] + 5.0)
+    label(top, "Metal3", "vss", sum(vss_trunk) / 2, rail[3] + 5.0)
 
     # VSS_BUF
     # The buffer's rail drops on Metal4 across its vss rail into the straight section's collar.
@@ -236,16 +247,25 @@ def draw(library):
         rect(top, "Metal3", x0, y0, x1, strap[1] + 1.6)
         via(top, "Metal2", "Metal3", x0, strap[1] + 0.4, x1, strap[1] + 1.6, metals=False)
 
+    # The coil boost's bias resistors and XMl's guard ring reach the trunk on Metal3, and the guard ring
+    # carries vss on to the input stage's strap.
+    for name in ("vss@za", "vss@zb", "vss@switch"):
+        x0, y0, x1, y1 = bnd[name][1]
+        middle, half = (y0 + y1) / 2, max(0.2, (y1 - y0) / 2)
+        rect(top, "Metal3", vss_trunk[0], middle - half, x1, middle + half)
+    x0, y0, x1, y1 = bnd["vss@strap"][1]
+    strap = inp["vss"][1]
+    drop = (strap[0] + 0.2, strap[0] + 1.2)
+    rect(top, "Metal3", x0, y0, drop[1], y1)
+    rect(top, "Metal3", drop[0], strap[1], drop[1], y1)
+    via(top, "Metal2", "Metal3", drop[0], strap[1], drop[1], strap[3], metals=False)
+
     # PORTS
-    # RF ports run out to the core's edges on their own metal.
-    for name in ("rfin", "lg_in", "g1", "s1"):
-        layer, (x0, y0, x1, y1) = inp[name]
-        rect(top, layer, LEFT, y0, x1, y1)
-        label(top, layer, name, LEFT + 1.0, (y0 + y1) / 2)
-    for name, pins in (("lowg", rng), ("band", bnd)):
+    # RF ports run out to the core's left edge on their own metal. g1 leaves from XCl2's corner.
+    for name, pins in (("rfin", inp), ("lg_in", inp), ("g1", bnd), ("s1", inp), ("lowg", rng), ("band", bnd)):
         layer, (x0, y0, x1, y1) = pins[name]
-        rect(top, layer, LEFT, y0, x1, y1)
-        label(top, layer, name, LEFT + 1.0, (y0 + y1) / 2)
+        rect(top, layer, left, y0, x1, y1)
+        label(top, layer, name, left + 1.0, (y0 + y1) / 2)
     layer, (x0, y0, x1, y1) = buf["rfout"]
     centre = (y0 + y1) / 2
     rect(top, layer, x0, centre - 1.0, trunk[1], centre + 1.0)

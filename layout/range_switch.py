@@ -138,7 +138,7 @@ def draw(library, plan):
     contact_up(cell, rsw2.heads[0], "Metal3")
     via(cell, "Metal3", "Metal4", source[0], fc_top - 1.0, source[1], fc_top)
     tab = (cs2.metal5[2] - 3.6, fc_top - 1.0, cs2.metal5[2] - 0.6, fc_top)
-    fc = rect(cell, "Metal4", tab[0], tab[1], source[1], tab[3])
+    rect(cell, "Metal4", tab[0], tab[1], source[1], tab[3])
     via(cell, "Metal4", "Metal5", *tab)
     rect(cell, "Metal5", tab[0], tab[1], tab[2], cs2.metal5[1] + 0.1)
 
@@ -215,10 +215,10 @@ def draw(library, plan):
     # The band block is drawn in this block's frame, on these nodes and around these shapes.
     x0, _, x1, y1, ring = msw1.guard
     pins.update({"fa@plate": ("Metal5", cs1.metal5), "fa@resistor": ("GatPoly", rflo.box),
-                 "fb@strap": ("Metal3", fb), "fc@tab": ("Metal4", fc), "fd@plate": ("Metal5", cs3.metal5),
-                 "d2@bridge": ("TopMetal1", bridge), "on@near": ("Metal2", near), "fb@switch": ("Activ", msw1.box),
-                 "vss@guard": ("Metal1", (x0, y1 - ring, x1, y1)), "vdd@rail": ("Metal1", vdd_rail),
-                 "vdd@well": ("NWell", well)})
+                 "fb@strap": ("Metal3", fb), "fd@plate": ("Metal5", cs3.metal5), "d2@bridge": ("TopMetal1", bridge),
+                 "g1@plate": ("TopMetal1", cs2.topmetal1), "on@near": ("Metal2", near),
+                 "fb@switch": ("Activ", msw1.box), "vss@guard": ("Metal1", (x0, y1 - ring, x1, y1)),
+                 "vdd@rail": ("Metal1", vdd_rail), "vdd@well": ("NWell", well)})
     return Block(cell, pins)
 
 

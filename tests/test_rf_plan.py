@@ -10,7 +10,7 @@ import devices  # noqa: E402
 
 # Schematic instances of each planned device: every rfmode line whose name starts so.
 FILES = {"M1": "dewal_input", "M2": "dewal_input", "M3": "dewal_buffer", "Msw1": "dewal_range", "Msw2": "dewal_range",
-         "Mres": "dewal_band", "Mp": "dewal_band"}
+         "Mres": "dewal_band", "Mp": "dewal_band", "Ml": "dewal_band"}
 
 
 def schematic_plan():
