@@ -24,14 +24,16 @@ RF_PLAN = {
 }
 
 # FLOORPLAN
-# The input stage sits at the origin with the range switch below, the bias generator above and the
-# buffer to the right. The band block shares the range switch's frame, fills its free corners and puts
-# the input coil boost in a column left of C_in. The decoupling block hangs below the range switch and
-# the buffer, in two sections either side of the ld wire. The gaps between blocks carry the top cell's
-# straight wires, and the supply trunks run down the left edge.
+# The input stage sits at the origin with the range switch below and the buffer to the right, its d2
+# pin facing the input stage's. The bias generator stands over C_f and the buffer, beside C_in, which
+# is the input stage's tallest part. The band block shares the range switch's frame, fills its free
+# corners and puts the input coil boost in a column left of C_in. The decoupling block hangs below the
+# range switch and the buffer, in two sections either side of the ld wire. The gaps between blocks
+# carry the top cell's straight wires, and the supply trunks run down the left edge.
 GAP_BELOW = 6.0                 # input to range switch: d2 and g1
 GAP_RIGHT = 6.0                 # input to buffer: d2, and ld on its way down
 GAP_ABOVE = 10.0                # input and buffer to bias generator: vb1, vcas, vbn, vsf
+BIAS_CLEAR = 4.0                # vb1 and vcas risers to the bias generator, with its vss drop between
 RANGE_X = -15.0                 # range switch's g1 pin under the input's g1 landing
 LOAD_X = 66.0                   # R_L in the free corner under C_f
 MARGIN = 10.0                   # core's left edge to the leftmost block
@@ -111,9 +113,15 @@ def draw(library):
     vss_trunk = (left + VSS_TRUNK[0], left + VSS_TRUNK[1])
     vdd_trunk = (left + VDD_TRUNK[0], left + VDD_TRUNK[1])
 
-    buf, box_buf = place(top, blocks["buffer"], box_in[2] + GAP_RIGHT, box_in[3] - size("buffer")[1])
-    vsf_x = buf["vsf"][1][0] - blocks["bias"].pins["vsf"][1][0]
-    bia, box_bia = place(top, blocks["bias"], vsf_x, box_in[3] + GAP_ABOVE)
+    d2_in, d2_buf = inp["d2"][1], blocks["buffer"].pins["d2"][1]
+    buffer_y = (d2_in[1] + d2_in[3] - d2_buf[1] - d2_buf[3]) / 2
+    buf, box_buf = place(top, blocks["buffer"], box_in[2] + GAP_RIGHT, buffer_y)
+    bias_lines = max(box_buf[3], inp["vb1"][1][3], inp["vcas"][1][3])      # floor of the bias lines' gap
+    bias_x = max(inp["vb1"][1][2], inp["vcas"][1][2]) + BIAS_CLEAR
+    if bias_x < plate(blocks["input"], "rfin")[2] + 3.0:        # C_in's Metal5 is 1 um wider than its plate
+        raise RuntimeError("layout: the bias block reaches C_in")
+    bia, box_bia = place(top, blocks["bias"], bias_x, bias_lines + GAP_ABOVE)
+
     # R_L mirrored under C_f, its d2 bar strapped up onto the plate on TopMetal1. The bar's own
     # stack keeps clear of C_f's Metal5 bottom plate, which is 0.6 um wider than the MIM.
     cf_plate = plate(blocks["input"], "d2")
@@ -163,21 +171,21 @@ def draw(library):
     label(top, "TopMetal1", "ld", sum(ld_wire) / 2, bottom + 1.0)
 
     # BIAS LINES
-    # Each leaves the bias block down on Metal3 and runs along the gap on Metal2.
-    lines = {"vb1": box_in[3] + 2.6, "vcas": box_in[3] + 5.4, "vbn": box_in[3] + 4.0}
-    for name, y in lines.items():
+    # Each leaves the bias block down on Metal3 and runs along the gap on Metal2. vcas runs below vb1,
+    # because its riser from the input stage lies right of vb1's.
+    lines = {"vcas": 2.6, "vbn": 4.0, "vb1": 5.4, "vsf": 6.8}
+    for name, offset in lines.items():
+        y = bias_lines + offset
         source = bia[name][1]
         target = (inp if name in ("vb1", "vcas") else buf)[name][1]
         rect(top, "Metal3", source[0], y - 0.4, source[2], source[3])
         via(top, "Metal2", "Metal3", source[0], y - 0.4, source[2], y + 0.4)
         rect(top, "Metal2", min(source[0], target[0]), y - 0.4, max(source[2], target[2]), y + 0.4)
-        if name == "vbn":
+        if name in ("vbn", "vsf"):
             via(top, "Metal2", "Metal3", target[0], y - 0.4, target[2], y + 0.4)
             rect(top, "Metal3", target[0], target[1], target[2], y + 0.4)
         else:
             rect(top, "Metal2", target[0], target[1], target[2], y + 0.4)
-    source, target = bia["vsf"][1], buf["vsf"][1]
-    rect(top, "Metal3", target[0], target[1], target[2], source[3])
 
     # VDD
     # Left trunk on Metal5 feeds the bias block, the range switch and the damping resistor; the
@@ -187,7 +195,7 @@ def draw(library):
     spur(top, "Metal4", "Metal5", vdd_trunk, strap, trunk[1])
     spur(top, "Metal4", "Metal5", vdd_trunk, rng["vdd"][1])
     pin = buf["vdd"][1]
-    level = box_in[3] + 7.0
+    level = bias_lines + 7.0
     rect(top, "Metal4", trunk[0], level - 1.0, trunk[1], strap[3])
     rect(top, "Metal4", pin[0], level - 1.0, trunk[1], level + 1.0)
     rect(top, "Metal4", pin[0], pin[1], pin[2], level + 1.0)
@@ -207,14 +215,22 @@ def draw(library):
     # the trunk would pass under XCl2's bottom plate, which is g1.
     rail = rng["vss"][1]
     landing = cap["vss@damping"][1]
-    rect(top, "Metal3", vss_trunk[0], landing[1], vss_trunk[1], bia["vss"][1][3])
+    over = (box_in[3] + 4.0, box_in[3] + 7.0)
+    rect(top, "Metal3", vss_trunk[0], landing[1], vss_trunk[1], over[1])
     rect(top, "Metal3", vss_trunk[0], rail[1], rail[2], rail[3])
-    spur(top, "Metal4", "Metal3", vss_trunk, bia["vss"][1], bia["vss"][1][0])
     buffer_rail = buf["vss"][1]
     drop = (buffer_rail[0], buffer_rail[0] + 3.0)
     rect(top, "Metal3", drop[0], rail[1], drop[1], buffer_rail[3])
     rect(top, "Metal3", rail[2], rail[1], drop[1], rail[3])
     label(top, "Metal3", "vss", sum(vss_trunk) / 2, rail[3] + 5.0)
+
+    # The bias block's strap takes a spur 4 um over C_in's top edge and a drop just left of the block,
+    # so that no vss runs under or beside C_in's bottom plate, which is lg_in.
+    strap = bia["vss"][1]
+    beside = (strap[0] - BIAS_CLEAR + 1.5, strap[0] - 1.0)
+    spur(top, "Metal4", "Metal3", vss_trunk, (0, over[0], beside[1], over[1]))
+    rect(top, "Metal4", beside[0], strap[1], beside[1], over[1])
+    rect(top, "Metal4", beside[0], strap[1], strap[0] + 1.0, strap[3])
 
     # VSS_BUF
     # The buffer's rail drops on Metal4 across its vss rail into the straight section's collar.
@@ -232,11 +248,17 @@ def draw(library):
         raise RuntimeError("layout: the range switch's vss_buf pin is beside the straight sheet's end")
     rect(top, "Metal5", pin[0], pin[1], sheet[0] + 1.0, pin[3])
 
-    # The band's resonator switch returns the same way, along the block's top under the ld wire.
+    # The band's resonator switch returns the same way. Its pin lies above the sheet's top, so the strap
+    # runs along the block's top, comes down midway between C_s3's plate (fd) and the ld wire, and
+    # turns under the ld wire into the sheet.
     pin = bnd["vss_buf"][1]
-    if pin[1] < sheet[1] or pin[3] > sheet[3]:
-        raise RuntimeError("layout: the band block's vss_buf pin is beside the straight sheet's end")
-    rect(top, "Metal5", pin[0], pin[1], sheet[0] + 1.0, pin[3])
+    middle = (rng["fd@plate"][1][2] + ld_wire[0]) / 2
+    turn = (sheet[3] - 1.0 - (pin[3] - pin[1]), sheet[3] - 1.0)
+    if pin[1] < turn[1]:
+        raise RuntimeError("layout: the band block's vss_buf pin is not above the straight sheet")
+    rect(top, "Metal5", pin[0], pin[1], middle + 1.0, pin[3])
+    rect(top, "Metal5", middle - 1.0, turn[0], middle + 1.0, pin[3])
+    rect(top, "Metal5", middle - 1.0, turn[0], sheet[0] + 1.0, turn[1])
 
     # The band block's ties rise on Metal3 across the gap into the input stage's vss strap.
     strap = inp["vss"][1]

@@ -150,7 +150,7 @@ def _input(library, plan, netlist):
     c_in, c_f = _passive(library, netlist["XCin"]), _passive(library, netlist["XCf"])
     r_g, r_f = _passive(library, netlist["XRg"]), _passive(library, netlist["XRf"])
     cell_width, cell_height = _size(m1)
-    in_width, in_height = _size(c_in)
+    in_width = _size(c_in)[0]
     pins = {}
 
     # FLOORPLAN
@@ -214,13 +214,13 @@ def _input(library, plan, netlist):
     # PASSIVES
     in_origin = _place(top, c_in, in_x, mim_y)
     f_origin = _place(top, c_f, m2_x, mim_y)
-    height = mim_y + in_height
+    reach = mim_y + _size(c_f)[1]       # vb1 and vcas leave at C_f's top, where the bias block stands beside C_in
 
-    # vcas: from M2's gate bus to the top edge
+    # vcas: from M2's gate bus up to C_f's top
     gate = m2_rows["gate"]
     rect(top, "Metal2", vcas[0], gate[1], gate[0], gate[3])
-    rect(top, "Metal2", vcas[0], gate[1], vcas[1], height)
-    pins["vcas"] = ("Metal2", (vcas[0], height - 1.0, vcas[1], height))
+    rect(top, "Metal2", vcas[0], gate[1], vcas[1], reach)
+    pins["vcas"] = ("Metal2", (vcas[0], reach - 1.0, vcas[1], reach))
 
     # fb: C_f's bottom plate to the lower end of R_f
     rf_origin = (res_x, mim_y + 1.0)
@@ -240,11 +240,11 @@ def _input(library, plan, netlist):
     rect(top, "Metal2", joint[0], joint[1], link[1], joint[3])
     rect(top, "Metal2", link[0], level - 0.75, link[1], joint[3])
 
-    # vb1: R_G's upper end to the top edge
+    # vb1: R_G's upper end up to C_f's top
     vb1 = (vb1[0], vb1[1], vb1[2], vb1[3] + 0.5)
     via(top, "Metal1", "Metal2", *vb1)
-    rect(top, "Metal2", vb1[0] - 0.2, vb1[1], vb1[2] + 0.2, height)
-    pins["vb1"] = ("Metal2", (vb1[0] - 0.2, height - 1.0, vb1[2] + 0.2, height))
+    rect(top, "Metal2", vb1[0] - 0.2, vb1[1], vb1[2] + 0.2, reach)
+    pins["vb1"] = ("Metal2", (vb1[0] - 0.2, reach - 1.0, vb1[2] + 0.2, reach))
 
     # VB1 REPLICA
     # M1r and M2r sit right of M1's upper row. vb1 comes down to them on Metal2 between C_in and the
