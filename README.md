@@ -119,34 +119,48 @@ ithin its 30 minutes on 8 cores.
 
 ![Dewal core layout](doc/layout.png)
 
-The core measures 274 by 420 um (0.115 mm2). The input stage sits in the middle with its ten M1 cells in
-two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above. C_in ends at
-the resistor spine and reaches left over the core's margin, 1 um clear of the vdd trunk, so that its
-size moves neither M2 nor d2's wiring. The range switch is below it, the bias generator above and the buffer to the right. The back termination R_bt
-stands upright between C_bo and the rfout port, with each head strapped to Metal5 along its length.
-The supply decoupling fills the bottom: its damping section (three plates and the 3.9 ohm resistor,
-drawn as two 75 um strips, on the vss trunk) under the range switch, and its four straight plates on
-VSS_BUF under the buffer, either side of the ld wire. The buffer's vss_buf rail carries M4's sources
-and C_bn and no substrate tie. Msw2's sources return on a Metal4 and Metal5 strap along the range
-switch's bottom edge, over its vss rail, and a 4.8 um Metal5 strap carries vss_buf on from the
-switch's right edge, under the ld wire and over the vss drop, into the straight plates' sheet. Msw2's
-guard ring stays on vss, like every substrate tie. The coils and pads are outside the core. The bias
-block's PMOS mirror units and the beta multiplier's pair are interdigitated with dummies at both ends.
-The vb1 replica (M1r with its cascode M2r) is drawn in the input stage, right of M1's upper row, with
-its gate running the same way as M1's fingers, so that it sees M1's gradients and temperature.
+The core measures 303.5 by 401.9 um (0.122 mm2). The input stage sits in the middle with its ten M1
+cells in two mirrored rows around their gate bus and M2's three cells beside them, C_in and C_f above.
+C_in ends at the resistor spine and reaches left over the core's margin, so that its size moves neither
+M2 nor d2's wiring. The range switch is below the input stage and the buffer to the right, placed so
+that its d2 pin faces the input stage's and d2 crosses the gap straight. The bias generator stands over
+C_f and the buffer, beside C_in, and its vss spur runs 4 um above C_in's top edge, so that no vss line
+passes under or along lg_in's plate. The supply trunks run down the core's left edge. The back
+termination R_bt stands upright between C_bo and the rfout port, with each head strapped to Metal5
+along its length. The supply decoupling fills the bottom: its damping section (three plates and the
+3.9 ohm resistor, drawn as two 75 um strips, on the vss trunk) under the range switch, and its four
+straight plates on VSS_BUF under the buffer, either side of the ld wire. The buffer's vss_buf rail
+carries M4's sources and C_bn and no substrate tie. Msw2's sources return on a Metal4 and Metal5 strap
+along the range switch's bottom edge, over its vss rail, and a 4.8 um Metal5 strap carries vss_buf on
+from the switch's right edge, under the ld wire and over the vss drop, into the straight plates' sheet.
+Msw2's guard ring stays on vss, like every substrate tie. The coils and pads are outside the core. The
+bias block's PMOS mirror units and the beta multiplier's pair are interdigitated with dummies at both
+ends. The vb1 replica (M1r with its cascode M2r) is drawn in the input stage, right of M1's upper row,
+with its gate running the same way as M1's fingers, so that it sees M1's gradients and temperature.
 
-The band block is drawn in the range switch's frame and fills its spare corners. XRp, XMp, XMh and XRh
-sit under C_s1 beside R_f_lo and over the fc tab, so that fa, fb and fc reach them within a few um.
-C_res sits on C_s3 with its top plate on d2's bridge, and XMres beside it is drawn without the kit's
-Metal2 over its stripes, so that xr stays light. XMres returns on a Metal5 strap along the switch's top,
-under the ld wire, into the straight plates' sheet, and R_res runs along the switch's top line. The
-BAND buffer stands beside the LOWG buffer, in its well and on its rails, and the band pin leaves at the
-core's left edge between lowg and the vdd spur.
+The band block is drawn in the range switch's frame. XRp and XMp sit under C_s1 beside R_f_lo, so that
+fa and fb reach them within a few um. C_res sits on C_s3 with its top plate on d2's bridge, and XMres
+beside it is drawn without the kit's Metal2 over its stripes, so that xr stays light. XMres returns on
+a Metal5 strap along the switch's top, which comes down between C_s3 and the ld wire and turns under the
+ld wire into the straight plates' sheet. R_res runs along the switch's top line. The BAND buffer stands
+beside the LOWG buffer, in its well and on its rails, and the band pin leaves at the core's left edge
+between lowg and the vdd spur.
 
-`signoff run signoff/dewal_core.toml` on commit 84d952a gives zero DRC errors in the kit's deck and an LVS
-match, and the extracted wiring adds 1912 fF over the whole core with the band block (1834 fF in run E and
-1769 fF in run C, before the back termination and the range switch's vss_buf return were drawn). Our own measurement of two rules on the built GDS
-(`make rules`, layout/rules.py) reads:
+The input coil boost stands in a column between C_in and the trunks, XCl1 over XCl2, with their Metal5
+plates 0.6 um off C_in's. XCl1's top plate reaches C_in's lg_in pad on TopMetal1 across 2 um, and the
+lg_in port runs over it to the edge. XCl2's bottom plate reaches C_s2's top plate (g1) on TopMetal1
+across 8 um, and the g1 port leaves from XCl2's lower corner. XMl lies in the 7.9 um gap between the
+plates, under the s1 port, with its za strap rising into XCl1's bottom plate and its zb strap dropping
+onto XCl2's top plate. Like the range switches it has a Metal3 strap over each half of its fingers, but
+Metal2 lies on each stripe under its own strap only, so that za and zb, which sit across Lg in the main
+band, couple less. R_za and R_zb stand in one column left of the plates, and bon reaches XMl's gate from a
+riser left of the range switch. XMl's guard ring also carries vss from the trunk to the input stage's
+strap, whose own spur would pass under XCl2's bottom plate.
+
+`signoff run signoff/dewal_core.toml` on commit 085a200 gives zero DRC errors in the kit's deck and an LVS
+match, and the extracted wiring adds 1993 fF over the whole core with the second cut of the band block
+(1912 fF with the first cut, 1834 fF in run E and 1769 fF in run C). Our own measurement of two rules on
+the built GDS (`make rules`, layout/rules.py) reads:
 
 | rule | limit | measured |
 |---|---|---|
