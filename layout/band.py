@@ -100,10 +100,11 @@ def draw(library, plan, anchors):
                      rotation=90)
     xr_head, far_head = xrres.heads
 
-    # xr: the drain line up to R_res's head and across to C_res's bottom plate
+    # xr: the drain line up to R_res's head and across to C_res's bottom plate, reaching 1 um into the
+    # plate whatever C_res's size, since XMres hangs from the top line and C_res sits on C_s3
     contact_up(cell, xr_head, "Metal3")
     rect(cell, "Metal3", xr[0], xr[1], xr[2], xr_head[3])
-    rect(cell, "Metal5", cres.metal5[2] - 0.5, xr[1], xr[2], xr[3])
+    rect(cell, "Metal5", cres.metal5[2] - 0.5, min(xr[1], cres.metal5[3] - 1.0), xr[2], xr[3])
 
     # vss_buf: a Metal5 strap from the source line, which the core carries to the straight decoupling
     right = xmres.box[2] + 3.0
