@@ -157,7 +157,7 @@ band, couple less. R_za and R_zb stand in one column left of the plates, and bon
 riser left of the range switch. XMl's guard ring also carries vss from the trunk to the input stage's
 strap, whose own spur would pass under XCl2's bottom plate.
 
-`signoff run signoff/dewal_core.toml` on commit 085a200 gives zero DRC errors in the kit's deck and an LVS
+`signoff run signoff/dewal_core.toml` on commit 814c746 gives zero DRC errors in the kit's deck and an LVS
 match, and the extracted wiring adds 1993 fF over the whole core with the second cut of the band block
 (1912 fF with the first cut, 1834 fF in run E and 1769 fF in run C). Our own measurement of two rules on
 the built GDS (`make rules`, layout/rules.py) reads:
