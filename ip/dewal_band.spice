@@ -6,7 +6,7 @@
 * BAND BUFFER
 XMin_p band_b band vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMin_n band_b band vss vss sg13_lv_nmos w=1u l=0.13u
-XMdrv_p bon band_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; 98 um of switch gate settles within a few ns, far inside the 0.5 us before the band's window
+XMdrv_p bon band_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; 91 um of switch gate settles within a few ns, far inside the 0.5 us before the band's window
 XMdrv_n bon band_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * OUTPUT RESONATOR

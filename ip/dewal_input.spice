@@ -2,7 +2,7 @@
 .subckt dewal_input rfin lg_in g1 s1 d2 vb1 vcas vss
 
 * INPUT COUPLING AND GATE BIAS
-XCin rfin lg_in cap_cmim w=57.5u l=57.5u        ; 4.94 pF, 13 ohm at 2.44 GHz: matches the 2.4 GHz band (S11 -5.7 to -9.0 dB at ss_hot with the band's elements) and the main band at ss_hot
+XCin rfin lg_in cap_cmim w=57.5u l=57.5u        ; 4.94 pF, 13 ohm at 2.44 GHz; at 1.94 pF the packaged band's S11 is -6.5 dB at ss_hot
 XRg vb1 g1 vss rppd w=0.5u l=9.5u               ; 5 kohm, keeps the gate time constant near 50 ns with Cf's Miller term
 
 * M1
