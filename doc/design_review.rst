@@ -193,8 +193,9 @@ Review before the package
 
 Before the package work the extracted core was run with supply and ground leads, and the plan for
 the package was read against the specification, the netlists and the benches. Findings 16 and 21
-concern the 2.4 GHz band and are not built yet; the band stands in ``signoff/pending``. The
-findings keep that review's numbers, so 14 and 15 here are not the linearity cases above.
+concern the 2.4 GHz band, which was built after the back-terminated output, and their covering runs
+are run F (``make signoff`` on commit 4fe032c). The findings keep that review's numbers, so 14 and 15
+here are not the linearity cases above.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +222,15 @@ findings keep that review's numbers, so 14 and 15 here are not the linearity cas
        substrate in the band, and the damping section on VSS holds every package row but
        pkg_mu_high (``doc/package.md``).
      - package bench; ``make ground-split``; pkg_mu_high in ``signoff/pending``
+   * - 16
+     - In the 2.4 GHz band the core had gain but no match: S11 of -5.6 to -6.9 dB and a step of
+       7.2 to 7.7 dB. An output resonator alone left S11 at -6.7 dB at ss_hot.
+     - Fails band S11 and step
+     - dewal_band, drawn: a 0.1 pF resonator switched onto d2, 250 ohm switched across Rf_lo for the
+       step and the low range's match, and 0.5 pF switched across Lg for the high range's match.
+       C_in is 4.94 pF in both bands. The trials are in ``doc/band.md``.
+     - band and pkg_band rows at every corner, band_function at tt (run F): band S11 -10.72 dB with
+       the ideal supply and -9.03 dB in the package at ss_hot, the step 9.44 to 10.06 dB
    * - 17
      - Decoupling to each of two grounds joins them through two capacitors and resonates near
        2.4 GHz with a high Q; bodies and pads cannot leave the tie ground.
@@ -247,6 +257,15 @@ findings keep that review's numbers, so 14 and 15 here are not the linearity cas
      - The fault draws the damping plates on VSS_BUF, chosen by a pre-run that failed
        pkg_s11_high at every corner (+2.1 to +4.0 dB).
      - fault damping_on_vss_buf in ``signoff/dewal.toml``
+   * - 21
+     - The band switch's off capacitance at d2 was priced too low; 50 fF there costs 1.44 dB of S21
+       and 0.82 dB of step at ss_hot.
+     - s21_high and low_range_drop margins at ss_hot
+     - The resonator is 0.1 pF, so its switch adds 10 fF at d2. Every other switch of the band sits
+       behind a capacitor or a resistor. Ls at 0.2 nH and R_L at 24 ohm recover the main band's S21
+       that the switches' off capacitance takes.
+     - s21_high 10.47 dB, low_range_drop 9.78 dB and pkg_s21_high 9.57 dB at ss_hot with BAND low
+       (run F)
 
 Review before the back-terminated output
 ----------------------------------------
@@ -394,6 +413,17 @@ The back-terminated output's run E (``make signoff`` on commit 7b02cd8) took 97.
 the model and 14.7 s for the package bench (21.1 s at worst), which the architecture now budgets at
 30 s a corner. The spec check took 295 s of wall time and the faults, now four, 276 s. Function and
 noise stay over their budgets and stand in ``signoff/pending``; startup is back within its 30 s.
+
+The 2.4 GHz band's run F (``make signoff`` on commit 4fe032c) adds a band pass to the sp, noise and
+package benches (a wide sweep for Mu and 18 points over the band in each range, and a band .noise),
+two more edges to the startup bench, whose run grows from 7 to 9 us, and the band_function bench,
+which runs at tt only because its one row is held there. Read by ``design/bench_times.py`` from that
+run, at tt (worst in parentheses): function 112.6 s (121.2 s), band_function 50.1 s, model 90.7 s
+(94.6 s), noise 16.4 s, package 29.5 s (36.9 s), sp 26.7 s and startup 33.4 s (46.2 s). Against the
+architecture's budgets, function, noise, sp, startup, the model and the package bench at its worst
+corner are now over, and stand in ``signoff/pending``. The spec check took 357 s of wall time and
+the faults 382 s; ``make signoff`` took 12 min 52 s of wall time and 61.7 CPU minutes, as ``time``
+reported it.
 
 Run times vary from run to run. In an earlier ``.ci/run`` in a fresh clone, before the model bench, the same benches took 101 s
 for function at tt (127 s at worst), 11.5 s for noise, 10.4 s for sp and 24.6 s for startup (35.7 s at

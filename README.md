@@ -2,14 +2,17 @@
 
 Dewal is a low-noise amplifier hard macro for the 3.1 to 5 GHz band of an ultra-wideband receiver,
 built in IHP SG13G2 from sg13_lv MOS devices, rsil and rppd resistors and cap_cmim capacitors. It
-runs from 1.08 to 1.32 V over -40 to 105 C and has two gain ranges selected by the LOWG pin.
+runs from 1.08 to 1.32 V over -40 to 105 C and has two gain ranges selected by the LOWG pin. The BAND
+pin selects a second band, 2.4 to 2.4835 GHz, in both ranges.
 
 The core is an inductively degenerated cascode with a large feedback resistor Rf behind a
 coupling capacitor Cf from the cascode drain to the input gate. The Miller equivalent of Rf lowers
 the Q of the series-resonant input enough to cover the band, while omega_T*Ls still sets the real
 part of the match. LOWG brings in a smaller feedback resistor Rf_lo and an AC-coupled shunt R_sh at
 the drain, so the gain drops by about 10 dB and the match holds. A source follower drives the
-50 ohm output through a 20 ohm back termination. Lg, Ls and Lload are off-core coils with a Q of 10,
+50 ohm output through a 20 ohm back termination. BAND switches in an output resonator at the drain, a
+smaller low-range feedback resistor and a capacitor across Lg, which together match the input and
+set the step at 2.44 GHz ([doc/band.md](doc/band.md)). Lg, Ls and Lload are off-core coils with a Q of 10,
 and both pads are 150 fF.
 
 ## Block diagram
@@ -24,9 +27,12 @@ and both pads are 150 fF.
    R_G  └──────── gate of M2      M1         ├── Cf ── Rf ──┐        M4 sink (vbn) ── VSS_BUF
    │                               │         │              │
  RFIN ─ pad ─ C_in ─ Lg (2.46 nH) ─┴── g1 ───┼──────────────┘
-                          M1 source s1 ── Ls (0.25 nH) ── VSS_RF
- LOWG ── inverter pair ── switch gates       ├── C_s1 ── Rf_lo ── Msw1 ── C_s2 ── g1   (dewal_range)
+                          M1 source s1 ── Ls (0.2 nH) ── VSS_RF
+ LOWG ── inverter pair ── switch gates       ├── C_s1 ─fa─ Rf_lo ─fb─ Msw1 ── C_s2 ── g1   (dewal_range)
                                              └── C_s3 ── R_sh ── Msw2 ── VSS_BUF
+ BAND ── inverter pair ── switch gates       ├── C_res ── XMres ── VSS_BUF              (dewal_band)
+                                  fa ── R_p ── XMp ── fb   (across Rf_lo)
+                         lg_in ── C_l1 ── XMl ── C_l2 ── g1   (across Lg)
  VDD ── 30 pF ── VSS_BUF      VDD ── 3.9 ohm ── 22.6 pF ── VSS              (dewal_decap)
 ```
 
@@ -37,84 +43,97 @@ and both pads are 150 fF.
 | RFIN | 50 ohm RF input pad |
 | RFOUT | 50 ohm RF output pad from the follower, back-terminated on the core |
 | VDD | supply, 1.08 to 1.32 V |
-| VSS | ground of the substrate ties, NMOS bodies, bias, input-stage references, the range switch's logic and bias, and the pads |
-| VSS_BUF | return of the follower's sink M4, of the low range's shunt switch Msw2 and of the straight 30 pF decoupling, without substrate ties |
+| VSS | ground of the substrate ties, NMOS bodies, bias, input-stage references, the range and band switches' logic and bias, and the pads |
+| VSS_BUF | return of the follower's sink M4, of the low range's shunt switch Msw2, of the band's resonator switch and of the straight 30 pF decoupling, without substrate ties |
 | VSS_RF | return of M1's source through Ls |
 | LOWG | CMOS input, high selects the low range |
+| BAND | CMOS input, high selects the 2.4 to 2.4835 GHz band, low the 3.1 to 5 GHz band |
 
 ## Results
 
 The core is drawn (layout/dewal_core.py), and every transistor row below is judged on its extracted
 netlist (Magic, capacitance only) inside the macro's coils and pads. The three model rows are judged on
 the Verilog-A model, whose terms the model bench fits at the same corner from block simulations of
-that extracted core. Every figure comes from one run, `make signoff` on commit 7b02cd8 (run E below),
+that extracted core. Every figure comes from one run, `make signoff` on commit 4fe032c (run F below),
 at the four locked corners, and the mismatch rows from its ten fixed-seed samples at tt. Each figure is
 the worst over the four corners unless a corner is named. The benches of the locked rows feed VDD from
-an ideal source and tie every ground pin to their ground; the package rows are the package bench's.
+an ideal source, tie every ground pin to their ground and hold BAND low; the package rows are the
+package bench's.
 
 | row | limit | result | worst corner | source |
 |---|---|---|---|---|
-| high-range S21, 3.1 to 5 GHz | at least 9 dB | 11.00 dB (13.17 dB at tt) | ss_hot | extracted, run E |
-| S11, high range | at most -8 dB | -10.82 dB | ss_hot | extracted, run E |
-| S11, low range | at most -8 dB | -10.79 dB | ss_hot | extracted, run E |
-| high-range noise figure | at most 4.5 dB | 3.31 dB (2.52 dB at tt) | ss_hot | extracted, run E |
-| low-range step at 4 GHz | 8 to 12 dB | 9.83 to 10.70 dB | ss_hot, ff_cold | extracted, run E |
-| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.056 | ff_cold | extracted, run E |
-| start-up to 3% of final drain current | at most 1 us | 0.56 us | ss_cold | extracted, run E |
-| start-up under mismatch (10 samples, tt) | at most 1 us | 0.40 us | tt | extracted, run E |
-| final input-stage current of the start-up run | at least 1 mA | 5.14 mA | ss_cold | extracted, run E |
-| supply current | under 20 mA at tt | 17.37 mA | tt | extracted, run E |
-| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 14.31 dB (16.02 dB at tt) | ss_hot | extracted, run E |
-| the same under mismatch (10 samples, tt) | at least 9 dB | 15.57 dB | tt | extracted, run E |
-| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 11.00 dB | ss_hot | extracted, run E |
-| low-range IIP3, two tones at 3.995 and 4.005 GHz | at least -5 dBm | -2.61 dBm (-0.46 dBm at tt) | ss_cold | model, run E |
-| model against transistors, high-range S21 at 4 GHz | within 1 dB | 0.022 dB | ss_hot | model and extracted, run E |
-| model against transistors, low-range S21 at 4 GHz | within 1 dB | 0.010 dB | ff_cold | model and extracted, run E |
+| high-range S21, 3.1 to 5 GHz | at least 9 dB | 10.47 dB (12.74 dB at tt) | ss_hot | extracted, run F |
+| S11, high range | at most -8 dB | -12.94 dB | ff_cold | extracted, run F |
+| S11, low range | at most -8 dB | -11.73 dB | ss_cold | extracted, run F |
+| high-range noise figure | at most 4.5 dB | 3.73 dB (2.88 dB at tt) | ss_hot | extracted, run F |
+| low-range step at 4 GHz | 8 to 12 dB | 9.78 to 10.56 dB | ss_hot, ff_cold | extracted, run F |
+| Mu, 0.1 to 20 GHz, both ranges | above 1 | 1.056 | ff_cold | extracted, run F |
+| start-up to 3% of final drain current | at most 1 us | 0.81 us | ss_cold | extracted, run F |
+| start-up under mismatch (10 samples, tt) | at most 1 us | 0.58 us | tt | extracted, run F |
+| final input-stage current of the start-up run | at least 1 mA | 5.17 mA | ss_cold | extracted, run F |
+| supply current | under 20 mA at tt | 17.42 mA | tt | extracted, run F |
+| whole circuit, 4 GHz tone at -30 dBm, high range | at least 9 dB | 14.45 dB (16.15 dB at tt) | ss_hot | extracted, run F |
+| the same under mismatch (10 samples, tt) | at least 9 dB | 15.82 dB | tt | extracted, run F |
+| drawn core alone, high-range S21 (dewal_core.toml) | at least 9 dB | 10.47 dB | ss_hot | extracted, run F |
+| low-range IIP3, two tones at 3.995 and 4.005 GHz | at least -5 dBm | -3.62 dBm (-2.39 dBm at tt) | ss_hot | model, run F |
+| model against transistors, high-range S21 at 4 GHz | within 1 dB | 0.021 dB | ss_hot | model and extracted, run F |
+| model against transistors, low-range S21 at 4 GHz | within 1 dB | 0.009 dB | ff_cold | model and extracted, run F |
 
-Our own rows, every corner, extracted, run E (the S22 rows with the ideal supply of the sp bench, the
-package rows in the package bench):
+Our own rows, every corner, extracted, run F (the S22 and band rows with the ideal supply of the sp
+and noise benches, the package rows in the package bench; band figures are the worst over 2.4 to
+2.4835 GHz with BAND high, the band's step is taken at 2.44 GHz):
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| s22_high, high-range S22, highest (dB) | at most -8 | -11.68 | -12.31 | -12.15 | -10.02 |
-| s22_low, low-range S22, highest (dB) | at most -8 | -11.23 | -11.95 | -12.01 | -9.99 |
-| pkg_s21_high, high-range S21, lowest (dB) | at least 9 | 12.68 | 11.29 | 10.19 | 14.44 |
-| pkg_s11_high, high-range S11, highest (dB) | at most -8 | -10.17 | -9.44 | -8.72 | -11.55 |
-| pkg_s11_low, low-range S11, highest (dB) | at most -8 | -10.38 | -9.58 | -9.09 | -11.99 |
-| pkg_nf_high, high-range NF, highest (dB) | at most 4.5 | 2.75 | 2.43 | 3.65 | 2.10 |
-| pkg_drop, step at 4 GHz (dB) | 8 to 12 | 10.05 | 10.11 | 9.43 | 10.18 |
-| pkg_mu_high, high-range Mu, lowest | above 1 | 1.078 | 1.105 | 1.106 | 1.057 |
+| s22_high, high-range S22, highest (dB) | at most -8 | -11.68 | -12.22 | -12.08 | -10.03 |
+| s22_low, low-range S22, highest (dB) | at most -8 | -11.23 | -11.95 | -12.00 | -9.97 |
+| pkg_s21_high, high-range S21, lowest (dB) | at least 9 | 12.18 | 10.60 | 9.57 | 14.09 |
+| pkg_s11_high, high-range S11, highest (dB) | at most -8 | -12.70 | -11.45 | -10.64 | -14.46 |
+| pkg_s11_low, low-range S11, highest (dB) | at most -8 | -13.84 | -12.46 | -11.76 | -14.90 |
+| pkg_nf_high, high-range NF, highest (dB) | at most 4.5 | 3.17 | 2.82 | 4.14 | 2.46 |
+| pkg_drop, step at 4 GHz (dB) | 8 to 12 | 9.88 | 9.97 | 9.30 | 9.93 |
+| pkg_mu_high, high-range Mu, lowest | above 1 | 1.078 | 1.105 | 1.106 | 1.035 |
 | pkg_mu_low, low-range Mu, lowest | above 1 | 1.078 | 1.105 | 1.106 | 1.057 |
+| band_s21_high, high-range S21 (dB) | at least 9 (stretch 12) | 13.60 | 12.78 | 12.09 | 14.55 |
+| band_s11_high, high-range S11 (dB) | at most -8 (stretch -10) | -11.74 | -11.68 | -10.72 | -12.63 |
+| band_s11_low, low-range S11 (dB) | at most -8 (stretch -10) | -22.71 | -24.45 | -25.41 | -18.21 |
+| band_nf_high, high-range NF (dB) | at most 4.5 | 2.48 | 2.19 | 3.33 | 1.84 |
+| band_drop, step at 2.44 GHz (dB) | 8 to 12 | 9.94 | 10.06 | 9.69 | 9.63 |
+| band_mu_high and band_mu_low, Mu over 0.1 to 20 GHz | above 1 | 1.077 | 1.104 | 1.105 | 1.056 |
+| pkg_band_s21_high (dB) | at least 9 | 14.11 | 13.21 | 12.45 | 15.31 |
+| pkg_band_s11_high (dB) | at most -8 | -10.07 | -9.89 | -9.03 | -11.26 |
+| pkg_band_s11_low (dB) | at most -8 | -23.93 | -23.82 | -22.05 | -19.75 |
+| pkg_band_nf_high (dB) | at most 4.5 | 2.52 | 2.23 | 3.39 | 1.86 |
+| pkg_band_drop (dB) | 8 to 12 | 9.75 | 9.90 | 9.52 | 9.44 |
+| pkg_band_mu_high and pkg_band_mu_low | above 1 | 1.078 | 1.105 | 1.106 | 1.057 |
+| band_supply_current, BAND high (mA) | under 20 at tt | 17.42 | | | |
+| band_function, 2.44 GHz tone at -30 dBm, 0.5 us after BAND rises (dB) | at least 9 at tt | 13.73 | | | |
 
 The package assumed is a QFN with an exposed paddle: VDD by one bond wire (1 nH and 0.2 ohm), VSS and
 VSS_BUF each by downbonds worth 0.3 nH and 0.05 ohm, VSS_RF's downbonds in Ls, both RF ports at the
 board's ground. The core decouples VDD with 30 pF straight to VSS_BUF and 22.6 pF behind 3.9 ohm to
 VSS. The output's back termination (R_bt, 20.4 ohm of rppd) damps the loop through the tie ground's lead
-that made the high range's Mu fall below 1 near 4.9 GHz before it was placed. `make package-sweep` holds
-every package row at every ground lead from 0 to 0.3 nH at ff_cold and from 0 to 0.5 nH at ss_hot, and
-`make package-kick` shows a kick at RFOUT decaying in both ranges at ff_cold and ss_hot, also into a
-0.2 nH load. The return plan, the trials and these records are in [doc/package.md](doc/package.md).
+that made the high range's Mu fall below 1 near 4.9 GHz before it was placed. PACKAGE_SWEEP_SENTENCE
+The return plan, the trials and these records are in [doc/package.md](doc/package.md).
 
-Run E ended in SIGNOFF PASS for both signoff/dewal_core.toml and signoff/dewal.toml, with all four planted
-faults caught. At ss_hot, where the gain is lowest, S21 is 11.00 dB and the step 9.83 dB with the ideal
-supply, and the package's S21 is 10.19 dB; these leave room for the 2.4 GHz band's switch capacitance
-at d2 (about 0.72 dB of S21 and 0.41 dB of step). The thinnest margins are the package's S11 at ss_hot
-(-8.72 dB), S22 at ff_cold (-9.99 dB) and Mu at ff_cold (1.056). The stretch rows for noise figure
-(2.52 dB at tt against 3.5 dB) and S11 (at most -10.79 dB) are met; the stretch S22 of -10 dB is met in
-the high range (-10.02 dB) and missed in the low range at ff_cold (-9.99 dB). The model rows are close by
-construction at 4 GHz, and the model overstates S21 at the band's edges;
-[doc/model.md](doc/model.md) says why and has the bench and the iip3 fault. Two tones on the extracted
-transistors of run E's core (`make two-tone`) gave -2.68 dBm at ss_cold and -1.66 dBm at ss_hot, 0.07
-and 0.01 dB below the model, and the settled single-tone sweep on that core (`make tone-corners`)
-gave an input P1dB of -11.64 dBm and a settled IIP3 of -1.42 dBm at ss_cold.
+Run F ended in SIGNOFF PASS for both signoff/dewal_core.toml and signoff/dewal.toml, with all five planted
+faults caught, and every band row, the stretch rows of the band included, met at every corner. The band
+block and what it cost the main band are in [doc/band.md](doc/band.md). The thinnest margins are the
+package's high-range Mu at ff_cold (1.035, near 4.7 GHz), the package's noise figure at ss_hot (4.14 dB
+against 4.5 dB), the package's S21 at ss_hot (9.57 dB against 9 dB) and the band's S11 in the package
+at ss_hot (-9.03 dB). The stretch rows for noise figure (2.88 dB at tt against 3.5 dB) and S11 (at
+most -11.73 dB) are met; the stretch S22 of -10 dB is met in the high range (-10.03 dB) and missed in
+the low range at ff_cold (-9.97 dB). The model rows are close by construction at 4 GHz, and the model
+overstates S21 at the band's edges; [doc/model.md](doc/model.md) says why and has the bench and the iip3
+fault. The model bench holds BAND low, and the model covers the main band only. TWO_TONE_SENTENCE
 Both are in [doc/low-range-linearity.md](doc/low-range-linearity.md).
 
 The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
-`signoff/pending` holds the 2.4 GHz band (the specification's later work, not built) and the bench run
-times: on the extracted core the function bench takes about 97 s a corner at tt against its 60 s
-budget and the noise bench about 11 s against 10 s; the budgets are met on the schematic, and the whole
-CI run stays within its 30 minutes on 8 cores.
+`signoff/pending` holds the bench run times: on the extracted core at tt the function bench takes about
+113 s a corner against its 60 s budget, and the noise, sp, startup and model benches and the package
+bench at its worst corner are over theirs too; the budgets are met on the schematic, and the whole CI
+run stays within its 30 minutes on 8 cores.
 
 ## Layout
 
@@ -272,7 +291,7 @@ The following need a whole sign-off run first, since they read its extracted cor
 
 | path | contents |
 |---|---|
-| ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
+| ip/ | one subcircuit a block: dewal_input, dewal_load, dewal_buffer, dewal_bias, dewal_range, dewal_band, dewal_decap; dewal_core wires them, dewal adds the coils and pads, ind_q10 is the coil model |
 | benches/ | ngspice decks: sp, noise, startup, function, band_function, package; the model bench model.py |
 | model/ | the Verilog-A model dewal_lna.va |
 | dewal/ | RF measurement code: Touchstone reading, K, Mu and Mu', band worst cases, noise figure, complex single-tone fit, the ringing after a kick, the model's fit, the split of the extracted core, the shared simulation helpers |

@@ -8,7 +8,7 @@ capacitance counted.
 | element | where | what it does in the band |
 |---|---|---|
 | output resonator: C_res 0.1 pF and XMres (w=15u) to VSS_BUF | d2 | moves the load's peak toward 2.44 GHz, which lifts S21 and the step and, through the Miller term of Rf, the input match |
-| low-range feedback: XRp (250 ohm) and XMp (w=4u) | across Rf_lo, from fa to fb | with LOWG high too, the low range's feedback falls from 712 to about 400 ohm, which brings the step at 2.44 GHz into its window and matches the low range |
+| low-range feedback: XRp (250 ohm) and XMp (w=4u) | across Rf_lo, from fa to fb | with LOWG high too, the low range's feedback falls from 712 to about 300 ohm, which brings the step at 2.44 GHz into its window and matches the low range |
 | input coil boost: XCl1, XCl2 (1 pF each) and XMl (w=72u) | across Lg, from lg_in to g1 | 0.5 pF across the 2.46 nH coil raises its reactance at 2.44 GHz by about 40% and cancels most of the input's capacitive part |
 | C_in, 4.94 pF (was 1.94 pF) | RFIN to lg_in | fixed; 13 ohm at 2.44 GHz instead of 34 ohm, which the band's match needs, and the main band's S11 at ss_hot improves with it |
 | R_L, 24 ohm (was 28.9 ohm) | dewal_load | buys back main-band S21 at ss_hot that the off capacitances take |
@@ -78,5 +78,75 @@ The resonator then set the last trade between the two thinnest package rows at s
 | 0.2 pF, XMres w=28u | 9.47 | -10.27 | 12.38 |
 
 C_in cannot shrink back: with the second cut and C_in at 1.94 pF the package's band S11 at ss_hot is
--6.48 dB, at 3.44 pF -8.71 dB. The larger C_in slows the gate's bias: on run E's core with the second
-cut the start-up bench settles in 0.79 us at ss_cold (0.56 us in run E), against the 1 us limit.
+-6.48 dB, at 3.44 pF -8.71 dB. The larger C_in and the coil boost's plates slow the gate's bias: on
+run E's core with the second cut the start-up bench settles in 0.79 us at ss_cold (0.56 us in run E),
+against the 1 us limit.
+
+## On the drawn core
+
+The second cut was drawn (layout/band.py): the resonator sits on C_s3 with its top plate on d2's
+bridge, XRp and XMp under C_s1 beside Rf_lo, and the coil boost in a column left of C_in, between the
+lg_in pad and C_s2's g1 plate. The core grew to 303.5 by 401.9 um (0.122 mm2). Its extracted netlist
+(commit 085a200, with the 0.15 pF resonator and Ls at 0.25 nH) lost more in the package than the
+trials on run E's core had shown, because the extraction makes each of XMl's eight fingers an
+instance with its own gate network. Taking one element out of that extracted netlist at a time, in
+the package at ss_hot:
+
+| extracted core of commit 085a200 | package main S21 (dB) | package band S11 hi (dB) |
+|---|---|---|
+| as drawn | 9.17 | -9.72 |
+| XMl's fingers taken out | 9.54 | -6.68 |
+| the whole coil boost taken out | 9.72 | -6.70 |
+| XMres's fingers taken out | 9.57 | -8.40 |
+| R_L 20 ohm (l=0.6u) | 9.24 | -9.74 |
+| Ls 0.2 nH | 9.41 | -9.46 |
+| Ls 0.15 nH | 9.64 | -9.15 |
+| resonator 0.1 pF (XMres w=15u) and Ls 0.2 nH | 9.50 | -9.03 |
+
+The last line was taken. At ff_cold it leaves the package's high-range Mu at 1.038 (1.028 with R_L at
+20 ohm, which was therefore not taken), and with the ideal supply S21 10.41 dB and the step 9.76 dB at
+ss_hot. Ls at 0.15 nH would give 0.14 dB more of the package's S21 but leave its main-band S11 at
+-10.0 dB at ss_hot.
+
+## Run F
+
+`make signoff` on commit 4fe032c (run F) ended in SIGNOFF PASS for both configurations. Every locked
+row is met with BAND low, and every band row, the band's stretch rows included, at every corner on
+the extracted core. Figures are the worst over 2.4 to 2.4835 GHz.
+
+| figure, BAND high | row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| high-range S21, lowest (dB) | at least 9 (stretch 12) | 13.60 | 12.78 | 12.09 | 14.55 |
+| high-range S11, highest (dB) | at most -8 (stretch -10) | -11.74 | -11.68 | -10.72 | -12.63 |
+| low-range S11, highest (dB) | at most -8 (stretch -10) | -22.71 | -24.45 | -25.41 | -18.21 |
+| high-range NF, highest (dB) | at most 4.5 | 2.48 | 2.19 | 3.33 | 1.84 |
+| step at 2.44 GHz (dB) | 8 to 12 | 9.94 | 10.06 | 9.69 | 9.63 |
+| Mu over 0.1 to 20 GHz, both ranges | above 1 | 1.077 | 1.104 | 1.105 | 1.056 |
+| high-range S22, highest (dB) | none | -11.22 | -12.86 | -13.03 | -9.69 |
+| in the package: high-range S21 (dB) | at least 9 | 14.11 | 13.21 | 12.45 | 15.31 |
+| in the package: high-range S11 (dB) | at most -8 | -10.07 | -9.89 | -9.03 | -11.26 |
+| in the package: low-range S11 (dB) | at most -8 | -23.93 | -23.82 | -22.05 | -19.75 |
+| in the package: high-range NF (dB) | at most 4.5 | 2.52 | 2.23 | 3.39 | 1.86 |
+| in the package: step at 2.44 GHz (dB) | 8 to 12 | 9.75 | 9.90 | 9.52 | 9.44 |
+| in the package: Mu, both ranges | above 1 | 1.078 | 1.105 | 1.106 | 1.057 |
+| supply current, BAND high (mA) | under 20 at tt | 17.42 | | | |
+| 2.44 GHz tone at -30 dBm, 0.5 us after BAND rises (dB) | at least 9 at tt | 13.73 | | | |
+
+With BAND low, against run E at ss_hot: S21 10.47 dB (11.00), the step 9.78 dB (9.83), NF 3.73 dB
+(3.31), the package's S21 9.57 dB (10.19) and NF 4.14 dB (3.65), start-up 0.81 us at ss_cold (0.56).
+The main band's S11 improved, to -13.85 dB at ss_hot (-10.82) and -10.64 dB in the package (-8.72).
+The package's high-range Mu at ff_cold is 1.035 near 4.7 GHz (1.057 at 0.1 GHz in run E), and the
+low-range IIP3 of the model 1.38 dB above its limit at ss_hot (2.39 dB at ss_cold in run E).
+
+The model bench holds BAND low and the model has no band mode; that comes with the model of both
+bands. The switches' on-resistance is estimated above from the kit's model at ss_hot; the extraction
+is capacitance only, so the strapping's own few ohms in series with XMres and XMl are not simulated.
+
+## Planted fault
+
+band_polarity_swapped (tests/faults/band_polarity_swapped.patch) feeds BAND straight to the buffer's
+driver, past its first inverter, in the schematic and in the layout script, so every band switch is on
+with BAND low. Before it was listed, its pre-run (`signoff sim signoff/dewal.toml sp package` on a
+patched copy of commit 4fe032c, drawn and extracted with the patch) missed s21_high at every corner
+(-4.34 to -4.00 dB), and also s11_high, s11_low, every package row of the main band but Mu, and in the
+band (with the switches then off) band_s11_high and band_drop. It is listed on s21_high.

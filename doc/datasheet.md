@@ -26,9 +26,12 @@ bias, so the macro needs no reference current.
    R_G  └──────── gate of M2      M1         ├── Cf ── Rf ──┐        M4 sink (vbn) ── VSS_BUF
    │                               │         │              │
  RFIN ─ pad ─ C_in ─ Lg (2.46 nH) ─┴── g1 ───┼──────────────┘
-                          M1 source s1 ── Ls (0.25 nH) ── VSS_RF
- LOWG ── inverter pair ── switch gates       ├── C_s1 ── Rf_lo ── Msw1 ── C_s2 ── g1   (dewal_range)
+                          M1 source s1 ── Ls (0.2 nH) ── VSS_RF
+ LOWG ── inverter pair ── switch gates       ├── C_s1 ─fa─ Rf_lo ─fb─ Msw1 ── C_s2 ── g1   (dewal_range)
                                              └── C_s3 ── R_sh ── Msw2 ── VSS_BUF
+ BAND ── inverter pair ── switch gates       ├── C_res ── XMres ── VSS_BUF              (dewal_band)
+                                  fa ── R_p ── XMp ── fb   (across Rf_lo)
+                         lg_in ── C_l1 ── XMl ── C_l2 ── g1   (across Lg)
  VDD ── 30 pF ── VSS_BUF      VDD ── 3.9 ohm ── 22.6 pF ── VSS              (dewal_decap)
 ```
 
@@ -41,24 +44,25 @@ The macro's pins:
 
 | pin | type | function |
 |---|---|---|
-| RFIN | RF input | 50 ohm input, AC-coupled through C_in (1.94 pF) |
+| RFIN | RF input | 50 ohm input, AC-coupled through C_in (4.94 pF) |
 | RFOUT | RF output | 50 ohm output from the follower, AC-coupled through C_bo (8 pF) and back-terminated by R_bt (20.4 ohm) |
 | VDD | supply | 1.08 to 1.32 V |
-| VSS | ground | ground of the substrate ties, every NMOS body, the bias, the input stage's references, the range switch's logic and bias resistors and the pads, and the damped half of the decoupling |
-| VSS_BUF | ground | return of the output follower's sink M4, of the low range's shunt switch Msw2 and of the straight 30 pF of decoupling; no substrate tie |
+| VSS | ground | ground of the substrate ties, every NMOS body, the bias, the input stage's references, the range and band switches' logic and bias resistors and the pads, and the damped half of the decoupling |
+| VSS_BUF | ground | return of the output follower's sink M4, of the low range's shunt switch Msw2, of the band's resonator switch XMres and of the straight 30 pF of decoupling; no substrate tie |
 | VSS_RF | ground | return of M1's source through Ls, a pin of its own |
 | LOWG | CMOS input | low at VSS selects the high range, high at VDD the low range |
+| BAND | CMOS input | low at VSS selects the 3.1 to 5 GHz band, high at VDD the 2.4 to 2.4835 GHz band |
 
 The core's own pins for the off-core parts:
 
 | core pin | connects to | part |
 |---|---|---|
 | lg_in, g1 | each other | Lg, 2.46 nH |
-| s1 | VSS_RF | Ls, 0.25 nH |
+| s1 | VSS_RF | Ls, 0.2 nH |
 | ld | VDD | Lload, 5 nH |
 
-Every testbench but the package bench ties VSS_RF and VSS_BUF to VSS at ground and drives LOWG from a source at 0 V or VDD through
-1 kohm.
+Every testbench but the package bench ties VSS_RF and VSS_BUF to VSS at ground and drives LOWG and BAND each from a source at 0 V or VDD
+through 1 kohm.
 
 ## Operating conditions
 
