@@ -113,7 +113,11 @@ The package assumed is a QFN with an exposed paddle: VDD by one bond wire (1 nH 
 VSS_BUF each by downbonds worth 0.3 nH and 0.05 ohm, VSS_RF's downbonds in Ls, both RF ports at the
 board's ground. The core decouples VDD with 30 pF straight to VSS_BUF and 22.6 pF behind 3.9 ohm to
 VSS. The output's back termination (R_bt, 20.4 ohm of rppd) damps the loop through the tie ground's lead
-that made the high range's Mu fall below 1 near 4.9 GHz before it was placed. PACKAGE_SWEEP_SENTENCE
+that made the high range's Mu fall below 1 near 4.9 GHz before it was placed. On run F's core `make package-sweep`
+holds every package row, the band's included, at every ground lead from 0 to 0.3 nH at ff_cold, but at
+ss_hot the high range's S21 dips under 9 dB at 0.10 and 0.15 nH (8.65 dB at worst), which is open in
+`signoff/pending`; `make package-kick` shows a kick at RFOUT decaying in both ranges at ff_cold and
+ss_hot, also into a 0.2 nH load.
 The return plan, the trials and these records are in [doc/package.md](doc/package.md).
 
 Run F ended in SIGNOFF PASS for both signoff/dewal_core.toml and signoff/dewal.toml, with all five planted
@@ -130,10 +134,11 @@ Both are in [doc/low-range-linearity.md](doc/low-range-linearity.md).
 
 The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](doc/datasheet.md).
 
-`signoff/pending` holds the bench run times: on the extracted core at tt the function bench takes about
-113 s a corner against its 60 s budget, and the noise, sp, startup and model benches and the package
-bench at its worst corner are over theirs too; the budgets are met on the schematic, and the whole CI
-run stays within its 30 minutes on 8 cores.
+`signoff/pending` holds two open items. The bench run times: on the extracted core at tt the function
+bench takes about 113 s a corner against its 60 s budget, and the noise, sp, startup and model benches
+and the package bench at its worst corner are over theirs too; the budgets are met on the schematic,
+and the whole CI run stays within its 30 minutes on 8 cores. And the package sweep at ss_hot, where the
+high range's S21 is 8.65 dB with 0.10 nH ground leads (four attempts in doc/band.md).
 
 ## Layout
 
@@ -199,7 +204,8 @@ no row missed there.
 
 model/dewal_lna.va is a Verilog-A model of the macro at 4 GHz for system simulation, with its
 terms fitted per corner from transistor simulations of the extracted core (dewal/model_fit.py).
-It is unilateral, so S12 and S22 are not modelled. The pads are not in it.
+It is unilateral, so S12 and S22 are not modelled. The pads are not in it. It has no BAND input:
+the model bench holds BAND low, and the model is of the 3.1 to 5 GHz band only.
 
 | terminal | function |
 |---|---|

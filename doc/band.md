@@ -142,6 +142,31 @@ The model bench holds BAND low and the model has no band mode; that comes with t
 bands. The switches' on-resistance is estimated above from the kit's model at ss_hot; the extraction
 is capacitance only, so the strapping's own few ohms in series with XMres and XMl are not simulated.
 
+## The package sweep at ss_hot
+
+`make package-sweep` on run F's core holds every package row at every ground lead from 0 to 0.3 nH at
+ff_cold, but at ss_hot the high range's S21 falls to 8.65 dB at 0.10 nH and 8.82 dB at 0.15 nH, under
+pkg_s21_high's 9 dB (the row itself, at 0.3 nH, is 9.57 dB). Run E's core had the same dip, 9.42 dB at
+0.1 nH; the band took about 0.6 dB off the package's S21 at ss_hot and so took the dip under the limit.
+Moving one lead at a time shows that the tie ground's lead does it: VSS at 0.1 nH with VSS_BUF at 0 gives
+7.36 dB, VSS_BUF at 0.1 nH with VSS at 0 gives 10.58 dB, and VSS at 0.1 nH with VSS_BUF at 0.3 nH
+10.02 dB.
+
+Four attempts were made on run F's extracted core with netlist edits, in the package at ss_hot (lead
+0.1 nH) and ff_cold (lead 0.3 nH):
+
+| attempt | S21 at 0.1 nH, ss_hot (dB) | S21 at 0.3 nH, ss_hot (dB) | Mu high at 0.3 nH, ff_cold | what else it costs |
+|---|---|---|---|---|
+| run F as built | 8.65 | 9.57 | 1.035 | |
+| 1. Lload 4.7 nH, 4.4 nH | 8.82, 8.99 | 9.74, 9.89 | 1.040, 1.046 | band S11 in the package at ss_hot -8.55, -8.11 dB |
+| 2. damping resistor shorter, l=1.4u and 1u (3.9 ohm at l=2u) | 9.01, 9.32 | 10.15, 10.56 | 0.972, 0.925 | pkg_mu_high fails |
+| 3. M1's current up 11 % and 20 % (replica w=2.7u, 2.5u) | 8.94, 9.10 | 9.90, 10.09 | 0.987, 0.955 | pkg_mu_high fails, supply current |
+| 4. Ls 0.15 nH with XMl at half width (36 um) | 9.02 | 9.97 | 1.057 | XMl at 26 ohm, twice its budget; band S11 in the package -8.85 dB |
+
+Every knob that lifts the gain at ss_hot lowers the package's Mu at ff_cold or the band's match, and
+the one that holds both (attempt 4) leaves 0.02 dB at 0.1 nH and breaks the switch's budget. The sweep's
+dip is left open in `signoff/pending` with its best figure, 8.65 dB at 0.10 nH.
+
 ## Planted fault
 
 band_polarity_swapped (tests/faults/band_polarity_swapped.patch) feeds BAND straight to the buffer's

@@ -16,10 +16,10 @@ These move a locked corner's supply or temperature, for example
 
 | crossing | S21 high, lowest (dB) | S11 high / low (dB) | step at 4 GHz (dB) | Mu lowest | NF high (dB) | settle (us) | idd (mA) |
 |---|---|---|---|---|---|---|---|
-| slow, cold, 1.32 V | 13.12 | -12.5 / -11.8 | 10.92 | 1.101 | 2.10 | 0.482 | 14.0 |
-| slow, hot, 1.32 V | 12.19 | -11.7 / -11.4 | 10.15 | 1.102 | 3.12 | 0.422 | 17.6 |
-| fast, hot, 1.08 V | 12.34 | -12.0 / -13.2 | 9.73 | 1.058 | 3.08 | 0.290 | 21.6 |
-| fast, hot, 1.32 V | 13.36 | -13.2 / -14.6 | 9.73 | 1.057 | 2.90 | 0.255 | 25.8 |
+| slow, cold, 1.32 V | 12.64 | -15.5 / -12.2 | 10.90 | 1.101 | 2.40 | 0.728 | 14.1 |
+| slow, hot, 1.32 V | 11.77 | -15.0 / -12.8 | 10.13 | 1.102 | 3.51 | 0.651 | 17.7 |
+| fast, hot, 1.08 V | 12.03 | -15.2 / -12.2 | 9.66 | 1.058 | 3.51 | 0.445 | 21.6 |
+| fast, hot, 1.32 V | 13.26 | -13.9 / -12.6 | 9.70 | 1.057 | 3.30 | 0.414 | 25.9 |
 
 The supply current is bounded at tt only.
 
@@ -31,7 +31,7 @@ design/crossings.toml, where slow MOS meets low-value passives and fast MOS high
 
 | crossing | S21 high, lowest (dB) | S11 high / low (dB) | step at 4 GHz (dB) | Mu lowest | NF high (dB) | settle (us) | idd (mA) |
 |---|---|---|---|---|---|---|---|
-| slow MOS, low-value passives, -40 C, 1.08 V | 13.59 | -12.7 / -13.5 | 10.80 | 1.061 | 2.09 | 0.435 | 15.4 |
-| slow MOS, low-value passives, 105 C, 1.08 V | 12.09 | -11.6 / -12.4 | 10.13 | 1.062 | 3.21 | 0.350 | 18.9 |
-| fast MOS, high-value passives, -40 C, 1.32 V | 13.31 | -12.9 / -12.5 | 10.56 | 1.096 | 2.05 | 0.423 | 16.7 |
-| fast MOS, high-value passives, 105 C, 1.08 V | 11.24 | -11.3 / -11.3 | 9.48 | 1.100 | 3.22 | 0.384 | 17.4 |
+| slow MOS, low-value passives, -40 C, 1.08 V | 13.06 | -15.5 / -12.2 | 10.64 | 1.061 | 2.42 | 0.606 | 15.5 |
+| slow MOS, low-value passives, 105 C, 1.08 V | 11.60 | -15.4 / -12.4 | 10.00 | 1.062 | 3.64 | 0.507 | 19.0 |
+| fast MOS, high-value passives, -40 C, 1.32 V | 12.90 | -15.5 / -11.8 | 10.54 | 1.096 | 2.35 | 0.648 | 16.8 |
+| fast MOS, high-value passives, 105 C, 1.08 V | 10.86 | -14.1 / -11.9 | 9.49 | 1.100 | 3.63 | 0.608 | 17.4 |

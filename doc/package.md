@@ -192,3 +192,24 @@ two at once):
 
 On the landed core of commit 8d4997e the same script found the high range at ff_cold with the reactive load
 growing at 4.96 GHz (0.559 per ns); with the termination it decays with 0.22 ns.
+
+## With the 2.4 GHz band
+
+Run F (`make signoff` on commit 4fe032c) has the band block drawn. Its package figures with BAND low
+and high are in the datasheet and doc/band.md. With BAND low, against run E at ss_hot, the package's S21
+fell from 10.19 to 9.57 dB and its noise figure rose from 3.65 to 4.14 dB, while its high-range S11
+improved from -8.72 to -10.64 dB with the larger C_in. At ff_cold the high range's Mu is 1.035 near
+4.7 GHz (1.057 at 0.1 GHz in run E).
+
+`make package-sweep` on run F's core took 369 s at ff_cold and 321 s at ss_hot with two ngspice runs
+at once. At ff_cold every package row, the band's included, holds from 0 to 0.3 nH, and the high
+range's Mu is 0.884 at 0.35 nH. At ss_hot the high range's S21 dips to 8.65 dB at 0.10 nH and 8.82 dB at
+0.15 nH, under its 9 dB, and holds again from 0.2 nH (9.10 dB) up to 0.5 nH. That miss is open in
+`signoff/pending`; doc/band.md has the attempts. With the mutual at 0.3 nH every row holds from
+k = -0.1 to 0.4; at k = -0.2 and below the high range's Mu at ff_cold falls to 0.989 (0.939 at
+k = -0.5), and at k = 0.5 the band's S11 at ss_hot is -7.70 dB.
+
+`make package-kick` on run F's core, with BAND low (8 runs, 66 s with two at once): every case decays.
+The slowest is again the high range at ff_cold into 0.2 nH and 0.5 ohm, ringing at 4.95 GHz with a
+decay time of 0.31 ns (0.22 ns on run E's core) and a last-over-first peak ratio of 0.015. At ss_hot the
+same load rings at 4.64 GHz and decays with 0.17 ns.
