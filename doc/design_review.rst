@@ -267,6 +267,13 @@ here are not the linearity cases above.
      - s21_high 10.47 dB, low_range_drop 9.78 dB and pkg_s21_high 9.57 dB at ss_hot with BAND low
        (run F)
 
+The lesser findings of that review on the band were taken as follows. The BAND pin reaches the model
+bench, the core split and the ground split, each holding it low. The band's figures come from 5 MHz
+sweeps over the band, not from the 50 MHz grid. The larger C_in left Mu at 0.1 GHz where it was (1.056
+at ff_cold in run F). The coil boost's switch sits behind two 1 pF plates at lg_in and g1, and its off
+capacitance was counted: off, it costs the package's main-band S21 0.37 dB at ss_hot on the drawn
+core, and the noise figure about 0.24 dB at ss_hot in a trial on run E's core (doc/band.md).
+
 Review before the back-terminated output
 ----------------------------------------
 

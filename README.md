@@ -197,8 +197,8 @@ the built GDS (`make rules`, layout/rules.py) reads:
 
 The re-centring for the extracted netlist, with the node sensitivities and every attempt, is in
 [doc/recentring.md](doc/recentring.md). The crossings of the specification's ranges, run once more with
-`make crossings` on the circuit of run E (commit 7b02cd8), are in [doc/crossings.md](doc/crossings.md);
-no row missed there.
+`make crossings` on the circuit of run F (commit 4fe032c, BAND low), are in
+[doc/crossings.md](doc/crossings.md); no row missed there.
 
 ## Behavioural model
 

@@ -211,7 +211,15 @@ These rows are our own.
 
 The band's switches draw no supply current, so the supply current is the main band's at every corner.
 
-BAND_TIMING_TEXT
+In the band the high range's input match is centred near 2.7 GHz, so its S11 is highest at the
+band's lower edge, 2.4 GHz. The band's S-parameter plot is under Plots.
+
+BAND timing: BAND drives the switch gates through two inverters. In the start-up bench (run F) BAND
+rises at 7 us and LOWG falls at 8 us, each through 1 kohm with a 1 ns edge. The supply current comes
+back within 0.1% of its level 183 to 228 ns after BAND rises and 22 to 30 ns after LOWG falls, over
+the four corners, and the levels before and after agree within 0.01%. The band_function bench reads
+the band's gain from 0.5 us after BAND rises (13.73 dB at tt). The gain's own settling after a BAND
+edge was not measured.
 
 ## Package
 
@@ -273,26 +281,38 @@ rows' limits. Extracted layout of run F, `make package-sweep`.
 
 ## Plots
 
-The plots are drawn by `make datasheet-plots` (design/datasheet_plots.py) from run E. Each plot
+The plots are drawn by `make datasheet-plots` (design/datasheet_plots.py) from run F. Each plot
 reads that run's folder: the S-parameter files, the noise tables, the start-up waveforms and the model bench's
 files. The settled sweeps and the transistor two tones in the last two plots come from
-`make tone-corners` and `make two-tone` on run E's extracted core.
+design/tone_sweep.py and `make two-tone` on run F's extracted core.
 
 ![S21, S11 and S22 of both ranges at tt and ss_hot, extracted layout](datasheet-sparameters.png)
 
 S21, S11 and S22 from 0.1 to 10 GHz in both ranges, at tt and at ss_hot, the corner with the lowest
-high-range S21. Extracted layout, run E.
+high-range S21. Extracted layout, run F, BAND low.
+
+![S21, S11 and S22 with BAND high at tt and ss_hot, extracted layout](datasheet-band-sparameters.png)
+
+S21 and S11 of both ranges and S22 of the high range with BAND high, from 2 to 3 GHz, at tt and at
+ss_hot, the corner with the lowest band S21, with the 2.4 to 2.4835 GHz band shaded and the rows'
+limits. Extracted layout, run F (5 MHz points over the band, 50 MHz outside it).
 
 ![High-range noise figure at every corner, extracted layout](datasheet-noise-figure.png)
 
 High-range noise figure over the band at every corner, with the source resistor at 290 K. Extracted
-layout, run E.
+layout, run F, BAND low.
 
 ![Input-stage and supply current after the supply ramp at every corner, extracted layout](datasheet-startup.png)
 
 M1's current (top) and the supply current (bottom) during the first 1.5 us from the start of the
-0.1 us supply ramp, high range, at every corner. Extracted layout, run E (the start-up bench's own
+0.1 us supply ramp, high range, at every corner. Extracted layout, run F (the start-up bench's own
 waveform file of each corner).
+
+![Supply current through the BAND and LOWG edges at every corner, extracted layout](datasheet-band-timing.png)
+
+Supply current from 6.5 to 9 us of the start-up bench at every corner, with BAND rising at 7 us and
+LOWG falling at 8 us, and the change after each edge with its settling time to 0.1%. Extracted layout,
+run F.
 
 ![Low-range gain against input power at 4 GHz, every corner, extracted layout and model](datasheet-compression.png)
 
@@ -304,9 +324,13 @@ from `make tone-corners`.
 ![Low-range two-tone fundamental and IM3 at every corner, model and extracted layout](datasheet-iip3.png)
 
 Fundamental and IM3 output power of the model for two tones at 3.995 and 4.005 GHz at -35, -30 and
--25 dBm a tone (run E), with lines of slope 1 and 3 through the levels at or below -20 dBm and the
-IIP3 where they cross, which each panel's title gives (-0.41, -2.52, -1.58 and 0.02 dBm). The row
-iip3_low takes the -25 dBm level alone, 0.04 to 0.09 dB lower (table above). The open
+-25 dBm a tone (run F), with lines of slope 1 and 3 through the levels at or below -20 dBm and the
+IIP3 where they cross, which each panel's title gives (-2.33, -1.74, -3.55 and -0.65 dBm). The row
+iip3_low takes the -25 dBm level alone, 0.06 to 0.07 dB lower (table above). At ss_hot the model is
+2.81 dB below the transistors' two tones (-3.62 against -0.82 dBm). The model bench's early
+single-tone gains at ss_hot rise from -29 to -24 dBm before they fall (4.65, 4.68 and 4.61 dB), unlike
+the other corners', and the fit through those three levels gives the larger cubic term, so the row is
+pessimistic there. The open
 markers at ss_cold and ss_hot are the transistors of the extracted layout at -25 dBm a tone, from
 `make two-tone`. The dotted line is the specification's limit.
 
