@@ -129,8 +129,12 @@ at ss_hot (-9.03 dB). The stretch rows for noise figure (2.88 dB at tt against 3
 most -11.73 dB) are met; the stretch S22 of -10 dB is met in the high range (-10.03 dB) and missed in
 the low range at ff_cold (-9.97 dB). The model rows are close by construction at 4 GHz, and the model
 overstates S21 at the band's edges; [doc/model.md](doc/model.md) says why and has the bench and the iip3
-fault. The model bench holds BAND low, and the model covers the main band only. TWO_TONE_SENTENCE
-Both are in [doc/low-range-linearity.md](doc/low-range-linearity.md).
+fault. The model bench holds BAND low, and the model covers the main band only.
+On the extracted transistors of run F's core, outside `signoff`, two tones at -25 dBm a tone give an
+IIP3 of -1.67 dBm at ss_cold and -0.82 dBm at ss_hot, and the settled single tone at tt 1.93 dBm; the
+model bench's iip3_low is 0.13 to 2.81 dB below the two tones, so that row is pessimistic, and the
+single-tone sweep did not settle within its run at the other three corners.
+These runs are in [doc/low-range-linearity.md](doc/low-range-linearity.md).
 
 The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](doc/datasheet.md).
 

@@ -145,21 +145,25 @@ a system simulation across the band.
 
 ### Low-range linearity on the extracted transistors
 
-These are from runs outside `signoff`, on the extracted core of run E, recorded in the Low-range
-linearity record. The specification judges iip3_low on the model; these check it on transistors.
+These are from runs outside `signoff`, on the extracted core of run F with BAND low (`make two-tone`
+and `make tone` after a `make signoff` on commit 61917d8, the circuit of run F), recorded in the
+Low-range linearity record. The specification judges iip3_low on the model; these check it on
+transistors.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| two tones at 3.995 and 4.005 GHz, -25 dBm each, after 200 ns (`make two-tone`), IIP3 (dBm) | | -2.68 | -1.66 | |
-| the model's IIP3 less the transistors' (dB) | | +0.07 | +0.01 | |
-| single tone at 4 GHz, settled (design/tone_sweep.py, the sweep of `make tone-corners`), small-signal gain (dB) | 5.59 | 4.97 | 4.59 | 6.46 |
-| the same, input P1dB (dBm) | -9.92 | -11.64 | -11.17 | -9.48 |
-| the same, IIP3 from -29 to -19 dBm, settled (dBm) | 0.99 | -1.42 | -0.86 | 1.30 |
-| the same, IIP3 in the window 1 to 3 ns after the tone starts (dBm) | -0.40 | -2.57 | -1.60 | 0.01 |
+| two tones at 3.995 and 4.005 GHz, -25 dBm each, after 200 ns (`make two-tone`), IIP3 (dBm) | | -1.67 | -0.82 | |
+| the model's IIP3 less the transistors' (dB) | | -0.13 | -2.81 | |
+| single tone at 4 GHz, settled (design/tone_sweep.py, `make tone`), small-signal gain (dB) | 5.77 | | | |
+| the same, input P1dB (dBm) | -9.87 | | | |
+| the same, IIP3 from -29 to -19 dBm, settled (dBm) | 1.93 | | | |
+| the same, IIP3 in the window 1 to 3 ns after the tone starts (dBm) | 0.93 | | | |
 
-The gate bias settles with a time constant of 45 to 58 ns after a large tone starts, and the settled
-IIP3 is 0.7 to 1.4 dB higher than the early one. Two tones 10 MHz apart see mostly the early, lower
-figure, which is the one the model is fitted to.
+Empty cells were not run on this core. The single-tone sweep at ss_cold, ss_hot and ff_cold stopped,
+in an earlier session on the same core, because its settling was no single decay within the 60 ns
+run; the record says how. At tt the gate bias settles with a time constant of 43 ns, and the settled
+IIP3 is 1.0 dB above the early one. Two tones 10 MHz apart see mostly the early figure. On run E's
+core, before the band, the two tones gave -2.68 dBm at ss_cold and -1.66 dBm at ss_hot.
 
 ### Other figures
 
@@ -318,8 +322,9 @@ run F.
 
 Low-range gain of a 4 GHz single tone against the available input power at every corner. The model
 bench's transistor levels (early windows, 1 to 3 ns after the tone starts, extracted layout) and the
-model fitted from them come from run E. The settled sweep (after 50 ns of tone, extracted layout) is
-from `make tone-corners`.
+model fitted from them come from run F. The settled sweep (after 50 ns of tone, extracted layout) is
+drawn at tt alone, from `make tone` on run F's core; at the other corners it did not settle within its
+run (Low-range linearity record).
 
 ![Low-range two-tone fundamental and IM3 at every corner, model and extracted layout](datasheet-iip3.png)
 
@@ -328,9 +333,10 @@ Fundamental and IM3 output power of the model for two tones at 3.995 and 4.005 G
 IIP3 where they cross, which each panel's title gives (-2.33, -1.74, -3.55 and -0.65 dBm). The row
 iip3_low takes the -25 dBm level alone, 0.06 to 0.07 dB lower (table above). At ss_hot the model is
 2.81 dB below the transistors' two tones (-3.62 against -0.82 dBm). The model bench's early
-single-tone gains at ss_hot rise from -29 to -24 dBm before they fall (4.65, 4.68 and 4.61 dB), unlike
-the other corners', and the fit through those three levels gives the larger cubic term, so the row is
-pessimistic there. The open
+single-tone gains at tt, ss_hot and ff_cold rise from -29 to -24 dBm before they fall (at ss_hot 4.65,
+4.68 and 4.61 dB), not at ss_cold, and the fit through those three levels gives the larger cubic term,
+so the row is pessimistic at those three corners (at tt -2.39 dBm against 0.93 dBm in the tone sweep's
+own 1 to 3 ns window). The open
 markers at ss_cold and ss_hot are the transistors of the extracted layout at -25 dBm a tone, from
 `make two-tone`. The dotted line is the specification's limit.
 

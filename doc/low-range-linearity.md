@@ -16,6 +16,66 @@ copy the macro files and that core into their run folder and print the digest of
 42de602cbcd7; the circuit is that of run A (commit 33266fd). None of these figures is from the
 model except where a column says so. The last section keeps the earlier record on the schematic.
 
+## On the band's core (run F)
+
+The band (commit 4fe032c) added the switched output resonator at d2, a larger C_in and the coil boost's
+switch at the input, moved Ls to 0.2 nH and R_L to 24 ohm, and left the follower and the range switch
+as they were. Both scripts were run again, with BAND low, on the extracted core of a `make signoff`
+on commit 61917d8, whose circuit is run F's (the later commits changed comments and records only):
+build/signoff/dewal/netlists/dewal_core.spice, digest 66ed119a65b1, macro files 674e426addad.
+
+`make two-tone` ran both slow corners at once, one ngspice run each, alongside the tt sweep below
+(four ngspice runs on the machine): 3265 s of CPU and 1855 s of wall time in all.
+
+| corner | gain at -25 dBm a tone | IIP3, two tones, transistors | the two sides | empty bin at 3.990 GHz | M1 current | model bench's iip3_low, same run | model less transistors |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 5.02 dB | -1.67 dBm | -1.66 / -1.50 dBm | -104.9 dBm | 5.25 mA | -1.80 dBm | -0.13 dB |
+| ss_hot | 4.66 dB | -0.82 dBm | -0.81 / -0.71 dBm | -112.1 dBm | 6.35 mA | -3.62 dBm | -2.81 dB |
+
+The transistors reach -5 dBm with 3.33 dB to spare at ss_cold. Against run E the two tones are
+1.01 dB higher at ss_cold and 0.84 dB higher at ss_hot. The model bench, which judges iip3_low, is now
+below the transistors, by 0.13 dB at ss_cold and 2.81 dB at ss_hot: its early single-tone gains at
+ss_hot rise from -29 to -24 dBm before they fall (4.65, 4.68 and 4.61 dB), and the fit through those
+three levels gives the larger cubic term (doc/datasheet.md, Plots). The row is therefore pessimistic
+at ss_hot, and still 1.38 dB inside its limit there.
+
+`make tone` (the single-tone sweep at tt) ran at the same time, two ngspice runs at once: 4317 s of
+CPU and 2191 s of wall time.
+
+| figure at tt | run F | run E |
+|---|---|---|
+| single tone, small-signal gain (dB) | 5.77 | 5.59 |
+| single tone, input P1dB (dBm) | -9.87 | -9.92 |
+| single tone, IIP3 settled (dBm) | 1.93 | 0.99 |
+| single tone, IIP3 from the last window, 50 to 60 ns (dBm) | 1.65 | |
+| single tone, IIP3 in the window 5 to 15 ns (dBm) | 1.11 | |
+| single tone, IIP3 in the window 1 to 3 ns (dBm) | 0.93 | -0.40 |
+| gate bias settling time constant (ns) | 43 | 45 |
+| fit residual over -29 to -19 dBm | 4.2e-4 | |
+| the model bench's iip3_low, same run (dBm) | -2.39 | -0.46 |
+
+The stage figures of the sweep at tt are 4.31 dBm for the input network to M1's gate-source voltage,
+2.35 dBm for M1 and M2 to d2 and 4.70 dBm for the buffer to RFOUT, each alone.
+
+The model bench's iip3_low at tt, -2.39 dBm, is 3.32 dB below the sweep's own 1 to 3 ns window, the
+window the model bench reads. The model bench's transistor levels (3 ns runs at at most 10 ps a step)
+give 5.684, 5.716 and 5.667 dB at -29, -24 and -19 dBm: the gain rises from the lowest level to the
+next, as it does at ss_hot (4.647, 4.677, 4.609 dB) and ff_cold (6.589, 6.612, 6.569 dB) but not at
+ss_cold (5.059, 5.056, 4.956 dB), and a fit through such three levels gives the larger cubic term. The
+sweep's 1 to 3 ns window, from 60 ns runs at at most 5 ps a step, gives 5.77 dB at each of those levels.
+In run E the two agreed within 0.15 dB. Why the short runs' lowest level reads low on this core was not
+looked into here; it makes the row pessimistic at tt, ss_hot and ff_cold, and the row is met at every
+corner (worst -3.62 dBm at ss_hot).
+
+The sweep was not run at ss_cold, ss_hot and ff_cold in this run. In an earlier session, on the same
+extracted core (the same digest), the sweep stopped at those three corners with "settling ... is no
+single decay": the ratio per window fitted over the small levels was 0.850+0.093j at ss_cold,
+0.886+0.098j at ss_hot and 0.599+0.186j at ff_cold, each with an imaginary part above the tenth of its
+real part that design/tone_sweep.py accepts. The logs of that session were not kept. Sweeps with a
+longer settling time (150 ns) were started and stopped unfinished, as a corner would have taken several
+CPU hours. So there is no settled single-tone figure on run F's core at those corners; the two tones
+above and the model bench's rows are the low range's linearity figures there.
+
 ## On the back-terminated output (run E)
 
 The back-terminated output (commit 7b02cd8) kept the follower's size and bias but put 20.4 ohm between
