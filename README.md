@@ -276,7 +276,10 @@ The following need a whole sign-off run first, since they read its extracted cor
   and compares the IIP3 with the model bench's at the same corner; about 14 minutes.
 - `make ground-split` runs the extracted core in the package with its ground terminals split between
   the substrate-tie ground and a buffer ground, ten fixed cases at ss_hot and ff_cold, and writes
-  build/ground_split/ground_split.csv in about 2 minutes with two ngspice runs at once.
+  build/ground_split/ground_split.csv in about 2 minutes with two ngspice runs at once. It was written
+  for the core of commit 80e7fd9, before the return plan (doc/package.md). On the core of run F it
+  stops with "no ground group for X46 xdecap_mid vss cap_cmim": the supply damping section added
+  since returns its three capacitors to VSS, and the script gives them no group. It was not extended.
 - `make package-sweep` runs the package bench at ff_cold and then at ss_hot (`PACKAGE_CORNER` names
   others) with the ground lead from 0 to 0.5 nH in 0.05 nH steps, and at 0.3 nH with a mutual of -0.5
   to 0.5 between the VSS lead and the Ls coil. It writes one CSV per corner in build/package_sweep,

@@ -36,7 +36,9 @@ the rfout pin, inside the output pad. The follower alone shows 9 to 17 ohm.
 grounds and runs the .sp analysis in the package, with 20 MHz steps across the band. The table is its
 run on the extracted core of commit 80e7fd9, before the return plan, at ss_hot and ff_cold. The bodies,
 the wires' substrate capacitance and both pads always stay on the tie ground, which is what silicon
-allows. Mu is the load-side figure that the rows use.
+allows. Mu is the load-side figure that the rows use. The script has not run to its end on a later core:
+on the core of run F it stops at the supply damping section's capacitors to VSS, for which it has no
+ground group (`make ground-split` after `make signoff` on commit 61917d8).
 
 | case | ss_hot S21 / S11 high (dB) | ss_hot Mu high | ff_cold S21 / S11 high (dB) | ff_cold Mu high |
 |---|---|---|---|---|
