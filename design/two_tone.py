@@ -38,6 +38,8 @@ LEVELS_DBM = (-25.0,)
 CORNERS = ("ss_hot", "ss_cold")
 SETTLE_NS = 200.0
 WINDOW_NS = 200.0  # whole periods of both tones and both products, a 5 MHz grid
+# A cap only: under it the error control at reltol 1e-4 sets the step, which does not converge
+# IM3 at -25 dBm a tone (Low-range linearity record)
 MAX_STEP_PS = 5.0
 MAX_JOBS = 2
 LOAD_RESISTANCE = 50.0

@@ -339,6 +339,25 @@ Lesser findings, each taken into the work:
   pre-run on commit 7b02cd8 missed s22_high at every corner (-3.13 to -5.01 dB) and pkg_mu_high at
   every corner (0.567 to 0.854); it is listed on s22_high.
 
+Review of the linearity records
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - ``make two-tone``'s step, left to error control at reltol 1e-4, leaves IM3 unconverged at
+       -25 dBm a tone.
+     - Wrongly calls the model pessimistic at ss_cold
+     - Figures marked not converged; pessimism claimed at tt, ss_hot and ff_cold only.
+     - ``doc/low-range-linearity.md``
+
 Bench run times
 ---------------
 

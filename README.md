@@ -130,10 +130,13 @@ most -11.73 dB) are met; the stretch S22 of -10 dB is met in the high range (-10
 the low range at ff_cold (-9.97 dB). The model rows are close by construction at 4 GHz, and the model
 overstates S21 at the band's edges; [doc/model.md](doc/model.md) says why and has the bench and the iip3
 fault. The model bench holds BAND low, and the model covers the main band only.
-On the extracted transistors of run F's core, outside `signoff`, two tones at -25 dBm a tone give an
-IIP3 of -1.67 dBm at ss_cold and -0.82 dBm at ss_hot, and the settled single tone at tt 1.93 dBm; the
-model bench's iip3_low is 0.13 to 2.81 dB below the two tones, so that row is pessimistic, and the
-single-tone sweep did not settle within its run at the other three corners.
+On the extracted transistors of run F's core, outside `signoff`, the settled single tone at tt gives an
+IIP3 of 1.93 dBm, and the single-tone sweep did not settle within its run at the other three corners.
+The two-tone runs there (`make two-tone`, ss_cold and ss_hot, -25 dBm a tone) leave the time step to
+the simulator's error control at reltol 1e-4, which does not converge IM3 at this level, so they do
+not show the model's iip3_low row to be pessimistic at ss_cold. At tt, ss_hot and ff_cold the model
+bench's own transistor levels make that row pessimistic: its lowest level reads a lower gain than the
+next, and the fit through them gives too large a cubic term.
 These runs are in [doc/low-range-linearity.md](doc/low-range-linearity.md).
 
 The datasheet, with the figures per corner and the plots, is [doc/datasheet.md](doc/datasheet.md).
@@ -273,7 +276,9 @@ The following need a whole sign-off run first, since they read its extracted cor
   corners can also run as four commands at once (`python3 design/tone_sweep.py --corner CORNER
   --core build/signoff/dewal/netlists/dewal_core.spice`), which took 17 to 23 minutes on 8 cores.
 - `make two-tone` runs two tones at -25 dBm each on the extracted transistors at ss_hot and ss_cold
-  and compares the IIP3 with the model bench's at the same corner; about 14 minutes.
+  and compares the IIP3 with the model bench's at the same corner; about 14 minutes. Its step is left
+  to the simulator's error control at reltol 1e-4 (at most 5 ps), so its IM3 is not converged at
+  -25 dBm a tone.
 - `make ground-split` runs the extracted core in the package with its ground terminals split between
   the substrate-tie ground and a buffer ground, ten fixed cases at ss_hot and ff_cold, and writes
   build/ground_split/ground_split.csv in about 2 minutes with two ngspice runs at once. It was written

@@ -147,23 +147,24 @@ a system simulation across the band.
 
 These are from runs outside `signoff`, on the extracted core of run F with BAND low (`make two-tone`
 and `make tone` after a `make signoff` on commit 61917d8, the circuit of run F), recorded in the
-Low-range linearity record. The specification judges iip3_low on the model; these check it on
-transistors.
+Low-range linearity record. The specification judges iip3_low on the model; these are the
+transistors' figures beside it.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| two tones at 3.995 and 4.005 GHz, -25 dBm each, after 200 ns (`make two-tone`), IIP3 (dBm) | | -1.67 | -0.82 | |
-| the model's IIP3 less the transistors' (dB) | | -0.13 | -2.81 | |
+| two tones at 3.995 and 4.005 GHz, -25 dBm each, after 200 ns (`make two-tone`), IIP3 with the step not converged for IM3 (dBm) | | -1.67 | -0.82 | |
 | single tone at 4 GHz, settled (design/tone_sweep.py, `make tone`), small-signal gain (dB) | 5.77 | | | |
 | the same, input P1dB (dBm) | -9.87 | | | |
 | the same, IIP3 from -29 to -19 dBm, settled (dBm) | 1.93 | | | |
 | the same, IIP3 in the window 1 to 3 ns after the tone starts (dBm) | 0.93 | | | |
 
-Empty cells were not run on this core. The single-tone sweep at ss_cold, ss_hot and ff_cold stopped,
-in an earlier session on the same core, because its settling was no single decay within the 60 ns
-run; the record says how. At tt the gate bias settles with a time constant of 43 ns, and the settled
-IIP3 is 1.0 dB above the early one. Two tones 10 MHz apart see mostly the early figure. On run E's
-core, before the band, the two tones gave -2.68 dBm at ss_cold and -1.66 dBm at ss_hot.
+Empty cells were not run on this core. The two-tone row leaves the time step to the simulator's error
+control at reltol 1e-4 (at most 5 ps), which does not converge IM3 at -25 dBm a tone, so it is no
+converged IIP3 and does not show the model's row to be pessimistic at ss_cold. The single-tone sweep
+at ss_cold, ss_hot and ff_cold stopped, in an earlier session on the same core, because its settling
+was no single decay within the 60 ns run; the record says how. At tt the gate bias settles with a
+time constant of 43 ns, and the settled IIP3 is 1.0 dB above the early one. Two tones 10 MHz apart
+see mostly the early figure.
 
 ### Other figures
 
@@ -331,22 +332,24 @@ run (Low-range linearity record).
 Fundamental and IM3 output power of the model for two tones at 3.995 and 4.005 GHz at -35, -30 and
 -25 dBm a tone (run F), with lines of slope 1 and 3 through the levels at or below -20 dBm and the
 IIP3 where they cross, which each panel's title gives (-2.33, -1.74, -3.55 and -0.65 dBm). The row
-iip3_low takes the -25 dBm level alone, 0.06 to 0.07 dB lower (table above). At ss_hot the model is
-2.81 dB below the transistors' two tones (-3.62 against -0.82 dBm). The model bench's early
+iip3_low takes the -25 dBm level alone, 0.06 to 0.07 dB lower (table above). The model bench's early
 single-tone gains at tt, ss_hot and ff_cold rise from -29 to -24 dBm before they fall (at ss_hot 4.65,
 4.68 and 4.61 dB), not at ss_cold, and the fit through those three levels gives the larger cubic term,
 so the row is pessimistic at those three corners (at tt -2.39 dBm against 0.93 dBm in the tone sweep's
 own 1 to 3 ns window). The open
 markers at ss_cold and ss_hot are the transistors of the extracted layout at -25 dBm a tone, from
-`make two-tone`. The dotted line is the specification's limit.
+`make two-tone`, taken with the step not converged for IM3 (Low-range linearity on the extracted
+transistors); they do not show the row to be pessimistic at ss_cold. The dotted line is the
+specification's limit.
 
 The layout plot is in the README (doc/layout.png, drawn by `make layout-plot` from the built GDS).
 
 ## Not characterised
 
 - The high range's linearity (P1dB and IIP3) has no specification row and was not run.
-- The low range's IIP3 on transistors was run with two tones at ss_cold and ss_hot only; tt and
-  ff_cold have the model's figure and the single-tone sweep.
+- The low range's IIP3 on transistors has no two-tone figure converged for IM3: two tones were run
+  at ss_cold and ss_hot only, with the step not converged; tt and ff_cold have the model's figure
+  and the single-tone sweep.
 - The extraction is capacitance only. Wire resistance inside the core is not extracted.
 - The coils and pads are models (Q of 10 at 4 GHz, 150 fF), not extracted or measured parts. The
   package is a lumped model of its leads (Package, above), and ESD protection is not included.

@@ -27,17 +27,18 @@ build/signoff/dewal/netlists/dewal_core.spice, digest 66ed119a65b1, macro files 
 `make two-tone` ran both slow corners at once, one ngspice run each, alongside the tt sweep below
 (four ngspice runs on the machine): 3265 s of CPU and 1855 s of wall time in all.
 
-| corner | gain at -25 dBm a tone | IIP3, two tones, transistors | the two sides | empty bin at 3.990 GHz | M1 current | model bench's iip3_low, same run | model less transistors |
-|---|---|---|---|---|---|---|---|
-| ss_cold | 5.02 dB | -1.67 dBm | -1.66 / -1.50 dBm | -104.9 dBm | 5.25 mA | -1.80 dBm | -0.13 dB |
-| ss_hot | 4.66 dB | -0.82 dBm | -0.81 / -0.71 dBm | -112.1 dBm | 6.35 mA | -3.62 dBm | -2.81 dB |
+| corner | gain at -25 dBm a tone | IIP3, two tones, transistors, step not converged for IM3 | the two sides | empty bin at 3.990 GHz | M1 current | model bench's iip3_low, same run |
+|---|---|---|---|---|---|---|
+| ss_cold | 5.02 dB | -1.67 dBm | -1.66 / -1.50 dBm | -104.9 dBm | 5.25 mA | -1.80 dBm |
+| ss_hot | 4.66 dB | -0.82 dBm | -0.81 / -0.71 dBm | -112.1 dBm | 6.35 mA | -3.62 dBm |
 
-The transistors reach -5 dBm with 3.33 dB to spare at ss_cold. Against run E the two tones are
-1.01 dB higher at ss_cold and 0.84 dB higher at ss_hot. The model bench, which judges iip3_low, is now
-below the transistors, by 0.13 dB at ss_cold and 2.81 dB at ss_hot: its early single-tone gains at
-ss_hot rise from -29 to -24 dBm before they fall (4.65, 4.68 and 4.61 dB), and the fit through those
-three levels gives the larger cubic term (doc/datasheet.md, Plots). The row is therefore pessimistic
-at ss_hot, and still 1.38 dB inside its limit there.
+The two-tone IIP3 and its two sides are not converged figures. `make two-tone` caps the step at 5 ps
+and leaves it otherwise to the simulator's error control at reltol 1e-4, which does not converge IM3
+at -25 dBm a tone, where the products lie 46.7 dB (ss_cold) and 48.4 dB (ss_hot) under the tones.
+These runs therefore do not show the model bench's row to be pessimistic at ss_cold. At ss_hot the
+model bench's early single-tone gains rise from -29 to -24 dBm before they fall (4.65, 4.68 and
+4.61 dB), and the fit through those three levels gives the larger cubic term (doc/datasheet.md,
+Plots); the row is pessimistic there, and 1.38 dB inside its limit.
 
 `make tone` (the single-tone sweep at tt) ran at the same time, two ngspice runs at once: 4317 s of
 CPU and 2191 s of wall time.
@@ -73,8 +74,8 @@ single decay": the ratio per window fitted over the small levels was 0.850+0.093
 0.886+0.098j at ss_hot and 0.599+0.186j at ff_cold, each with an imaginary part above the tenth of its
 real part that design/tone_sweep.py accepts. The logs of that session were not kept. Sweeps with a
 longer settling time (150 ns) were started and stopped unfinished, as a corner would have taken several
-CPU hours. So there is no settled single-tone figure on run F's core at those corners; the two tones
-above and the model bench's rows are the low range's linearity figures there.
+CPU hours. So there is no settled single-tone figure on run F's core at those corners, and no
+two-tone figure converged for IM3; the model bench's rows are the low range's linearity figures there.
 
 ## On the back-terminated output (run E)
 
@@ -186,7 +187,9 @@ extracted transistors:
 - The same macro, corner libraries, options and 50 ohm source and load as the single tone, with two
   sources in series, each at -25 dBm available. One run a corner, from the operating point.
 - 200 ns of settling, then a 200 ns window, at most 5 ps a step. The window holds whole periods of
-  both tones and both products; the script checks that each source gives its nominal EMF.
+  both tones and both products; the script checks that each source gives its nominal EMF. Every
+  two-tone figure in this record was taken with these settings, which do not converge IM3 at
+  -25 dBm a tone (On the band's core).
 - The IIP3 is P_in + (P_tone - P_IM3)/2 from the weaker output tone and the stronger of the
   products at 3.985 and 4.015 GHz, as the model bench takes it. An empty bin at 3.990 GHz must lie at least 10 dB
   below the IM3, or the run fails.

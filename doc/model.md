@@ -93,15 +93,15 @@ The model overstates S21 at the band's edges by up to 2.17 dB (high range, 5 GHz
 should use the macro's S-parameters. The high range's g3 is 0, since only the low range has a
 single-tone fit.
 
-Two tones on the extracted transistors of run B (`make two-tone`, Low-range linearity record) against the model at -25 dBm each:
+Two tones on the extracted transistors of run B (`make two-tone`, with the step not converged for IM3, Low-range linearity record) against the model at -25 dBm each:
 
 | corner | model | transistors | model less transistors |
 |---|---|---|---|
 | ss_cold | -2.09 dBm | -2.31 dBm | +0.22 dB |
 | ss_hot | -1.22 dBm | -1.32 dBm | +0.10 dB |
 
-The model is 0.1 to 0.2 dB optimistic against two tones on transistors, and the transistors
-themselves meet the limit with 2.69 dB to spare at ss_cold. The Low-range linearity record has the
+On these figures the model is 0.1 to 0.2 dB optimistic against two tones on transistors, and the
+transistors meet the limit with 2.69 dB to spare at ss_cold. The Low-range linearity record has the
 run.
 
 ## The fault on iip3_low
